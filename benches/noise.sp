@@ -1,0 +1,33 @@
+noise bench of nookcoil-lna
+* ----------------------------------------------------------------------------
+* noise.sp  noise figure over 2.40 to 2.48 GHz
+* ----------------------------------------------------------------------------
+.include circuit/lna.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* ports and amplifier
+* The port resistor is held at 290 K, so that F follows the standard definition at every corner
+Vs1 s1 0 dc 0 ac 1
+R1 s1 p1 50 temp=16.85
+Xlna p1 p2 en vdd 0 lna
+R2 p2 0 50 noisy=0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* bias point
+op
+let supply_ma = -i(vdd)*1e3
+echo "supply_current_ma = $&supply_ma"
+
+* noise with per-device summary
+noise v(p2) Vs1 lin 17 2.40G 2.48G 1
+setplot noise1
+write noise.raw all
+.endc
+.end

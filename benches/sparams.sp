@@ -1,0 +1,41 @@
+sparams bench of nookcoil-lna
+* ----------------------------------------------------------------------------
+* sparams.sp  two-port S-parameters, 0.1 to 10 GHz
+* ----------------------------------------------------------------------------
+.include circuit/lna.spice
+.param e1=1 e2=0
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* ports and amplifier
+V1 s1 0 dc 0 ac {e1}
+R1 s1 p1 50
+Xlna p1 p2 en vdd 0 lna
+R2 p2 s2 50
+V2 s2 0 dc 0 ac {e2}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(p1) v(p2) i(vdd)
+
+* bias point
+op
+let supply_ma = -i(vdd)*1e3
+echo "supply_current_ma = $&supply_ma"
+
+* port 1 driven
+ac dec 200 0.1G 10G
+write sp1.raw v(p1) v(p2)
+
+* port 2 driven
+alterparam e1=0
+alterparam e2=1
+reset
+ac dec 200 0.1G 10G
+write sp2.raw v(p1) v(p2)
+.endc
+.end

@@ -1,0 +1,36 @@
+tone bench of nookcoil-lna
+* ----------------------------------------------------------------------------
+* tone.sp  gain at a -22 dBm tone against S21
+* ----------------------------------------------------------------------------
+.include circuit/lna.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* ports and amplifier
+* 50.2 mV peak EMF behind 50 ohm is -22 dBm available
+Vs1 s1 0 dc 0 ac 1 sin(0 50.2m 2.44G)
+R1 s1 p1 50
+Xlna p1 p2 en vdd 0 lna
+R2 p2 0 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(p2) i(vdd)
+
+* small signal
+op
+let supply_ma = -i(vdd)*1e3
+echo "supply_current_ma = $&supply_ma"
+ac lin 1 2.44G 2.44G
+write tone_ac.raw v(p2)
+
+* large signal
+* 60 ns lets the input and output networks and the gate feed settle before the 100-period window
+tran 5p 101n 0 5p
+write tone.raw v(p2)
+.endc
+.end

@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* bias_gate.spice  replica gate bias of the input device
+* ----------------------------------------------------------------------------
+.subckt bias_gate iin gate vcas en vdd vss
+
+* replica stack
+* MC and MB are 1:16 of M2 and M1, so node x sits at M1's drain voltage
+XMC iin vcas x vss sg13_lv_nmos w=12u l=0.13u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMB x gb vss vss sg13_lv_nmos w=12u l=0.13u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* level-shifted diode
+* MS passes an eighth of the current to the diode MT with its gate at x, which holds iin
+* one Vsg above x and keeps MC in saturation at every corner. A plain diode at iin would
+* leave MC in triode and MB at its own Vgs.
+XMS gb x iin iin sg13_lv_pmos w=40u l=0.13u ng=8
++ as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* 1:8 of MB
+XMT gb gb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
++ as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* filter and isolation resistor
+* 5 kohm and 3 pF give 15 ns, and R_iso of 12 kohm gives 54 ns with Cin and M1
+XRF gb filt vss rppd w=1u l=19u
+XCF filt vss cap_cmim w=45u l=45u
+XRI filt gate vss rppd w=1u l=46u
+
+* cascode gate
+* 2.5 pF holds vcas at AC ground, 26 ohm at 2.44 GHz
+XMV1 vcas enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMV2 vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCV vcas vss cap_cmim w=41u l=41u
+
+* enable
+XMI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pulls the filter node, and through RF and RI the diode and the RF gate, to vss
+XMD filt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+Xw1 iin vss cparasitic c=20f
+Xw2 x vss cparasitic c=10f
+Xw3 gb vss cparasitic c=10f
+Xw4 vcas vss cparasitic c=30f
+.ends bias_gate

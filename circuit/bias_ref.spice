@@ -1,0 +1,54 @@
+* ----------------------------------------------------------------------------
+* bias_ref.spice  beta-multiplier current reference with start-up
+* ----------------------------------------------------------------------------
+.subckt bias_ref iout en vdd vss
+
+* pmos mirror
+* 10 um fingers at 25 uA each keep the overdrive near 0.15 V, so a branch fits in 1.0 V
+XMP1 vn vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMP2 vp vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* nine fingers give 225 uA, the 200 uA of the replica plus the 25 uA of its diode
+XMP3 iout vp vdd vdd sg13_lv_pmos w=90u l=1u ng=9
++ as=18.6p ad=18.6p ps=103.7u pd=103.7u
+
+* nmos pair and resistor
+* MN2 is four fingers of MN1, so the 1:4 density ratio sets I R near half the overdrive
+XMN1 vn vn vss vss sg13_lv_nmos w=5u l=1u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMN2 vp vn ns vss sg13_lv_nmos w=20u l=1u ng=4
++ as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* about 1.4 kohm for 50 uA per branch at typical
+XR1 ns vss vss rppd w=2u l=20u
+
+* start-up
+* The long pull-up holds sense high only while vn is low, so the kick lasts until current flows
+XMS1 sense enb vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sinks ten times the pull-up once vn reaches its working level
+XMS2 sense vn vss vss sg13_lv_nmos w=2u l=1u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* draws current from vp into vn while sense is high
+XMS3 vp sense vn vss sg13_lv_nmos w=2u l=1u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable
+* minimum inverter, it drives only switch gates
+XMI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* off switches, sized to hold the mirror gates against leakage only
+XMO1 vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO2 vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO3 sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads
+Xw1 vp vss cparasitic c=20f
+Xw2 vn vss cparasitic c=10f
+Xw3 iout vss cparasitic c=20f
+.ends bias_ref

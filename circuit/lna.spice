@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* lna.spice  whole amplifier, core and stacked-spiral coils
+* ----------------------------------------------------------------------------
+.include lna_core.spice
+.include coil_gate.spice
+.include coil_source.spice
+.include coil_load.spice
+
+.subckt lna rf_in rf_out en vdd vss
+Xcore rf_in lg_in gate source drain rf_out en vdd vss lna_core
+
+* coils
+Xlg lg_in gate vss coil_gate
+Xls source vss vss coil_source
+Xld vdd drain vss coil_load
+.ends lna

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* lna_input.spice  cascoded, source-degenerated input device
+* ----------------------------------------------------------------------------
+.subckt lna_input gate source drain vcas vss
+
+* input and cascode pair
+* M1 at 192 um gives gm near 35 mS at 3.2 mA (gm/Id about 11) within 0.24 pF of Cgg
+XM1 mid gate source vss sg13_lv_nmos w=192u l=0.13u ng=32
++ as=38.3p ad=36.5p ps=216.8u pd=204.2u
+* M2 matches M1 so that the bias replica scales 1:16 for both
+XM2 drain vcas mid vss sg13_lv_nmos w=192u l=0.13u ng=32
++ as=38.3p ad=36.5p ps=216.8u pd=204.2u
+
+* gate-source trim
+* brings Cgs to about 0.5 pF, the value that resonates with Lg + Ls and Cin at 2.44 GHz
+Xcgs gate source cap_cmim w=13u l=13u
+
+* wire loads
+Xw1 gate vss cparasitic c=15f
+Xw2 source vss cparasitic c=15f
+Xw3 mid vss cparasitic c=10f
+.ends lna_input

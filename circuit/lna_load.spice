@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------------
+* lna_load.spice  tuning capacitor of the drain tank
+* ----------------------------------------------------------------------------
+.subckt lna_load drain vdd vss
+
+* tank capacitor
+* tops up M2's drain capacitance and the match's share so the 6 nH load coil resonates at 2.44 GHz
+Xctune drain vdd cap_cmim w=10u l=10u
+
+* wire load
+Xw1 drain vss cparasitic c=20f
+.ends lna_load

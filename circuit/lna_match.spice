@@ -1,0 +1,13 @@
+* ----------------------------------------------------------------------------
+* lna_match.spice  L-section from the drain into 50 ohm
+* ----------------------------------------------------------------------------
+.subckt lna_match drain rf_out vss
+
+* series and shunt capacitors
+* present about 220 ohm at the drain, short of the tank's own loss, to cap the drain swing
+Xcs drain rf_out cap_cmim w=20u l=20u
+Xcp rf_out vss cap_cmim w=10u l=10u
+
+* wire load
+Xw1 rf_out vss cparasitic c=20f
+.ends lna_match

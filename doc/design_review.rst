@@ -1,0 +1,128 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+=========================
+nookcoil-lna design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reading and hand calculation,
+without simulation. Each finding was fixed in the plan. The table below gives
+the failing case, its severity, the fix, and the bench, row or planted fault of
+signoff/lna.toml that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the input matched, Gm = (Rs - Rg - Rl)/(2 w0 Ls Rs) bounds S21 at
+       Gm^2 Rs Rp. A 0.75 nH source coil and a 5 nH load give 11.6 dB at tt
+       before cascode loss, under the 12 dB row.
+     - high
+     - The gain rests on gm. M1 is 192 um wide for about 35 mS at 3.2 mA, the
+       source coil is 0.45 nH and the load coil 6 nH.
+     - sparams bench, rows s21 and s21_typical
+   * - 2
+     - The bias chain (reference at 1 us, then 250 ns and 150 ns poles) leaves
+       the gate 18 to 28 mV short 2 us after the ramp at ss_cold, so the core
+       current is 12 to 30 % low.
+     - high
+     - The gate must be within 1.5 mV at 2 us. The mirror filter is an RC of
+       100 ns or less, the gate feed 60 ns or less, the reference final within
+       1 us.
+     - startup bench, row startup
+   * - 3
+     - A settle figure taken at the end of the run compares two unsettled
+       points, and a dead reference reads 0 % or NaN while power passes.
+     - high
+     - The final value and power are read after en has been high for 20 us,
+       before the toggle. A core current under 1 mA reads 100 %.
+     - startup bench, rows startup and power, fault no_startup
+   * - 4
+     - With M2's gate at vdd its margin at the trough is Vth2 less the coil
+       drop and the swing. The coil's full parallel loss gives 0.56 V of swing
+       at ff_cold against a Vth2 of about 0.52 V.
+     - medium
+     - The L-section presents about 220 ohm at the drain, so the swing stays
+       under 0.35 V at -22 dBm.
+     - tone bench, row compression
+   * - 5
+     - With vcas at vdd only M1 blocks the core when en is low, and a wide M1
+       leaks about 1 uA at ff and 85 C.
+     - medium
+     - en low also pulls vcas to vss, so two off devices are stacked. vcas is
+       held at AC ground by a cap_cmim while on.
+     - startup bench, row off_current
+   * - 6
+     - Coils tuned to exactly Q = 10 and 4 sit on the locked bound, so a
+       reading of 10.004 fails.
+     - medium
+     - The coils are tuned to Q = 9.8 and 3.9, and the noise budget carries the
+       extra loss.
+     - coils bench, rows q_gate, q_source, q_load
+   * - 7
+     - Cin was left out of the input resonance and of the gate time constant.
+       20 kohm with 10 pF is 250 ns at ss_cold.
+     - medium
+     - Cin is 4 pF, the gate-source capacitance about 0.5 pF, R_iso 12 kohm,
+       so R_iso (Cin + Cgs) is about 54 ns.
+     - noise bench (row nf), startup bench (row startup)
+   * - 8
+     - The replica mirror sees its own Vgs as Vds while M1 sees 0.40 V at
+       ss_cold, so the core runs 16 % low there and 9 % high at ff_cold.
+     - medium
+     - M_B sits under a replica of M2 with its gate at vcas.
+     - startup bench (core current printed at every corner), rows
+       s21_mismatch and nf_mismatch
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised the cases below.
+Nothing was simulated for it. Each case is listed with what the design now does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Start-up is shown only with a 100 ns ramp and a fast en edge, either of
+       which can start a beta multiplier through stray coupling. With a 1 ms
+       ramp and en tied to vdd a start-up pulse can end before vdd is high
+       enough, and the amplifier stays off.
+     - high
+     - The start-up senses the reference's own state and stays on until
+       current flows. The startup bench adds a 1 ms ramp with en tied to vdd.
+     - startup bench, row slow_ramp
+   * - R2
+     - No row fails when the amplifier does not restart after en goes low and
+       high again, because the locked rows read only values taken before the
+       toggle.
+     - high
+     - Project rows at every corner: enable_settle_error_pct at most 2 %
+       against the settled currents before the toggle, off_current_ua at most
+       1 uA.
+     - startup bench, rows enable_settle and off_current
+   * - R3
+     - The binding RF rows could stay on the schematic after the core is
+       drawn, because lna.toml is of kind models and lna_core.toml would hold
+       one row on the core alone.
+     - medium
+     - Once the core is drawn, every bench of lna.toml must use the extracted
+       lna_core at every locked corner, and CI must fail when the schematic is
+       used instead. The layout is not built yet.
+     - pending: lna:layout
