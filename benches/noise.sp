@@ -10,9 +10,10 @@ Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
 * ports and amplifier
-* The port resistor is held at 290 K, so that F follows the standard definition at every corner
+* ngspice 45 adds TNOM (27 C) to a resistor's own temp in .noise, so -10.15 holds the
+* port at 290 K at every corner. The post script prints the port temperature it sees.
 Vs1 s1 0 dc 0 ac 1
-R1 s1 p1 50 temp=16.85
+R1 s1 p1 50 temp=-10.15
 Xlna p1 p2 en vdd 0 lna
 R2 p2 0 50 noisy=0
 

@@ -5,7 +5,7 @@
 
 * tank capacitor
 * tops up M2's drain capacitance and the match's share so the 6 nH load coil resonates at 2.44 GHz
-Xctune drain vdd cap_cmim w=10u l=10u
+Xctune drain vdd cap_cmim w=4u l=4u
 
 * wire load
 Xw1 drain vss cparasitic c=20f

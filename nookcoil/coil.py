@@ -70,7 +70,7 @@ def read_coil(path):
     current into the coil at each port is -i(v).
     """
     raw = read_raw(path)
-    drive = raw.vector("v(a)") if raw.has("v(a)") else 1.0
+    drive = raw.vector("v(a)")
     return raw.real("frequency"), -raw.vector("i(va)") / drive, -raw.vector("i(vb)") / drive
 
 

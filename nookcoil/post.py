@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookcoil import coil, noise, sparams, tone
+from nookcoil import coil, noise, sparams, startup, tone
 from nookcoil.band import value_at
 from nookcoil.errors import MeasurementError
 
@@ -64,6 +64,11 @@ def post_coils(arguments):
     print_figures(values)
 
 
+def post_startup(arguments):
+    folder = run_folder(arguments.dir)
+    print_figures(startup.figures(folder / "startup.raw", folder / "slowramp.raw"))
+
+
 def post_table(arguments):
     network = sparams.read_two_port(Path(arguments.sparams_dir) / "sp1.raw",
                                     Path(arguments.sparams_dir) / "sp2.raw")
@@ -109,6 +114,9 @@ def parser():
 
     command = commands.add_parser("coils", help="coil_gate.raw, coil_source.raw, coil_load.raw")
     command.set_defaults(action=post_coils)
+
+    command = commands.add_parser("startup", help="startup.raw and slowramp.raw")
+    command.set_defaults(action=post_startup)
 
     for command in commands.choices.values():
         command.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")

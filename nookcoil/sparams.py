@@ -13,6 +13,7 @@ REFERENCE_OHM = 50.0
 CENTRE_HZ = 2.44e9
 BAND_HZ = (2.40e9, 2.48e9)
 STABILITY_HZ = (0.1e9, 10e9)
+DB_FLOOR = 1e-15
 
 
 def two_port(frequency, first_run, second_run, swapped=False, emf=1.0):
@@ -62,7 +63,8 @@ def rollett(network):
 
 
 def db(values):
-    return 20 * np.log10(np.abs(values))
+    # An exact match reads -300 dB, not minus infinity, so that band limits still apply
+    return 20 * np.log10(np.maximum(np.abs(values), DB_FLOOR))
 
 
 def figures(network):

@@ -17,7 +17,11 @@ SAMPLES_PER_PERIOD = 64
 
 def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
                 samples=SAMPLES_PER_PERIOD):
-    """Complex peak amplitude at frequency over the last whole periods."""
+    """Complex peak amplitude at frequency over the last whole periods.
+
+    The phase is referred to t = 0 in the cosine convention of AC analysis,
+    so A cos(2 pi f t + phi) gives A exp(j phi).
+    """
     time = np.asarray(time, dtype=float).real
     signal = np.asarray(signal, dtype=float).real
     if time.shape != signal.shape or time.size < 4:
@@ -41,7 +45,7 @@ def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
     grid = start + np.arange(periods * samples) * (span / (periods * samples))
     grid[0] = max(grid[0], time[0])
     spectrum = np.fft.rfft(spline(grid))
-    return 2 * spectrum[periods] / grid.size
+    return 2 * spectrum[periods] / grid.size * np.exp(-2j * np.pi * frequency * start)
 
 
 def transducer_gain_db(output, emf):

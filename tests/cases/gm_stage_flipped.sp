@@ -1,0 +1,34 @@
+transconductance stage with feedback, turned round
+* ----------------------------------------------------------------------------
+* gm_stage_flipped.sp  the same stage turned round, 0.1 to 10 GHz
+* ----------------------------------------------------------------------------
+.param e1=1 e2=0
+
+* ports
+V1 s1 0 dc 0 ac {e1}
+R1 s1 p1 50
+R2 p2 s2 50
+V2 s2 0 dc 0 ac {e2}
+
+* stage, input on p2
+Rin p2 0 100
+Rfb p2 p1 500
+Gm p1 0 p2 0 20m
+Rout p1 0 200
+Cout p1 0 1p
+
+.control
+set num_threads=1
+
+* port 1 driven
+ac dec 200 0.1G 10G
+write sp1.raw v(p1) v(p2)
+
+* port 2 driven
+alterparam e1=0
+alterparam e2=1
+reset
+ac dec 200 0.1G 10G
+write sp2.raw v(p1) v(p2)
+.endc
+.end
