@@ -4,14 +4,15 @@
 .subckt bias_ref iout en vdd vss
 
 * pmos mirror
-* 10 um fingers at 25 uA each keep the overdrive near 0.15 V, so a branch fits in 1.0 V
-XMP1 vn vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMP2 vp vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* nine fingers give 225 uA, the 200 uA of the replica plus the 25 uA of its diode
-XMP3 iout vp vdd vdd sg13_lv_pmos w=90u l=1u ng=9
-+ as=18.6p ad=18.6p ps=103.7u pd=103.7u
+* 10 um fingers at about 13 uA each keep the output device saturated with its
+* drain at 0.93 V, which the replica stack needs at ss_cold and 1.08 V
+XMP1 vn vp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
++ as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP2 vp vp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
++ as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 18 fingers give about 220 uA at typical, the replica's 200 uA and its level shift
+XMP3 iout vp vdd vdd sg13_lv_pmos w=180u l=1u ng=18
++ as=37.2p ad=34.2p ps=207.44u pd=186.84u
 
 * nmos pair and resistor
 * MN2 is four fingers of MN1, so the 1:4 density ratio sets I R near half the overdrive
@@ -19,11 +20,13 @@ XMN1 vn vn vss vss sg13_lv_nmos w=5u l=1u ng=1
 + as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMN2 vp vn ns vss sg13_lv_nmos w=20u l=1u ng=4
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* about 1.4 kohm for 50 uA per branch at typical
-XR1 ns vss vss rppd w=2u l=20u
+* 2.5 kohm sets 51 uA per branch at typical
+XR1 ns vss vss rppd w=2u l=18.8u
 
 * start-up
-* The long pull-up holds sense high only while vn is low, so the kick lasts until current flows
+* The long pull-up holds sense high only while vn is low, so the kick lasts until
+* current flows. It senses the state rather than an edge, so a slow supply ramp with
+* en tied to vdd starts the reference as well.
 XMS1 sense enb vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * sinks ten times the pull-up once vn reaches its working level
@@ -51,4 +54,5 @@ XMO3 sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xw1 vp vss cparasitic c=20f
 Xw2 vn vss cparasitic c=10f
 Xw3 iout vss cparasitic c=20f
+Xw4 sense vss cparasitic c=5f
 .ends bias_ref

@@ -12,8 +12,8 @@ XM2 drain vcas mid vss sg13_lv_nmos w=192u l=0.13u ng=32
 + as=38.3p ad=36.5p ps=216.8u pd=204.2u
 
 * gate-source trim
-* brings Cgs to about 0.5 pF, the value that resonates with Lg + Ls and Cin at 2.44 GHz
-Xcgs gate source cap_cmim w=13u l=13u
+* about 0.18 pF on top of M1, so that with Cin the loop resonates with the coils near 2.44 GHz
+Xcgs gate source cap_cmim w=11u l=11u
 
 * wire loads
 Xw1 gate vss cparasitic c=15f

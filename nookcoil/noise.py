@@ -18,14 +18,15 @@ BAND_HZ = (2.40e9, 2.48e9)
 PORT_RESISTOR = "r1"
 
 DEFAULT_GROUPS = {
-    "gate_coil":   ("xlna.xlg",),
-    "source_coil": ("xlna.xls",),
-    "load_coil":   ("xlna.xld",),
-    "m1":          ("xlna.xcore.xinput.xm1",),
-    "m2":          ("xlna.xcore.xinput.xm2",),
-    "bias":        ("xlna.xcore.xbias", "xlna.xcore.xref"),
-    "load_match":  ("xlna.xcore.xload", "xlna.xcore.xmatch"),
-    "dc_block":    ("xlna.xcore.xcin",),
+    "gate_coil":    ("xlna.xlg",),
+    "source_coil":  ("xlna.xls",),
+    "load_coil":    ("xlna.xld",),
+    "m1":           ("xlna.xcore.xinput.xm1",),
+    "m2":           ("xlna.xcore.xinput.xm2",),
+    "iso_resistor": ("xlna.xcore.xbias.xri",),
+    "bias":         ("xlna.xcore.xbias", "xlna.xcore.xref"),
+    "load_match":   ("xlna.xcore.xload", "xlna.xcore.xmatch"),
+    "dc_block":     ("xlna.xcore.xcin",),
 }
 OTHER_GROUP = "other"
 
