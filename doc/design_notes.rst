@@ -36,3 +36,44 @@ the per-device summary of ``.noise``. spicelib's binary reader rejects a raw
 file with a repeated vector name. The reader of the measurement code now copies
 the raw file with the repeated names numbered before it is read. The totals per
 device are unique and are the only vectors that the noise budget uses.
+
+3 Gate bias stuck off at ss_cold
+================================
+
+The first cut of bias_gate held its diode one Vsg above the replica's drain
+through a level-shifting pmos. While the replica M_B was off, that pmos passed
+only subthreshold current, and at ss_cold the RF gate stayed under 0.11 V for
+more than 1 ms, even though the reference itself had started. A kicker pmos
+(MK, 1 um by 1 um) now feeds the reference current into the diode node while
+the filtered gate is low. Once the gate is up it carries under 2 uA, which
+joins the diode's share and leaves the 1:16 ratio of M1 to M_B between 15.6 and
+15.8 at the four corners.
+
+4 Reference mirror out of saturation at ss_cold
+===============================================
+
+At ss_cold and 1.08 V the output device of the reference mirror had too little
+drain-source voltage, so the gate bias followed the supply. The pmos mirror of
+bias_ref was doubled in width to bring its overdrive down, which leaves about
+0.15 V across the output device there. The reference resistor became 2.46 kohm
+to hold the current at about 51 uA a branch.
+
+5 Gain peak below the band
+==========================
+
+With the first coil models, S21 peaked near 2.33 GHz at tt and 2.3 GHz at
+ss_hot, because the wcs capacitors of the slow corners pull both resonances
+down. S21 at 2.44 GHz was 13.05 dB at ss_hot. The gate-source trim capacitor was
+cut from 13 um to 11 um square, which moves the input resonance up and raises
+Gm, since Gm falls with the capacitance across the gate. S21 at 2.44 GHz became
+15.5 dB at tt and 14.0 dB at ss_hot in the same sparams bench.
+
+6 Core current over the corners
+===============================
+
+The beta multiplier sets a current that falls in the cold, so the core draws
+1.9 mA at ss_cold, 3.2 mA at tt and 5.0 mA at ff, 85 C and 1.32 V (startup
+bench). gm of M1 is 27.4 mS at ss_cold against 35.8 mS at tt. The cold coils
+have less loss, so S21 at ss_cold stays above the ss_hot figure, and the power
+row is stated at tt only. No fix was made. A reference with a flatter current
+is a candidate for the corner work.

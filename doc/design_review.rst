@@ -2,21 +2,22 @@
 .. design_review.rst  review findings and what covers them
 .. ----------------------------------------------------------------------------
 
-=========================
+==========================
 nookcoil-lna design review
-=========================
+==========================
 
-1 Findings
-==========
+1 Findings on the plan
+======================
 
 The plan was reviewed before design work by reading and hand calculation,
-without simulation. Each finding was fixed in the plan. The table below gives
-the failing case, its severity, the fix, and the bench, row or planted fault of
-signoff/lna.toml that now covers it.
+without simulation, and each finding was fixed in the plan. The table below
+gives the failing case, its severity, the fix as built, and the bench, row or
+planted fault of signoff/lna.toml that now covers it. Figures in the fix column
+come from the signoff runs named in the README's results section.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 30 18
+   :widths: 4 36 8 34 18
 
    * - No.
      - Failing case
@@ -28,40 +29,42 @@ signoff/lna.toml that now covers it.
        Gm^2 Rs Rp. A 0.75 nH source coil and a 5 nH load give 11.6 dB at tt
        before cascode loss, under the 12 dB row.
      - high
-     - The gain rests on gm. M1 is 192 um wide for about 35 mS at 3.2 mA, the
-       source coil is 0.45 nH and the load coil 6 nH.
-     - sparams bench, rows s21 and s21_typical
+     - The gain rests on gm. M1 is 192 um wide at about 3.2 mA (gm 33.6 mS at
+       ss_hot), the source coil is 0.45 nH and the load coil 6.1 nH.
+     - sparams bench, rows s21, s21_typical and s21_mismatch
    * - 2
      - The bias chain (reference at 1 us, then 250 ns and 150 ns poles) leaves
        the gate 18 to 28 mV short 2 us after the ramp at ss_cold, so the core
        current is 12 to 30 % low.
      - high
-     - The gate must be within 1.5 mV at 2 us. The mirror filter is an RC of
-       100 ns or less, the gate feed 60 ns or less, the reference final within
-       1 us.
+     - The mirror filter is 15 ns and R_iso (Cin + Cgs) is 54 ns. The gate is
+       within 1.5 mV of its final value 0.84 us after the ramp at ss_cold, so
+       the fallback start-up switch was not needed.
      - startup bench, row startup
    * - 3
      - A settle figure taken at the end of the run compares two unsettled
        points, and a dead reference reads 0 % or NaN while power passes.
      - high
-     - The final value and power are read after en has been high for 20 us,
-       before the toggle. A core current under 1 mA reads 100 %.
-     - startup bench, rows startup and power, fault no_startup
+     - The final values and power are read after en has been high for 20 us,
+       before the toggle. A core current under 1 mA there reads 100 %.
+     - startup bench, rows startup and power, faults no_startup and
+       no_startup_enable
    * - 4
      - With M2's gate at vdd its margin at the trough is Vth2 less the coil
        drop and the swing. The coil's full parallel loss gives 0.56 V of swing
        at ff_cold against a Vth2 of about 0.52 V.
      - medium
-     - The L-section presents about 220 ohm at the drain, so the swing stays
-       under 0.35 V at -22 dBm.
-     - tone bench, row compression
+     - The L-section presents about 220 ohm at the drain, so the drain swing
+       stays small at -22 dBm.
+     - tone bench, row compression; crossing run ff, 85 C, 1.08 V (see the
+       design notes)
    * - 5
      - With vcas at vdd only M1 blocks the core when en is low, and a wide M1
        leaks about 1 uA at ff and 85 C.
      - medium
      - en low also pulls vcas to vss, so two off devices are stacked. vcas is
-       held at AC ground by a cap_cmim while on.
-     - startup bench, row off_current
+       held at AC ground by a 2.5 pF cap_cmim while on.
+     - startup bench, row off_current; crossing run ff, 85 C, 1.32 V
    * - 6
      - Coils tuned to exactly Q = 10 and 4 sit on the locked bound, so a
        reading of 10.004 fails.
@@ -73,26 +76,29 @@ signoff/lna.toml that now covers it.
      - Cin was left out of the input resonance and of the gate time constant.
        20 kohm with 10 pF is 250 ns at ss_cold.
      - medium
-     - Cin is 4 pF, the gate-source capacitance about 0.5 pF, R_iso 12 kohm,
-       so R_iso (Cin + Cgs) is about 54 ns.
-     - noise bench (row nf), startup bench (row startup)
+     - Cin is 4 pF, R_iso 11.9 kohm, so R_iso (Cin + Cgs) is about 54 ns. The
+       noise bench prints R_iso's share of F - 1 as its own group.
+     - noise bench (row nf, share nf_share_iso_resistor), startup bench (row
+       startup)
    * - 8
      - The replica mirror sees its own Vgs as Vds while M1 sees 0.40 V at
        ss_cold, so the core runs 16 % low there and 9 % high at ff_cold.
      - medium
-     - M_B sits under a replica of M2 with its gate at vcas.
-     - startup bench (core current printed at every corner), rows
+     - M_B sits under a replica of M2 with its gate at vcas. M1 carries 15.6
+       to 15.8 times M_B's current at the four corners.
+     - startup bench (core and bias current printed at every corner), rows
        s21_mismatch and nf_mismatch
 
 2 Second review
 ===============
 
-A second reading of the plan and the specification raised the cases below.
-Nothing was simulated for it. Each case is listed with what the design now does.
+A second reading of the plan and the specification raised the cases below,
+without simulation. The first two held for the plan and are now rows of
+signoff/lna.toml. The third concerns the layout, which is not drawn yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 30 18
+   :widths: 4 36 8 34 18
 
    * - No.
      - Failing case
@@ -102,27 +108,59 @@ Nothing was simulated for it. Each case is listed with what the design now does.
    * - R1
      - Start-up is shown only with a 100 ns ramp and a fast en edge, either of
        which can start a beta multiplier through stray coupling. With a 1 ms
-       ramp and en tied to vdd a start-up pulse can end before vdd is high
+       ramp and en tied to vdd, a start-up pulse can end before vdd is high
        enough, and the amplifier stays off.
      - high
      - The start-up senses the reference's own state and stays on until
-       current flows. The startup bench adds a 1 ms ramp with en tied to vdd.
-     - startup bench, row slow_ramp
+       current flows. The startup bench adds a 1 ms ramp with en tied to vdd
+       and reads the core current 20 us after it.
+     - startup bench, row slow_ramp at every corner
    * - R2
      - No row fails when the amplifier does not restart after en goes low and
        high again, because the locked rows read only values taken before the
        toggle.
      - high
-     - Project rows at every corner: enable_settle_error_pct at most 2 %
-       against the settled currents before the toggle, off_current_ua at most
-       1 uA.
-     - startup bench, rows enable_settle and off_current
+     - Rows at every corner: enable_settle_error_pct at most 2 % against the
+       settled currents before the toggle (100 % when either core current is
+       under 1 mA), and off_current_ua at most 1 uA.
+     - startup bench, rows enable_settle and off_current, fault
+       no_startup_enable
    * - R3
      - The binding RF rows could stay on the schematic after the core is
-       drawn, because lna.toml is of kind models and lna_core.toml would hold
-       one row on the core alone.
+       drawn, because lna.toml is of kind models and lna_core.toml holds one
+       row on the core alone.
      - medium
      - Once the core is drawn, every bench of lna.toml must use the extracted
        lna_core at every locked corner, and CI must fail when the schematic is
-       used instead. The layout is not built yet.
-     - pending: lna:layout
+       used instead. The layout is not drawn yet.
+     - pending row layout_rf_rows
+
+3 Found while building
+======================
+
+The bias chain failed twice in simulation before it met its rows. Both cases
+are written up in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_cold the level-shifted diode of bias_gate conducted only
+       subthreshold current while M_B was off, and the RF gate stayed under
+       0.11 V for over 1 ms.
+     - high
+     - A kicker pmos feeds the reference current to the diode while the
+       filtered gate is low.
+     - startup bench, rows startup, enable_settle and slow_ramp at ss_cold
+   * - B2
+     - The reference's output mirror left saturation at ss_cold, 1.08 V.
+     - medium
+     - The pmos mirror was doubled in width, which leaves 0.15 V across MP3
+       at ss_cold.
+     - startup bench, core current at ss_cold
