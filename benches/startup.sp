@@ -21,10 +21,10 @@ Rout rf_out 0 50
 * amplifier
 * The source coil returns to ground through Vsense, which reads the core current
 Xcore rf_in lg_in gate source drain rf_out en vdd 0 lna_core
-Xlg lg_in gate 0 coil_gate
+Xlg gate lg_in 0 coil_gate
 Xls source sense 0 coil_source
 Vsense sense 0 0
-Xld vdd drain 0 coil_load
+Xld drain vdd 0 coil_load
 
 .option method=gear reltol=1e-4
 .control

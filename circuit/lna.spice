@@ -10,7 +10,7 @@
 Xcore rf_in lg_in gate source drain rf_out en vdd vss lna_core
 
 * coils
-Xlg lg_in gate vss coil_gate
+Xlg gate lg_in vss coil_gate
 Xls source vss vss coil_source
-Xld vdd drain vss coil_load
+Xld drain vdd vss coil_load
 .ends lna
