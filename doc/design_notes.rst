@@ -66,7 +66,8 @@ ss_hot, because the wcs capacitors of the slow corners pull both resonances
 down. S21 at 2.44 GHz was 13.05 dB at ss_hot. The gate-source trim capacitor was
 cut from 13 um to 11 um square, which moves the input resonance up and raises
 Gm, since Gm falls with the capacitance across the gate. S21 at 2.44 GHz became
-15.5 dB at tt and 14.0 dB at ss_hot in the same sparams bench.
+15.5 dB at tt and 14.0 dB at ss_hot in the same sparams bench, and 15.3 dB and
+13.8 dB with the coil models of note 7.
 
 6 Core current over the corners
 ===============================
@@ -77,3 +78,35 @@ bench). gm of M1 is 27.4 mS at ss_cold against 35.8 mS at tt. The cold coils
 have less loss, so S21 at ss_cold stays above the ss_hot figure, and the power
 row is stated at tt only. No fix was made. A reference with a flatter current
 is a candidate for the corner work.
+
+7 Coil capacitances out of step with the coil geometry
+======================================================
+
+The first coil models reached their L and Q with interlayer and oxide
+capacitances of 15 to 30 fF, while the geometry stated beside them (two turns
+of 18 um lines on four fully overlapping layers) gives several hundred fF with
+the area capacitances of SG13G2 Process Specification section 2.17. With those
+capacitances the same gate coil would have been 16.2 nH with Q 3.4 and a
+self-resonance at 3.4 GHz. The coils were laid out again with most turns on
+TopMetal2 and TopMetal1, whose pair has the lowest area capacitance, one wide
+turn on each thin layer, and staggered turns where thin layers face each other.
+Every capacitance now follows from its overlap area, and the gate coil resonates
+at 8.6 GHz, the load coil at 10.4 GHz.
+
+The low layers end at port b, so most of the oxide capacitance sits there, and
+the gate coil seen from port b had Q 7.4 instead of 9.8. The gate and load
+coils are therefore placed with port b at the low-impedance side (lg_in and
+vdd), and port a at the gate and the drain.
+
+The source coil has two stacked layers, not four, because one turn of a thin
+metal alone would take most of the loss that Q 9.8 allows at 0.47 nH.
+
+8 Crossing runs
+===============
+
+Two crossings of the review were run once with ``signoff sim`` on the ff_cold
+corner moved by ``--at`` (ff transistors, bcs passives). At 85 C and 1.08 V the
+tone bench gave a gain at -22 dBm 0.20 dB under S21, with 5.0 mA in the core.
+At 85 C and 1.32 V the startup bench gave an off current of 0.51 uA and every
+settle figure under 1e-6 %. The crossings of ss transistors with bcs passives
+and of ff transistors with wcs passives were not run.

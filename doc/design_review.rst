@@ -30,7 +30,8 @@ come from the signoff runs named in the README's results section.
        before cascode loss, under the 12 dB row.
      - high
      - The gain rests on gm. M1 is 192 um wide at about 3.2 mA (gm 33.6 mS at
-       ss_hot), the source coil is 0.45 nH and the load coil 6.1 nH.
+       ss_hot), the source coil is 0.47 nH and the load coil 6.0 nH. S21 is
+       13.8 dB at ss_hot.
      - sparams bench, rows s21, s21_typical and s21_mismatch
    * - 2
      - The bias chain (reference at 1 us, then 250 ns and 150 ns poles) leaves
@@ -54,8 +55,9 @@ come from the signoff runs named in the README's results section.
        drop and the swing. The coil's full parallel loss gives 0.56 V of swing
        at ff_cold against a Vth2 of about 0.52 V.
      - medium
-     - The L-section presents about 220 ohm at the drain, so the drain swing
-       stays small at -22 dBm.
+     - The L-section presents about 220 ohm at the drain. The gain at -22 dBm
+       is 0.06 dB under S21 at ff_cold and 0.20 dB under it at ff, 85 C,
+       1.08 V.
      - tone bench, row compression; crossing run ff, 85 C, 1.08 V (see the
        design notes)
    * - 5
@@ -63,7 +65,8 @@ come from the signoff runs named in the README's results section.
        leaks about 1 uA at ff and 85 C.
      - medium
      - en low also pulls vcas to vss, so two off devices are stacked. vcas is
-       held at AC ground by a 2.5 pF cap_cmim while on.
+       held at AC ground by a 2.5 pF cap_cmim while on. The off current is
+       0.51 uA at ff, 85 C, 1.32 V.
      - startup bench, row off_current; crossing run ff, 85 C, 1.32 V
    * - 6
      - Coils tuned to exactly Q = 10 and 4 sit on the locked bound, so a
