@@ -50,10 +50,51 @@ and on every rise of en.
 ## 2 Results
 
 The table below gives the figures of the final `signoff run signoff/lna.toml`
-(RESULTS_RUN). Every figure is from the schematic with junction areas and
+(run at commit 274de6c on 2026-12-24, SIGNOFF OPEN). Every figure is from the schematic with junction areas and
 estimated wire loads. The core is not drawn yet, so no figure is extracted.
 
-RESULTS_TABLE
+Each figure is the row's value at the corner named in the column head. The
+corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold
+(1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | 12 or more | 15.29 | 13.80 | 14.58 | 16.89 |
+| S21 over 16 mismatch samples at tt (dB) | 12 or more | 15.03 to 15.89 | | | |
+| S11 over 2.40 to 2.48 GHz (dB) | -8 or less | -17.10 | -18.68 | -14.41 | -15.17 |
+| NF over 2.40 to 2.48 GHz (dB) | 4.0 or less (3.0 stretch at tt) | 1.80 | 2.35 | 1.33 | 1.24 |
+| NF over 16 mismatch samples at tt (dB) | 4.0 or less | 1.75 to 1.83 | | | |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 4.40 | 5.93 | 4.90 | 3.29 |
+| \|delta\|, greatest over 0.1 to 10 GHz | below 1 | 0.9926 | 0.9929 | 0.9931 | 0.9922 |
+| gain at -22 dBm less S21 (dB) | within 1 | -0.027 | -0.045 | 0.029 | -0.057 |
+| settling 2 us after a 100 ns ramp (%) | 2 or less | 1.3e-7 | 6.9e-6 | 4.0e-5 | 8.2e-8 |
+| power (mW) | 9 or less at tt | 4.24 | 3.77 | 2.23 | 4.53 |
+| gate coil Q at 2.44 GHz | 10 or less at tt | 9.77 | | | |
+| source coil Q at 2.44 GHz | 10 or less at tt | 9.75 | | | |
+| load coil Q at 2.44 GHz | 4 or less at tt | 3.87 | | | |
+| settling 2 us after en rises again (%) | 2 or less (own row) | 1.4e-7 | 1.0e-5 | 4.9e-5 | 4.1e-8 |
+| off current, en low (uA) | 1 or less (own row) | 0.014 | 0.037 | 0.001 | 0.005 |
+| core current 20 us after a 1 ms ramp, error (%) | 2 or less (own row) | 1.3e-7 | 2.9e-7 | 2.1e-7 | 3.0e-7 |
+| core current (mA) | | 3.20 | 3.16 | 1.87 | 3.11 |
+| bias current (mA) | | 0.33 | 0.33 | 0.19 | 0.32 |
+
+Power at the corners other than tt is printed by the startup bench and judged
+only at tt. The model rows (S21 of the model against the transistors, IIP3)
+are not measured, because the model is not built yet, and stand in
+signoff/pending with every other part not built.
+
+The noise bench splits F - 1 by device group. At tt, 2.44 GHz, F is 1.513
+(1.80 dB).
+
+| Group | Share of F - 1 |
+|---|---|
+| gate coil | 0.305 |
+| M1 | 0.113 |
+| isolation resistor | 0.031 |
+| load coil | 0.025 |
+| M2 | 0.025 |
+| source coil | 0.012 |
+| bias, DC block, load and match, other | 0.003 |
 
 ## 3 Set-up
 
