@@ -2,6 +2,7 @@ coils bench of nookcoil-lna
 * ----------------------------------------------------------------------------
 * coils.sp  y11 and y12 of each coil, far port grounded
 * ----------------------------------------------------------------------------
+.include circuit/coil_stack.spice
 .include circuit/coil_gate.spice
 .include circuit/coil_source.spice
 .include circuit/coil_load.spice

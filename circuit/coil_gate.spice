@@ -11,7 +11,6 @@
 * TopMetal1     3     98 um   60 um    5 um   2 um
 * Metal5        1    105 um   67 um   19 um
 * Metal4        1    105 um   67 um   19 um
-.include coil_stack.spice
 
 .subckt coil_gate a b sub
 Xstack a b sub coil_stack

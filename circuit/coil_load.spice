@@ -11,7 +11,6 @@
 * Metal5        1     91 um   77 um   7 um
 * Metal4        1    100 um   86 um   7 um
 * Metal3        1     91 um   77 um   7 um
-.include coil_stack.spice
 
 .subckt coil_load a b sub
 Xstack a b sub coil_stack

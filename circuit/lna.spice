@@ -2,6 +2,8 @@
 * lna.spice  whole amplifier, core and stacked-spiral coils
 * ----------------------------------------------------------------------------
 .include lna_core.spice
+* the gate and load coils share the four-layer netlist
+.include coil_stack.spice
 .include coil_gate.spice
 .include coil_source.spice
 .include coil_load.spice
