@@ -20,12 +20,15 @@ V2 s2 0 dc 0 ac {e2}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(p1) v(p2) i(vdd)
+save v(p1) v(p2) i(vdd) @r.xlna.xls.r1[i]
 
 * bias point
+* The core current is read in the source coil, which stays outside the drawn core
 op
 let supply_ma = -i(vdd)*1e3
+let core_ma = @r.xlna.xls.r1[i]*1e3
 echo "supply_current_ma = $&supply_ma"
+echo "core_current_ma = $&core_ma"
 
 * port 1 driven
 ac dec 200 0.1G 10G

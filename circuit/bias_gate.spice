@@ -4,19 +4,27 @@
 .subckt bias_gate iin gate vcas en vdd vss
 
 * replica stack
-* MC and MB are 1:16 of M2 and M1, so node x sits at M1's drain voltage
-XMC iin vcas x vss sg13_lv_nmos w=12u l=0.13u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMB x gb vss vss sg13_lv_nmos w=12u l=0.13u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* MC and MB are 1:8 of M2 and M1, so node x sits at M1's drain voltage. MB is four
+* single-finger units, so that its threshold and length errors average against
+* M1's eight units. At 1:16 the replica pair set 4.2 % of the core current's sigma.
+XMC iin vcas x vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMB1 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB2 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB3 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB4 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * level-shifted diode
-* MS passes about a twelfth of iin to the diode MT with its gate at x, which holds iin
+* MS passes about a seventeenth of iin to the diode MT with its gate at x, which holds iin
 * one Vsg above x and keeps MC in saturation at every corner. A plain diode at iin would
 * leave MC in triode and MB at its own Vgs.
 XMS gb x iin iin sg13_lv_pmos w=40u l=0.13u ng=8
 + as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 1:8 of MB by width, so most of iin reaches MB
+* 1:16 of MB by width, so its own mismatch moves MB's share by a seventeenth
 XMT gb gb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 + as=0.51p ad=0.51p ps=3.68u pd=3.68u
 

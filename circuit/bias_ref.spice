@@ -10,16 +10,17 @@ XMP1 vn vp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 + as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMP2 vp vp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 + as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 18 fingers give about 220 uA at typical, the replica's 200 uA and its level shift
-XMP3 iout vp vdd vdd sg13_lv_pmos w=180u l=1u ng=18
-+ as=37.2p ad=34.2p ps=207.44u pd=186.84u
+* 35 fingers give about 425 uA at typical, the replica's 400 uA and its level shift
+XMP3 iout vp vdd vdd sg13_lv_pmos w=350u l=1u ng=35
++ as=68.0p ad=68.0p ps=373.6u pd=373.6u
 
 * nmos pair and resistor
-* MN2 is four fingers of MN1, so the 1:4 density ratio sets I R near half the overdrive
-XMN1 vn vn vss vss sg13_lv_nmos w=5u l=1u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN2 vp vn ns vss sg13_lv_nmos w=20u l=1u ng=4
-+ as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* MN2 is four times MN1, so the 1:4 density ratio sets I R near half the overdrive.
+* The 2 um length quarters the pair's threshold mismatch against 1 um devices.
+XMN1 vn vn vss vss sg13_lv_nmos w=10u l=2u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMN2 vp vn ns vss sg13_lv_nmos w=40u l=2u ng=8
++ as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * 2.5 kohm sets 51 uA per branch at typical
 XR1 ns vss vss rppd w=2u l=18.8u
 
