@@ -21,6 +21,9 @@ R2 p2 0 50 noisy=0
 .control
 set num_threads=1
 
+* expanded netlist for the noise budget
+listing e > devices.lst
+
 * bias point
 op
 let supply_ma = -i(vdd)*1e3

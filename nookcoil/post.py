@@ -47,7 +47,8 @@ def post_sparams(arguments):
 def post_noise(arguments):
     folder = run_folder(arguments.dir)
     run = noise.read_noise(folder / "noise.raw")
-    print_figures(noise.figures(run, arguments.port))
+    devices = noise.read_devices(folder / noise.LISTING)
+    print_figures(noise.bench_figures(run, devices, arguments.port))
 
 
 def post_tone(arguments):
@@ -102,7 +103,7 @@ def parser():
                          help="sp1.raw is the port-2-driven run")
     command.set_defaults(action=post_sparams)
 
-    command = commands.add_parser("noise", help="noise.raw")
+    command = commands.add_parser("noise", help="noise.raw and devices.lst")
     command.add_argument("--port", default=noise.PORT_RESISTOR,
                          help="port resistor instance")
     command.set_defaults(action=post_noise)
