@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_noise.py  noise factor and budget of a matched 6 dB pad
+# test_noise.py  noise factor, and the budget by path and by net
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +12,10 @@ from scipy.constants import k as BOLTZMANN
 from nookcoil import noise
 from nookcoil.errors import MeasurementError
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 LOSS = 4.0
+PAD_GROUPS = {"arm": ("x1.xarm",), "shunt": ("x1.ra", "x1.rc")}
 
 # F - 1 shares at 290 K, each resistor's 4kT/R times its squared transimpedance
 # to p2 (12.5 ohm from p1, 25 ohm from p2, 12.5 ohm across the series arm)
@@ -25,10 +29,14 @@ def read(folder):
     return noise.read_noise(folder / "noise.raw")
 
 
+def pad_figures(run):
+    return noise.bench_figures(run, None, groups=PAD_GROUPS)
+
+
 # ---------------------------------------------------------------- noise factor
 
 def test_pad_at_290_k(simulate):
-    figures = noise.figures(read(simulate("pad_noise_290")))
+    figures = pad_figures(read(simulate("pad_noise_290")))
 
     assert figures["noise_factor"] == pytest.approx(LOSS, rel=REL)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(LOSS), abs=1e-5)
@@ -39,7 +47,7 @@ def test_pad_at_290_k(simulate):
 def test_pad_at_27_c(simulate):
     # a matched attenuator at T has Te = (L - 1) T
     expected = 1 + (LOSS - 1) * 300.15 / 290
-    figures = noise.figures(read(simulate("pad_noise_300")))
+    figures = pad_figures(read(simulate("pad_noise_300")))
 
     assert figures["noise_factor"] == pytest.approx(expected, rel=REL)
     assert figures["nf_max_db"] == pytest.approx(10 * math.log10(expected), abs=1e-5)
@@ -49,12 +57,12 @@ def test_pad_at_27_c(simulate):
 def test_port_resistor_at_290_k(simulate, deck):
     run = read(simulate(deck))
 
-    assert noise.figures(run)["port_noise_temp_k"] == pytest.approx(290.0, rel=REL)
+    assert pad_figures(run)["port_noise_temp_k"] == pytest.approx(290.0, rel=REL)
     # with the source at T0, inoise gives the same F as the per-device sum
     np.testing.assert_allclose(run.direct_factor(), run.factor(), rtol=REL)
 
 
-# ---------------------------------------------------------------- budget
+# ---------------------------------------------------------------- budget by path
 
 @pytest.mark.parametrize("deck, scale", [("pad_noise_290", 1.0), ("pad_noise_300", 300.15 / 290)])
 def test_pad_shares(simulate, deck, scale):
@@ -71,23 +79,195 @@ def test_pad_shares(simulate, deck, scale):
     ({"arm": ("x1.xarm",), "pad": ("x1",)}, {"arm": 4 / 3, "pad": 5 / 3, "other": 0.0}),
     ({"input": ("x1.ra",), "rb2": ("x1.xarm.rb2",)}, {"input": 1 / 3, "rb2": 2 / 3, "other": 2.0}),
     ({"shunt": ("x1.ra", "x1.rc")}, {"shunt": 5 / 3, "other": 4 / 3}),
-    ({"partial": ("x1.r", "x1.xar")}, {"partial": 0.0, "other": 3.0}),
+    ({"partial": ("x1.r", "x1.xar", "x1.rc")}, {"partial": 4 / 3, "other": 5 / 3}),
 ], ids=["outer_first", "inner_first", "leaves", "two_prefixes", "partial_names"])
 def test_budget_groups(simulate, groups, expected):
-    shares = noise.budget(read(simulate("pad_noise_290")), groups=groups)
+    # these groups leave most of F - 1 in 'other' on purpose
+    shares = noise.budget(read(simulate("pad_noise_290")), groups=groups, other_limit=1.0)
 
     assert list(shares) == list(expected)
     assert shares == pytest.approx(expected, rel=REL, abs=1e-12)
     assert sum(shares.values()) == pytest.approx(LOSS - 1, rel=REL)
 
 
-def test_bench_groups_sum_to_f_minus_one(simulate):
-    figures = noise.figures(read(simulate("pad_noise_290")))
+# ---------------------------------------------------------------- budget by net
+
+# devices of the budget decks that the net groups must find
+MEMBERS = {
+    "budget_hier": {"m1": "xlna.xcore.xinput.m1", "m2": "xlna.xcore.xinput.m2",
+                    "iso_resistor": "xlna.xcore.xbias.ri"},
+    "budget_flat": {"m1": "xlna.xcore.m7", "m2": "xlna.xcore.m4", "iso_resistor": "xlna.xcore.r3"},
+}
+COILS = {"gate_coil": "xlna.xlg", "source_coil": "xlna.xls", "load_coil": "xlna.xld"}
+BENCH_GROUPS = ["gate_coil", "source_coil", "load_coil", "m1", "m2", "iso_resistor", "other"]
+
+
+def read_budget(folder):
+    return read(folder), noise.read_devices(folder / "devices.lst")
+
+
+def budget_figures(folder):
+    return noise.bench_figures(*read_budget(folder))
+
+
+def members_of(members, group):
+    return {path for path, found in members.items() if found == group}
+
+
+@pytest.mark.parametrize("deck", MEMBERS)
+def test_net_groups_find_their_devices(simulate, deck):
+    run, devices = read_budget(simulate(deck))
+    members = noise.assign(run.shares(), noise.DEFAULT_GROUPS, devices)
+
+    for group, path in MEMBERS[deck].items():
+        assert members_of(members, group) == {path}
+    for group, prefix in COILS.items():
+        assert members_of(members, group) == {prefix + ".rs"}
+    # the bias and the decoys, which share a net and often the kind with M1, M2 or R_iso
+    assert len(members_of(members, "other")) == 14
+
+
+def test_flat_core_gives_the_hierarchical_budget(simulate):
+    hierarchical = budget_figures(simulate("budget_hier"))
+    flat = budget_figures(simulate("budget_flat"))
+
+    assert list(flat) == list(hierarchical)
+    assert flat == pytest.approx(hierarchical, rel=1e-9)
+    assert min(hierarchical.values()) > 0
+
+
+def test_net_groups_match_path_groups(simulate):
+    run, devices = read_budget(simulate("budget_hier"))
+    by_path = {group: (MEMBERS["budget_hier"][group],) if group in MEMBERS["budget_hier"] else spec
+               for group, spec in noise.DEFAULT_GROUPS.items()}
+
+    shares = noise.budget(run, devices=devices)
+    assert list(shares) == BENCH_GROUPS
+    assert shares == pytest.approx(noise.budget(run, groups=by_path), rel=1e-12)
+    assert sum(shares.values()) == pytest.approx(noise.value_at(run.frequency, run.factor(), 2.44e9) - 1,
+                                                 rel=1e-12)
+
+
+def test_bench_figures_in_order(simulate):
+    figures = budget_figures(simulate("budget_hier"))
     shares = {name: value for name, value in figures.items() if name.startswith("nf_share_")}
 
-    assert list(shares)[-2:] == ["nf_share_other", "nf_share_sum"]
+    assert list(figures)[:4] == ["nf_max_db", "nf_db", "noise_factor", "port_noise_temp_k"]
+    assert list(shares) == [f"nf_share_{group}" for group in BENCH_GROUPS + ["sum"]]
     assert shares.pop("nf_share_sum") == pytest.approx(figures["noise_factor"] - 1, rel=1e-12)
     assert sum(shares.values()) == pytest.approx(figures["noise_factor"] - 1, rel=1e-12)
+
+
+@pytest.mark.parametrize("group, spec", [
+    ("m3", noise.Transistor("nmos", gate="gate", channel="drain")),
+    ("m1_pmos", noise.Transistor("pmos", gate="gate", channel="drain")),
+    ("iso_poly", noise.Resistor("rppd", nets=("gate", "source"))),
+    ("coil", ("xlna.xlx",)),
+])
+def test_group_without_device_fails(simulate, group, spec):
+    run, devices = read_budget(simulate("budget_hier"))
+
+    with pytest.raises(MeasurementError, match=f"group {group} finds no device"):
+        noise.budget(run, groups=noise.DEFAULT_GROUPS | {group: spec}, devices=devices)
+
+
+def test_other_over_bound_fails(simulate):
+    run, devices = read_budget(simulate("budget_hier"))
+    shares = noise.budget(run, devices=devices)
+    without_m2 = {group: spec for group, spec in noise.DEFAULT_GROUPS.items() if group != "m2"}
+
+    with pytest.raises(MeasurementError, match="'other' holds"):
+        noise.budget(run, groups=without_m2, devices=devices)
+    loose = noise.budget(run, groups=without_m2, devices=devices, other_limit=1.0)
+    assert loose["other"] == pytest.approx(shares["other"] + shares["m2"], rel=1e-12)
+
+    # the bound is a fraction of F - 1
+    fraction = shares["other"] / sum(shares.values())
+    noise.budget(run, devices=devices, other_limit=fraction * 1.001)
+    with pytest.raises(MeasurementError, match="'other' holds"):
+        noise.budget(run, devices=devices, other_limit=fraction * 0.999)
+
+
+def test_net_groups_need_listing(simulate):
+    with pytest.raises(MeasurementError, match="need the device listing"):
+        noise.budget(read(simulate("budget_hier")))
+
+
+def test_device_in_two_groups_fails(simulate):
+    run, devices = read_budget(simulate("budget_hier"))
+    groups = noise.DEFAULT_GROUPS | {"input": ("xlna.xcore.xinput.m1",)}
+
+    with pytest.raises(MeasurementError, match="falls in groups m1, input"):
+        noise.budget(run, groups=groups, devices=devices)
+
+
+# ---------------------------------------------------------------- device listing
+
+def test_listing_of_extracted_core():
+    devices = noise.read_devices(CASES / "budget_continued.lst")
+
+    assert sorted(devices) == ["r1", "vs1", "xlna.xcore.c1", "xlna.xcore.m4.nsg13_lv_nmos",
+                               "xlna.xcore.m9.nsg13_lv_pmos", "xlna.xcore.r2.nr1", "xlna.xlg.k12"]
+    nmos = devices["xlna.xcore.m4.nsg13_lv_nmos"]
+    assert (nmos.kind, nmos.nets) == ("nmos", ("source", "gate", "mid", "0"))
+    assert nmos.model == "xlna.xcore.m4:sg13g2_lv_nmos_psp"
+    rppd = devices["xlna.xcore.r2.nr1"]
+    assert (rppd.kind, rppd.nets) == ("rppd", ("filt", "0", "gate", "dt"))
+    pmos = devices["xlna.xcore.m9.nsg13_lv_pmos"]
+    assert (pmos.kind, pmos.nets) == ("pmos", ("vcas", "gate", "vdd", "vdd"))
+    assert (devices["xlna.xcore.c1"].kind, devices["xlna.xcore.c1"].model) == (None, "cmim_core")
+    assert (devices["r1"].nets, devices["r1"].model) == (("s1", "p1"), None)
+    assert devices["xlna.xlg.k12"].terminals == ()
+    assert devices["vs1"].nets == ("s1", "0")
+
+    assert noise.DEFAULT_GROUPS["m1"].matches(nmos)
+    assert not noise.DEFAULT_GROUPS["m2"].matches(nmos)
+    assert not noise.DEFAULT_GROUPS["m2"].matches(pmos)
+    assert noise.DEFAULT_GROUPS["iso_resistor"].matches(rppd)
+
+
+def test_listing_skips_title_card(simulate):
+    devices = noise.read_devices(simulate("budget_hier") / "devices.lst")
+
+    assert len(devices) == 31
+    assert not any(path.startswith("budget") for path in devices)
+    assert devices["xlna.xcore.xinput.m1"].nets == ("mid", "gate", "source", "0")
+    assert devices["xlna.xcore.xbias.ri"].kind == "rppd"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" xlna.xcore.xinput.mid xlna.gate xlna.source 0 nmos_rf w=200u l=0.5u", " xlna.xcore.xinput.mid",
+     "no terminals and model"),
+    (" : vs1", " vs1", "not a listing card"),
+    (": r1 s1 p1", ": xr1 s1 p1", "no terminal rule for device xr1"),
+    (": m.xlna.xcore.xinput.m1 ", ": *m.xlna.xcore.xinput.m1 ", "noise device xlna.xcore.xinput.m1"),
+    (": m.xlna.xcore.xinput.m2 ", ": m.xlna.xcore.xinput.m1 ", "lists device xlna.xcore.xinput.m1 twice"),
+    ("\tbudget", "budget", "does not start with a listing title"),
+], ids=["cut_card", "bare_line", "unexpanded", "missing_device", "twice", "no_title"])
+def test_garbled_listing_fails(copy_run, old, new, message):
+    listing = copy_run("budget_hier") / "devices.lst"
+    text = listing.read_text()
+    assert old in text
+    listing.write_text(text.replace(old, new))
+
+    with pytest.raises(MeasurementError, match=message):
+        noise.bench_figures(read(listing.parent), noise.read_devices(listing))
+
+
+def test_cut_missing_or_empty_listing_fails(copy_run):
+    listing = copy_run("budget_hier") / "devices.lst"
+    text = listing.read_text()
+    listing.write_text(text[:len(text) // 2])
+    with pytest.raises(MeasurementError, match="does not end with .end"):
+        noise.read_devices(listing)
+
+    listing.write_text("")
+    with pytest.raises(MeasurementError, match="listing title"):
+        noise.read_devices(listing)
+
+    listing.unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        noise.read_devices(listing)
 
 
 # ---------------------------------------------------------------- synthetic run
@@ -135,16 +315,28 @@ def test_unknown_port_fails(simulate):
 
 
 def test_post_noise(simulate, post):
-    folder = simulate("pad_noise_290")
+    folder = simulate("budget_hier")
+    expected = budget_figures(folder)
 
     result = post("noise", "--dir", folder)
     assert result.returncode == 0, result.stderr
-    assert result.figures["nf_max_db"] == pytest.approx(10 * math.log10(LOSS), abs=1e-5)
+    assert list(result.figures) == list(expected)
+    assert result.figures == pytest.approx(expected, rel=1e-5)
     assert result.figures["port_noise_temp_k"] == pytest.approx(290.0, rel=1e-5)
 
     result = post("noise", "--dir", folder, "--port", "r9")
     assert result.returncode != 0
     assert "r9" in result.stderr
+
+
+def test_post_noise_needs_listing(copy_run, post):
+    folder = copy_run("budget_hier")
+    (folder / "devices.lst").unlink()
+
+    result = post("noise", "--dir", folder)
+    assert result.returncode != 0
+    assert "devices.lst" in result.stderr
+    assert not result.figures
 
 
 def test_post_table(simulate, post):
