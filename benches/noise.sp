@@ -25,9 +25,12 @@ set num_threads=1
 listing e > devices.lst
 
 * bias point
+* The core current is read in the source coil, which stays outside the drawn core
 op
 let supply_ma = -i(vdd)*1e3
+let core_ma = @r.xlna.xls.r1[i]*1e3
 echo "supply_current_ma = $&supply_ma"
+echo "core_current_ma = $&core_ma"
 
 * noise with per-device summary
 noise v(p2) Vs1 lin 17 2.40G 2.48G 1

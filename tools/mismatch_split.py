@@ -69,7 +69,7 @@ Xld drain vdd 0 coil_load
 .control
 set num_threads=1
 save i(vdd) i(vsense)
-tran 5n 10u 0 20n
+tran 2n 10u 0 10n
 meas tran core_a avg i(vsense) from=8u to=10u
 meas tran supply_a avg i(vdd) from=8u to=10u
 let bias_a = -supply_a - core_a
