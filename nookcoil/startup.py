@@ -13,6 +13,10 @@ SETTLE_S = 2e-6
 FINAL_S = 20e-6
 DEAD_CORE_A = 1e-3
 DEAD_PCT = 100.0
+SETTLE_BAND = 0.02
+
+# A dead start reads longer than any run of the bench
+DEAD_US = 1000.0
 
 # A ramp counts as ended once the supply is within this share of its last value
 RAMP_TOLERANCE = 1e-4
@@ -51,6 +55,17 @@ class Run:
         core = float(np.interp(moment, self.time, self.core))
         vdd = float(np.interp(moment, self.time, self.vdd))
         return Reading(core, supply - core, supply, vdd)
+
+    def window(self, begin, end):
+        """Samples from begin to end, with both ends interpolated."""
+        if not self.time[0] <= begin < end <= self.time[-1]:
+            raise MeasurementError(
+                f"window {begin * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
+        inner = (self.time > begin) & (self.time < end)
+        time = np.concatenate([[begin], self.time[inner], [end]])
+        supply = np.interp(time, self.time, self.supply)
+        core = np.interp(time, self.time, self.core)
+        return time, core, supply - core
 
     def ramp_end(self):
         level = self.vdd[-1]
@@ -108,6 +123,33 @@ def settle_error(reading, final):
     return max(_ratio_error(reading.core, final.core), _ratio_error(reading.bias, final.bias))
 
 
+def _entry(time, values, final):
+    """Time at which values enter the band around final for good, or None if they end outside."""
+    half_width = SETTLE_BAND * abs(final)
+    outside = np.abs(values - final) > half_width
+    if outside[-1]:
+        return None
+    last = np.nonzero(outside)[0]
+    if last.size == 0:
+        return float(time[0])
+    index = last[-1] + 1
+    edge = final + np.copysign(half_width, values[index - 1] - final)
+    return _crossing(time, values, index, edge)
+
+
+def settle_time(run, begin, end, final):
+    """Microseconds after begin until core and bias current both stay within 2 % of final."""
+    if final.core < DEAD_CORE_A:
+        return DEAD_US
+    if final.bias <= 0:
+        raise MeasurementError(f"final bias current is {final.bias:.4g} A")
+    time, core, bias = run.window(begin, end)
+    entries = [_entry(time, core, final.core), _entry(time, bias, final.bias)]
+    if None in entries:
+        return DEAD_US
+    return (max(entries) - begin) * 1e6
+
+
 # ---------------------------------------------------------------- figures
 
 def sequence_figures(run):
@@ -124,11 +166,13 @@ def sequence_figures(run):
     again = run.at(rise + SETTLE_S)
     return {
         "settle_error_pct": settle_error(settled, final),
+        "settle_time_us": settle_time(run, start, start + FINAL_S, final),
         "power_mw": final.vdd * final.supply * 1e3,
         "core_current_ma": final.core * 1e3,
         "bias_current_ma": final.bias * 1e3,
         "off_current_ua": off.supply * 1e6,
         "enable_settle_error_pct": settle_error(again, final),
+        "enable_settle_time_us": settle_time(run, rise, run.time[-1], final),
     }, final
 
 

@@ -17,8 +17,13 @@ STOP = 28e-6
 SLOW_RAMP = 1e-3
 SLOW_STOP = 1.025e-3
 
-NAMES = ["settle_error_pct", "power_mw", "core_current_ma", "bias_current_ma",
-         "off_current_ua", "enable_settle_error_pct", "slow_ramp_error_pct"]
+NAMES = ["settle_error_pct", "settle_time_us", "power_mw", "core_current_ma",
+         "bias_current_ma", "off_current_ua", "enable_settle_error_pct",
+         "enable_settle_time_us", "slow_ramp_error_pct"]
+CORE = 3.2e-3
+BIAS = 0.33e-3
+# en crosses half supply halfway up its edge
+RISE_CROSSING = RISE + EDGE / 2
 
 
 # ---------------------------------------------------------------- waveforms
@@ -52,6 +57,41 @@ def sequence(settled=(3.2e-3, 0.33e-3), final=(3.2e-3, 0.33e-3), again=(3.2e-3, 
         core = steps(time, RAMP, [(RAMP, settled[0]), (RAMP + 3e-6, final[0])])
         bias = steps(time, RAMP, [(RAMP, settled[1]), (RAMP + 3e-6, final[1])])
     return time, vdd, enable, core + bias, core
+
+
+def shaped(core_shape, bias_shape, step=10e-9):
+    """Currents of the 100 ns ramp run as shares of the final values over time.
+
+    Each shape maps the time since the ramp's end, and later since en crosses half
+    supply, to a share of its final value.
+    """
+    time = np.unique(np.concatenate([np.arange(0, STOP, step), [STOP, RAMP, RISE_CROSSING,
+                                     FALL, FALL + EDGE, RISE, RISE + EDGE]]))
+    vdd = np.interp(time, [0, RAMP, STOP], [0, VDD, VDD])
+    enable = np.interp(time, [0, RAMP, FALL, FALL + EDGE, RISE, RISE + EDGE, STOP],
+                       [0, VDD, VDD, 0, 0, VDD, VDD])
+    first = (time >= RAMP) & (time < FALL)
+    again = time >= RISE_CROSSING
+    core = np.zeros_like(time)
+    bias = np.zeros_like(time)
+    core[first] = CORE * core_shape(time[first] - RAMP)
+    bias[first] = BIAS * bias_shape(time[first] - RAMP)
+    core[again] = CORE * core_shape(time[again] - RISE_CROSSING)
+    bias[again] = BIAS * bias_shape(time[again] - RISE_CROSSING)
+    bias[(time >= FALL) & ~again] = 50e-9
+    return time, vdd, enable, core + bias, core
+
+
+def first_order(tau):
+    return lambda since: 1 - np.exp(-since / tau)
+
+
+def late(delay):
+    return lambda since: np.where(since >= delay, 1.0, 0.5)
+
+
+def flat(since):
+    return np.ones_like(since)
 
 
 def slow(core=3.2e-3, bias=0.33e-3):
@@ -103,6 +143,10 @@ def test_known_answer():
     assert values["enable_settle_error_pct"] == pytest.approx(3.0, rel=1e-9)
     assert values["slow_ramp_error_pct"] == pytest.approx(1.0, rel=1e-9)
 
+    # the core steps into the band one sample before 3 us, bias stays 3 % off after en
+    assert values["settle_time_us"] == pytest.approx(3.0, abs=0.01)
+    assert values["enable_settle_time_us"] == startup.DEAD_US
+
 
 @pytest.mark.parametrize("settled, expected", [
     ((3.2e-3 * 0.96, 0.33e-3 * 0.99), 4.0),
@@ -114,6 +158,65 @@ def test_worse_of_core_and_bias(settled, expected):
     assert values["enable_settle_error_pct"] == pytest.approx(expected, rel=1e-9)
 
 
+# ---------------------------------------------------------------- settle time
+
+# 2 % of the final value is reached ln(50) time constants after a first-order start
+LN_50 = np.log(50)
+
+
+@pytest.mark.parametrize("core_tau, bias_tau", [(200e-9, 80e-9), (80e-9, 200e-9)])
+def test_first_order_settle_time(core_tau, bias_tau):
+    values = evaluate(shaped(first_order(core_tau), first_order(bias_tau)), slow())
+    expected = 200e-9 * LN_50 * 1e6
+    assert values["settle_time_us"] == pytest.approx(expected, abs=0.002)
+    assert values["enable_settle_time_us"] == pytest.approx(expected, abs=0.002)
+
+
+def test_settle_time_on_fine_steps():
+    values = evaluate(shaped(first_order(150e-9), flat, step=1e-9), slow())
+    assert values["settle_time_us"] == pytest.approx(0.15 * LN_50, abs=2e-4)
+    assert values["enable_settle_time_us"] == pytest.approx(0.15 * LN_50, abs=2e-4)
+
+
+@pytest.mark.parametrize("core_delay, bias_delay", [(1.5e-6, 0.4e-6), (0.4e-6, 1.5e-6)])
+def test_late_edge_reads_late(core_delay, bias_delay):
+    values = evaluate(shaped(late(core_delay), late(bias_delay)), slow())
+    assert values["settle_time_us"] == pytest.approx(1.5, abs=0.01)
+    assert values["enable_settle_time_us"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_undershoot_and_return_reads_the_return():
+    def dip(since):
+        return np.where((since > 0.3e-6) & (since < 0.7e-6), 0.9, 1.0)
+
+    values = evaluate(shaped(dip, flat), slow())
+    assert values["settle_time_us"] == pytest.approx(0.7, abs=0.01)
+    assert values["enable_settle_time_us"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_never_settling_reads_long():
+    def wobble(since):
+        return 1 + 0.05 * np.sin(2 * np.pi * since / 0.3e-6)
+
+    values = evaluate(shaped(wobble, flat), slow())
+    assert values["settle_time_us"] > 19.9
+    assert values["enable_settle_time_us"] > 2.4
+
+
+def test_never_within_band_after_en_is_dead():
+    time, vdd, enable, supply, core = shaped(flat, flat)
+    short = (time >= RISE_CROSSING) * 0.05 * CORE
+    values = evaluate((time, vdd, enable, supply - short, core - short), slow())
+    assert values["settle_time_us"] == 0.0
+    assert values["enable_settle_time_us"] == startup.DEAD_US
+
+
+def test_settled_at_the_ramp_reads_zero():
+    values = evaluate(shaped(flat, flat), slow())
+    assert values["settle_time_us"] == 0.0
+    assert values["enable_settle_time_us"] == 0.0
+
+
 # ---------------------------------------------------------------- dead bias
 
 def test_dead_final_reads_full_error():
@@ -123,12 +226,16 @@ def test_dead_final_reads_full_error():
     assert values["settle_error_pct"] == startup.DEAD_PCT
     assert values["enable_settle_error_pct"] == startup.DEAD_PCT
     assert values["slow_ramp_error_pct"] == startup.DEAD_PCT
+    assert values["settle_time_us"] == startup.DEAD_US
+    assert values["enable_settle_time_us"] == startup.DEAD_US
 
 
 def test_dead_after_toggle_reads_full_error():
     values = evaluate(sequence(again=(1e-9, 20e-9)), slow())
     assert values["settle_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["settle_time_us"] == 0.0
     assert values["enable_settle_error_pct"] == startup.DEAD_PCT
+    assert values["enable_settle_time_us"] == startup.DEAD_US
 
 
 def test_dead_after_slow_ramp_reads_full_error():
