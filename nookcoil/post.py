@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookcoil import coil, noise, sparams, startup, tone
+from nookcoil import coil, loop, noise, sparams, startup, tone
 from nookcoil.band import value_at
 from nookcoil.errors import MeasurementError
 
@@ -69,6 +69,11 @@ def post_startup(arguments):
     print_figures(startup.figures(folder / "startup.raw", folder / "slowramp.raw"))
 
 
+def post_loop(arguments):
+    folder = run_folder(arguments.dir)
+    print_figures(loop.figures(loop.read_step(folder / "loop.raw")))
+
+
 def post_table(arguments):
     network = sparams.read_two_port(Path(arguments.sparams_dir) / "sp1.raw",
                                     Path(arguments.sparams_dir) / "sp2.raw")
@@ -117,6 +122,9 @@ def parser():
 
     command = commands.add_parser("startup", help="startup.raw and slowramp.raw")
     command.set_defaults(action=post_startup)
+
+    command = commands.add_parser("loop", help="loop.raw")
+    command.set_defaults(action=post_loop)
 
     for command in commands.choices.values():
         command.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
