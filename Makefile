@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test pytest signoff venv clean
+.PHONY: typ corners crossings test pytest signoff venv clean
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.done
@@ -24,6 +24,13 @@ typ: venv
 	$(PYTHON) -m nookcoil.post table \
 	  build/signoff/lna.sim.sparams/spec/sparams/tt \
 	  build/signoff/lna.sim.noise/spec/noise/tt
+
+# ---------------------------------------------------------------- corners
+corners: venv
+	$(PYTHON) -m nookcoil.corners corners
+
+crossings: venv
+	$(PYTHON) -m nookcoil.corners crossings
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff
