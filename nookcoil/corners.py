@@ -460,7 +460,7 @@ def corners_page(config, runs, origin, samples_text, page=CORNERS_PAGE):
                        f"{samples_text} The least, greatest, mean and sigma over the samples stand under "
                        "the figure they belong to, in the column of the corner where the samples were run.")
     lines += table + [""]
-    lines += section(3, "Rows reported missed")
+    lines += section(3, "Rows missed")
     lines += missed_text(config, runs)
     return lines, table
 
@@ -499,17 +499,33 @@ def corners_table(config, runs):
     return simple_table(["Figure", *corners], rows)
 
 
+def stated(row, corner):
+    """Whether the row is stated at the corner."""
+    return not row.get("corners") or corner in row["corners"]
+
+
 def missed_text(config, runs):
     rows = {row["name"]: row for row in config.rows}
     missed = [(name, run.corner, text) for run in runs for name, (status, text) in run.verdicts.items()
               if status == "missed"]
-    if not missed:
-        return ["signoff sim reported no row missed in these runs.", ""]
-    lines = paragraph("Each run gives every row the corner of the run, so rows stated at tt alone are judged at "
-                      "the other corners too. signoff sim reported the rows below missed.")
-    table = simple_table(["Row", "Corner", "Stated at", "signoff sim"],
-                         [[name, corner, stated_at(rows[name]), text] for name, corner, text in missed])
-    return lines + table + [""]
+    judged = [miss for miss in missed if stated(rows[miss[0]], miss[1])]
+    outside = [miss for miss in missed if not stated(rows[miss[0]], miss[1])]
+    lines = []
+    if judged:
+        lines += paragraph("signoff sim reported the rows below missed at corners where they are stated.")
+        lines += simple_table(["Row", "Corner", "Stated at", "signoff sim"],
+                              [[name, corner, stated_at(rows[name]), text] for name, corner, text in judged])
+        lines += [""]
+    else:
+        lines += ["signoff sim reported no row missed at a corner where the row is stated.", ""]
+    if outside:
+        lines += paragraph("Each run gives every row the corner of the run, so rows stated at tt alone are "
+                           "judged at the other corners too. Those readings, below, are outside the rows' "
+                           "corners and are not misses of the specification.")
+        lines += simple_table(["Row", "Corner", "Stated at", "signoff sim"],
+                              [[name, corner, stated_at(rows[name]), text] for name, corner, text in outside])
+        lines += [""]
+    return lines
 
 
 def make_corners(arguments):
@@ -554,9 +570,8 @@ def crossings_page(config, runs, origin, page=CROSSINGS_PAGE):
     lines += figures + [""]
     lines += section(3, "Rows")
     lines += paragraph("The table below gives the status that signoff sim printed for each row at each crossing, "
-                       "with the figure that the row judges. Each run gives every row the corner of the run, "
-                       "so rows stated at tt alone are judged at the crossings too. Mismatch rows are not run "
-                       "at the crossings, "
+                       "with the figure that the row judges. A row stated at tt alone is read at the "
+                       "crossings but not judged there (read). Mismatch rows are not run at the crossings, "
                        "and a row whose bench is not built yet has no value.")
     lines += rows + [""]
     if missed:
@@ -591,6 +606,9 @@ def verdict_table(config, runs, crossings):
                     raise MeasurementError(f"row {row['name']} has no verdict or no {figure} at {corner}")
                 status, _ = found[(corner, row["name"])]
                 value = values[(corner, figure)]
+                if not stated(row, corner):
+                    cells.append(f"read {number(value)}")
+                    continue
                 cells.append(f"{status} {number(value)}")
                 if status == "missed":
                     missed.append((row["name"], corner))

@@ -189,6 +189,41 @@ def test_verdict_table_records_a_miss(config):
     assert "not run" in text and "no bench" in text
 
 
+def with_typical_row(config):
+    row = {"name": "k_typical", "figure": "sparams.k_min", "min": 1, "corners": ["tt"]}
+    return corners.Config(config.path, config.name, config.benches, [*config.rows, row],
+                          config.corners, config.own_corners)
+
+
+def test_row_outside_its_corners_is_read_not_missed(config):
+    run = corners.Run("sparams", "ss_bcs_hot", 0, {"supply_current_ma": 3.1, "s21_db": 13.5, "k_min": 0.8},
+                      verdicts={"s21": ("met", "13.5 dB"), "k": ("missed", "0.8"),
+                                "k_typical": ("missed", "0.8")})
+    table, missed = corners.verdict_table(with_typical_row(config), [run], ["ss_bcs_hot"])
+    text = "\n".join(table)
+
+    assert missed == [("k", "ss_bcs_hot")]
+    assert "read 0.8" in text and "missed 0.8" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_missed_text_keeps_stated_misses_apart(config, order):
+    runs = [corners.Run("sparams", "tt", 0, {}, verdicts={"k_typical": ("missed", "0.7 at tt")}),
+            corners.Run("sparams", "ss_hot", 0, {}, verdicts={"k_typical": ("missed", "0.9 at ss_hot")})]
+    text = "\n".join(corners.missed_text(with_typical_row(config), runs[::order]))
+    stated, _, outside = text.partition("Each run gives")
+
+    assert "0.7 at tt" in stated and "0.9 at ss_hot" not in stated
+    assert "0.9 at ss_hot" in outside
+
+
+def test_missed_text_without_misses(config):
+    run = corners.Run("sparams", "tt", 0, {}, verdicts={"k": ("met", "4.2")})
+    text = "\n".join(corners.missed_text(config, [run]))
+
+    assert "no row missed" in text and "Each run gives" not in text
+
+
 def test_header_names_the_run():
     clean = "\n".join(corners.header("doc/corners.rst", "figures by corner", "corners", "corners",
                                      ("8b22c59", False, "2026-12-24")))
