@@ -87,8 +87,9 @@ come from the signoff runs named in the README's results section.
      - The replica mirror sees its own Vgs as Vds while M1 sees 0.40 V at
        ss_cold, so the core runs 16 % low there and 9 % high at ff_cold.
      - medium
-     - M_B sits under a replica of M2 with its gate at vcas. M1 carries 15.6
-       to 15.8 times M_B's current at the four corners.
+     - M_B sits under a replica of M2 with its gate at vcas. In the first
+       release M1 carried 15.6 to 15.8 times M_B's current at the four
+       corners. The replica is 1:8 since case 9.
      - startup bench (core and bias current printed at every corner), rows
        s21_mismatch and nf_mismatch
 
@@ -167,3 +168,87 @@ are written up in the design notes.
      - The pmos mirror was doubled in width, which leaves 0.15 V across MP3
        at ss_cold.
      - startup bench, core current at ss_cold
+
+4 Review of the first release
+=============================
+
+The landed first release was read block by block and its benches were rerun
+one corner at a time with ``signoff sim``. The cases below were seen in those
+runs or found by reading the design. Cases 14 and 15 come from a reading of
+the plan for the drawn core, and concern parts built here. Figures in the fix
+column name their runs in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Over 16 mismatch samples at tt the core current spans 3.00 to 3.79 mA
+       (sigma 7.7 %), and S21 spans 15.03 to 15.89 dB.
+     - medium
+     - The dominant pair, found by runs with mismatch in one device group at
+       a time, was M1 against M_B. M1 is eight units, M_B four units at 1:8,
+       and the reference pair is 2 um long (design note 9). The core current
+       spans 3.06 to 3.35 mA, sigma 2.5 %.
+     - startup bench, rows core_current_spread at tt and startup_mismatch,
+       enable_settle_mismatch and slow_ramp_mismatch at tt and ss_cold, 16
+       samples each; rows s21_mismatch and nf_mismatch
+   * - 10
+     - The replica stack of bias_gate is a feedback loop whose stability only
+       the start-up transient showed. A marginal loop can settle after a
+       100 ns ramp and still ring on a small disturbance.
+     - medium
+     - A 30 mV vdd step with a 4 ns edge reaches the loop through vcas on the
+       real core. The bench reads overshoot and ringing of the core current
+       against the settled change, with a floor on that change. The return
+       ratio on the schematic gives a phase margin of 67 to 82 degrees
+       (design note 10).
+     - loop bench, rows loop_step, loop_overshoot and loop_ringing at every
+       corner; ``tools/bias_study.py loop-gain`` (schematic only)
+   * - 11
+     - At ss_cold the 2 us reading is 4e-5 % off, which hides how long the
+       start-up takes.
+     - low
+     - The startup bench prints settle_time_us and enable_settle_time_us, the
+       time to within 2 % after the ramp and after en rises.
+     - startup bench, printed at every corner
+   * - 12
+     - The load coil returns its RF current through vdd and the source coil
+       through vss, while the benches hold both ideal.
+     - medium
+     - The package bench adds a 1 nH, 0.5 ohm bond wire on vdd. It moves S21
+       by 0.43 dB at most and leaves K at 2.86 or more, so no decoupling was
+       added. Ground return and pad capacitance were run once (design note
+       12).
+     - package bench, rows package_s21, package_s11, package_k and
+       package_delta at every corner
+   * - 13
+     - coil_stack.spice was included by two coil files, so every run warned
+       of a redefined subcircuit, and a real redefinition would go unseen.
+     - low
+     - lna.spice and the coils bench include it once, and the cell list of
+       lna.toml names the leaf cells only.
+     - every bench's log
+   * - 14
+     - The noise budget grouped devices by schematic path, so on a flat,
+       renumbered extracted core M1, M2 and R_iso would fall into "other"
+       while the shares still add up.
+     - high
+     - M1, M2 and R_iso are found by their terminal nets in ngspice's
+       expanded listing. The budget fails when a named group finds no device
+       or "other" holds more than 5 % of F - 1.
+     - noise bench; tests of a hierarchical and a flat, renumbered netlist
+       in tests/test_noise.py
+   * - 15
+     - A stability figure taken from a probe in a copy of the loop, or from a
+       source on node x, never sees the extracted loop and reads 0 %.
+     - high
+     - The gating bench excites the core through vdd only. The return ratio
+       of the copy is kept as a schematic design figure.
+     - loop bench, row loop_step
+

@@ -27,7 +27,7 @@ MIN_STEP_V = 5e-3
 EDGE_SHARE = 0.01
 BAND_SHARE = 0.01
 
-# The floor sits well under the smallest settled change of the schematic (1.31 % at
+# The floor sits well under the smallest settled change of the schematic (1.14 % at
 # ff_cold in signoff sim of the loop bench) and far above the numerical noise, which
 # moved the core current by about 1e-9 of itself when the step did not reach the core.
 FLOOR_PCT = 0.2

@@ -33,9 +33,9 @@ The blocks are hand-written SPICE subcircuits in circuit/, one block a file.
 
 | Block | Ports | Contents |
 |---|---|---|
-| lna_input | gate source drain vcas vss | input device M1, cascode M2, gate-source cap_cmim |
+| lna_input | gate source drain vcas vss | input device M1 in eight units, cascode M2, gate-source cap_cmim |
 | bias_ref | iout en vdd vss | beta-multiplier reference with rppd, start-up, enable gating |
-| bias_gate | iin gate vcas en vdd vss | 1:16 replica of M1 under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
+| bias_gate | iin gate vcas en vdd vss | 1:8 replica of M1 in four units under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
 | lna_load | drain vdd vss | tank capacitor of the tuned load |
 | lna_match | drain rf_out vss | series and shunt cap_cmim of the output L-section |
 | coil_gate, coil_source, coil_load | a b sub | stacked-spiral equivalent circuits (coil_stack is the shared four-layer netlist) |
@@ -109,6 +109,17 @@ make test    # pytest, then signoff run on each configuration in signoff/, then 
 Both create a Python virtual environment in .venv from requirements.txt.
 .ci/run installs the system packages and runs `make test`.
 
+Longer runs stay outside CI and write their records to doc/.
+
+```
+make corners    # every bench at the four corners and the 16-seed mismatch runs, doc/corners.rst
+make crossings  # every bench once at ss with bcs passives and ff with wcs passives, doc/crossings.rst
+```
+
+`tools/bias_study.py` holds two design runs of the gate bias on the schematic:
+the core current's spread with mismatch in one device group at a time
+(`mismatch`), and the return ratio of the replica loop (`loop-gain`).
+
 `signoff` is the project's sign-off tool, and the project needs it. It runs the
 benches at the corners of signoff/lna.limits.toml and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -119,11 +130,13 @@ means that everything that failed is on the pending list, signoff/pending.
 | Path | Contents |
 |---|---|
 | circuit/ | the blocks and coils, hand-written SPICE |
-| benches/ | sparams, noise, tone, startup and coils benches (plain ngspice decks) |
-| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain, coil L and Q |
+| benches/ | sparams, noise, tone, startup, package, loop and coils benches (plain ngspice decks) |
+| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain, start-up and loop step, coil L and Q, the corners and crossings pages |
+| tools/ | design runs of the gate bias on the schematic |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
-| doc/ | design review table, design notes, attempt records |
+| signoff/ | lna.toml, the locked lna.limits.toml and lna_core.limits.toml, and the pending list |
+| crossings/ | lna_crossings.toml, lna.toml with the crossing corners, outside CI |
+| doc/ | design review table, design notes, generated corners and crossings pages |
 
 The measurement code reads ngspice raw files with spicelib's RawRead. The
 specification names numpy, scipy, scikit-rf and pytest but no raw-file reader,
