@@ -8,7 +8,7 @@ import numpy as np
 
 from nookcoil.errors import MeasurementError
 from nookcoil.raw import read_raw
-from nookcoil.startup import DEAD_CORE_A
+from nookcoil.startup import DEAD_CORE_A, checked_waveforms
 
 # windows
 BEFORE_S = 50e-9
@@ -45,16 +45,7 @@ class Step:
     core: np.ndarray
 
     def __post_init__(self):
-        arrays = [np.asarray(values, dtype=float).real for values in (self.time, self.vdd, self.core)]
-        if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1:
-            raise MeasurementError("waveforms differ in length")
-        if arrays[0].size < 3:
-            raise MeasurementError("waveforms hold fewer than three points")
-        if not all(np.all(np.isfinite(values)) for values in arrays):
-            raise MeasurementError("waveforms hold NaN or infinite values")
-        if np.any(np.diff(arrays[0]) <= 0):
-            raise MeasurementError("time is not strictly rising")
-        self.time, self.vdd, self.core = arrays
+        self.time, self.vdd, self.core = checked_waveforms(self.time, self.vdd, self.core)
 
     def edge(self):
         """Start and end of the supply step, and its size in volts."""

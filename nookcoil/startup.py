@@ -22,6 +22,20 @@ DEAD_US = 1000.0
 RAMP_TOLERANCE = 1e-4
 
 
+def checked_waveforms(time, *waveforms):
+    """Real float arrays of one transient, time first, or MeasurementError."""
+    arrays = [np.asarray(values, dtype=float).real for values in (time, *waveforms)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1:
+        raise MeasurementError("waveforms differ in length")
+    if arrays[0].size < 3:
+        raise MeasurementError("waveforms hold fewer than three points")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise MeasurementError("waveforms hold NaN or infinite values")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise MeasurementError("time is not strictly rising")
+    return arrays
+
+
 @dataclass
 class Run:
     """One transient of the startup bench, with currents as the supply delivers them."""
@@ -33,17 +47,8 @@ class Run:
     core: np.ndarray
 
     def __post_init__(self):
-        arrays = [np.asarray(values, dtype=float).real
-                  for values in (self.time, self.vdd, self.enable, self.supply, self.core)]
-        if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1:
-            raise MeasurementError("waveforms differ in length")
-        if arrays[0].size < 3:
-            raise MeasurementError("waveforms hold fewer than three points")
-        if not all(np.all(np.isfinite(values)) for values in arrays):
-            raise MeasurementError("waveforms hold NaN or infinite values")
-        if np.any(np.diff(arrays[0]) <= 0):
-            raise MeasurementError("time is not strictly rising")
-        self.time, self.vdd, self.enable, self.supply, self.core = arrays
+        self.time, self.vdd, self.enable, self.supply, self.core = checked_waveforms(
+            self.time, self.vdd, self.enable, self.supply, self.core)
 
     def at(self, moment):
         """(core, bias, supply, vdd) at a moment inside the run."""
