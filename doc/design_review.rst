@@ -31,16 +31,16 @@ come from the signoff runs named in the README's results section.
      - high
      - The gain rests on gm. M1 is 192 um wide at about 3.2 mA (gm 33.6 mS at
        ss_hot), the source coil is 0.47 nH and the load coil 6.0 nH. S21 is
-       13.8 dB at ss_hot.
+       13.6 dB at ss_hot.
      - sparams bench, rows s21, s21_typical and s21_mismatch
    * - 2
      - The bias chain (reference at 1 us, then 250 ns and 150 ns poles) leaves
        the gate 18 to 28 mV short 2 us after the ramp at ss_cold, so the core
        current is 12 to 30 % low.
      - high
-     - The mirror filter is 15 ns and R_iso (Cin + Cgs) is 54 ns. The gate is
-       within 1.5 mV of its final value 0.84 us after the ramp at ss_cold, so
-       the fallback start-up switch was not needed.
+     - The mirror filter is 15 ns and R_iso (Cin + Cgs) is 54 ns. The core
+       and bias currents are within 2 % of their final values 0.83 us after
+       the ramp at ss_cold, so the fallback start-up switch was not needed.
      - startup bench, row startup
    * - 3
      - A settle figure taken at the end of the run compares two unsettled
@@ -56,7 +56,7 @@ come from the signoff runs named in the README's results section.
        at ff_cold against a Vth2 of about 0.52 V.
      - medium
      - The L-section presents about 220 ohm at the drain. The gain at -22 dBm
-       is 0.06 dB under S21 at ff_cold and 0.20 dB under it at ff, 85 C,
+       is 0.05 dB under S21 at ff_cold and 0.20 dB under it at ff, 85 C,
        1.08 V.
      - tone bench, row compression; crossing run ff, 85 C, 1.08 V (see the
        design notes)
@@ -66,7 +66,7 @@ come from the signoff runs named in the README's results section.
      - medium
      - en low also pulls vcas to vss, so two off devices are stacked. vcas is
        held at AC ground by a 2.5 pF cap_cmim while on. The off current is
-       0.51 uA at ff, 85 C, 1.32 V.
+       0.65 uA at ff, 85 C, 1.32 V.
      - startup bench, row off_current; crossing run ff, 85 C, 1.32 V
    * - 6
      - Coils tuned to exactly Q = 10 and 4 sit on the locked bound, so a

@@ -50,51 +50,75 @@ and on every rise of en.
 ## 2 Results
 
 The table below gives the figures of the final `signoff run signoff/lna.toml`
-(run at commit 274de6c on 2026-12-24, SIGNOFF OPEN). Every figure is from the schematic with junction areas and
-estimated wire loads. The core is not drawn yet, so no figure is extracted.
+(run by .ci/run on a clean clone of commit 2b408a4 on 2026-12-24, SIGNOFF OPEN).
+Every figure is from the schematic with junction areas and estimated wire
+loads. The core is not drawn yet, so no figure is extracted.
 
 Each figure is the row's value at the corner named in the column head. The
 corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold
-(1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+(1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). Rows marked own are the
+project's rows beside the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 12 or more | 15.29 | 13.80 | 14.58 | 16.89 |
-| S21 over 16 mismatch samples at tt (dB) | 12 or more | 15.03 to 15.89 | | | |
-| S11 over 2.40 to 2.48 GHz (dB) | -8 or less | -17.10 | -18.68 | -14.41 | -15.17 |
-| NF over 2.40 to 2.48 GHz (dB) | 4.0 or less (3.0 stretch at tt) | 1.80 | 2.35 | 1.33 | 1.24 |
-| NF over 16 mismatch samples at tt (dB) | 4.0 or less | 1.75 to 1.83 | | | |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 4.40 | 5.93 | 4.90 | 3.29 |
-| \|delta\|, greatest over 0.1 to 10 GHz | below 1 | 0.9926 | 0.9929 | 0.9931 | 0.9922 |
-| gain at -22 dBm less S21 (dB) | within 1 | -0.027 | -0.045 | 0.029 | -0.057 |
-| settling 2 us after a 100 ns ramp (%) | 2 or less | 1.3e-7 | 6.9e-6 | 4.0e-5 | 8.2e-8 |
-| power (mW) | 9 or less at tt | 4.24 | 3.77 | 2.23 | 4.53 |
+| S21 at 2.44 GHz (dB) | 12 or more | 14.98 | 13.59 | 14.23 | 16.46 |
+| S21 over 16 mismatch samples at tt (dB) | 12 or more | 14.79 to 15.16 | | | |
+| S11 over 2.40 to 2.48 GHz (dB) | -8 or less | -19.92 | -22.54 | -14.00 | -16.45 |
+| NF over 2.40 to 2.48 GHz (dB) | 4.0 or less (3.0 stretch at tt) | 1.82 | 2.37 | 1.36 | 1.25 |
+| NF over 16 mismatch samples at tt (dB) | 4.0 or less | 1.80 to 1.83 | | | |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 4.35 | 5.80 | 4.84 | 3.28 |
+| \|delta\|, greatest over 0.1 to 10 GHz | below 1 | 0.9927 | 0.9930 | 0.9931 | 0.9923 |
+| gain at -22 dBm less S21 (dB) | within 1 | -0.029 | -0.050 | 0.025 | -0.048 |
+| settling 2 us after a 100 ns ramp (%) | 2 or less | 5.6e-8 | 5.3e-6 | 2.3e-5 | 2.4e-7 |
+| settling over 16 mismatch samples (%), own | 2 or less | 1.1e-8 to 3.1e-5 at tt and ss_cold | | | |
+| power (mW) | 9 or less at tt | 4.47 | | | |
 | gate coil Q at 2.44 GHz | 10 or less at tt | 9.77 | | | |
 | source coil Q at 2.44 GHz | 10 or less at tt | 9.75 | | | |
 | load coil Q at 2.44 GHz | 4 or less at tt | 3.87 | | | |
-| settling 2 us after en rises again (%) | 2 or less (own row) | 1.4e-7 | 1.0e-5 | 4.9e-5 | 4.1e-8 |
-| off current, en low (uA) | 1 or less (own row) | 0.014 | 0.037 | 0.001 | 0.005 |
-| core current 20 us after a 1 ms ramp, error (%) | 2 or less (own row) | 1.3e-7 | 2.9e-7 | 2.1e-7 | 3.0e-7 |
-| core current (mA) | | 3.20 | 3.16 | 1.87 | 3.11 |
-| bias current (mA) | | 0.33 | 0.33 | 0.19 | 0.32 |
+| settling 2 us after en rises again (%), own | 2 or less | 8.5e-8 | 7.5e-6 | 3.2e-5 | 2.0e-7 |
+| off current, en low (uA), own | 1 or less | 0.021 | 0.062 | 0.002 | 0.005 |
+| core current 20 us after a 1 ms ramp, error (%), own | 2 or less | 1.9e-7 | 1.7e-7 | 4.0e-7 | 5.5e-7 |
+| core current sigma over mean, 16 samples at tt, own | 0.04 or less | 0.0249 | | | |
+| S21 with a 1 nH, 0.5 ohm bond wire on vdd (dB), own | 12 or more | 15.40 | 14.02 | 14.48 | 16.89 |
+| S11 with the bond wire (dB), own | -8 or less | -23.18 | -23.81 | -14.90 | -20.61 |
+| K with the bond wire, own | above 1 | 3.68 | 4.83 | 4.07 | 2.86 |
+| \|delta\| with the bond wire, own | below 1 | 0.9927 | 0.9930 | 0.9931 | 0.9923 |
+| core current change after a 30 mV vdd step (%), own | 0.2 or more | 1.26 | 1.53 | 1.95 | 1.14 |
+| loop overshoot after the step (% of the change), own | 10 or less | 5.0e-5 | 3.2e-4 | 2.2e-4 | 2.8e-6 |
+| loop ringing, ratio of successive peaks, own | 0.3 or less | 0 | 0 | 0 | 0 |
 
-Power at the corners other than tt is printed by the startup bench and judged
-only at tt. The model rows (S21 of the model against the transistors, IIP3)
-are not measured, because the model is not built yet, and stand in
+The startup bench prints the figures below at every corner, with no row. The
+settle times are the time to within 2 % of the final core and bias currents.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| core current (mA) | 3.20 | 3.24 | 1.87 | 3.01 |
+| bias current (mA) | 0.53 | 0.54 | 0.31 | 0.50 |
+| power (mW) | 4.47 | 4.08 | 2.35 | 4.63 |
+| settle time after the 100 ns ramp (us) | 0.51 | 0.66 | 0.83 | 0.40 |
+| settle time after en rises (us) | 0.55 | 0.70 | 0.87 | 0.44 |
+
+Over 16 mismatch samples the core current spans 3.06 to 3.35 mA at tt (sigma
+2.5 % of the mean) and 1.77 to 1.98 mA at ss_cold (sigma 3.2 %). The first
+release spanned 3.00 to 3.79 mA at tt (sigma 7.7 %). Design note 9 gives the
+device groups behind the spread, and doc/corners.rst every figure of every
+bench by corner. The model rows (S21 of the model against the transistors,
+IIP3) are not measured, because the model is not built yet, and stand in
 signoff/pending with every other part not built.
 
-The noise bench splits F - 1 by device group. At tt, 2.44 GHz, F is 1.513
-(1.80 dB).
+The noise bench splits F - 1 by device group. M1, M2 and the isolation
+resistor are found by the nets on their terminals, and the coils by their
+instances. At tt, 2.44 GHz, F is 1.518 (1.81 dB).
 
 | Group | Share of F - 1 |
 |---|---|
-| gate coil | 0.305 |
+| gate coil | 0.304 |
 | M1 | 0.113 |
 | isolation resistor | 0.031 |
-| load coil | 0.025 |
-| M2 | 0.025 |
-| source coil | 0.012 |
-| bias, DC block, load and match, other | 0.003 |
+| M2 | 0.029 |
+| load coil | 0.027 |
+| source coil | 0.011 |
+| other (bias, DC block, load and match) | 0.003 |
 
 ## 3 Set-up
 
