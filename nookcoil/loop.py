@@ -8,7 +8,7 @@ import numpy as np
 
 from nookcoil.errors import MeasurementError
 from nookcoil.raw import read_raw
-from nookcoil.startup import DEAD_CORE_A, checked_waveforms
+from nookcoil.startup import DEAD_CORE_A, checked_waveforms, window_samples
 
 # windows
 BEFORE_S = 50e-9
@@ -61,13 +61,7 @@ class Step:
 
     def window(self, begin, end):
         """Time and core current from begin to end, with both ends interpolated."""
-        if not self.time[0] <= begin < end <= self.time[-1]:
-            raise MeasurementError(
-                f"window {begin * 1e9:.4g} to {end * 1e9:.4g} ns lies outside the run "
-                f"({self.time[0] * 1e9:.4g} to {self.time[-1] * 1e9:.4g} ns)")
-        inner = (self.time > begin) & (self.time < end)
-        time = np.concatenate([[begin], self.time[inner], [end]])
-        return time, np.interp(time, self.time, self.core)
+        return window_samples(self.time, begin, end, self.core)
 
 
 def _mean(time, values):

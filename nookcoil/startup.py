@@ -36,6 +36,17 @@ def checked_waveforms(time, *waveforms):
     return arrays
 
 
+def window_samples(time, begin, end, *waveforms):
+    """Time from begin to end with both ends added, and each waveform interpolated on it."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasurementError(
+            f"window {begin * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run "
+            f"({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us)")
+    inner = (time > begin) & (time < end)
+    window = np.concatenate([[begin], time[inner], [end]])
+    return (window, *(np.interp(window, time, values) for values in waveforms))
+
+
 @dataclass
 class Run:
     """One transient of the startup bench, with currents as the supply delivers them."""
@@ -62,14 +73,8 @@ class Run:
         return Reading(core, supply - core, supply, vdd)
 
     def window(self, begin, end):
-        """Samples from begin to end, with both ends interpolated."""
-        if not self.time[0] <= begin < end <= self.time[-1]:
-            raise MeasurementError(
-                f"window {begin * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
-        inner = (self.time > begin) & (self.time < end)
-        time = np.concatenate([[begin], self.time[inner], [end]])
-        supply = np.interp(time, self.time, self.supply)
-        core = np.interp(time, self.time, self.core)
+        """Samples of core and bias current from begin to end, with both ends interpolated."""
+        time, core, supply = window_samples(self.time, begin, end, self.core, self.supply)
         return time, core, supply - core
 
     def ramp_end(self):
