@@ -59,11 +59,4 @@ XMI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * pulls the filter node, and through RF and RI the diode and the RF gate, to vss
 XMD filt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads
-Xw1 iin vss cparasitic c=20f
-Xw2 x vss cparasitic c=10f
-Xw3 gb vss cparasitic c=10f
-Xw4 vcas vss cparasitic c=30f
-Xw5 filt vss cparasitic c=10f
 .ends bias_gate

@@ -50,10 +50,4 @@ XMO2 vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO3 sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-Xw1 vp vss cparasitic c=20f
-Xw2 vn vss cparasitic c=10f
-Xw3 iout vss cparasitic c=20f
-Xw4 sense vss cparasitic c=5f
 .ends bias_ref

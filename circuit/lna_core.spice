@@ -12,8 +12,6 @@
 * input DC block
 * 4 pF keeps Cin's share of the input resonance small and R_iso (Cin + Cgs) near 54 ns
 Xcin rf_in lg_in cap_cmim w=52u l=52u
-Xw1 rf_in vss cparasitic c=30f
-Xw2 lg_in vss cparasitic c=20f
 
 * signal path
 Xinput gate source drain vcas vss lna_input

@@ -33,9 +33,4 @@ XM2 drain vcas mid vss sg13_lv_nmos w=192u l=0.13u ng=32
 * gate-source trim
 * about 0.18 pF on top of M1, so that with Cin the loop resonates with the coils near 2.44 GHz
 Xcgs gate source cap_cmim w=11u l=11u
-
-* wire loads
-Xw1 gate vss cparasitic c=15f
-Xw2 source vss cparasitic c=15f
-Xw3 mid vss cparasitic c=10f
 .ends lna_input

@@ -6,7 +6,4 @@
 * tank capacitor
 * tops up M2's drain capacitance and the match's share so the 6 nH load coil resonates at 2.44 GHz
 Xctune drain vdd cap_cmim w=4u l=4u
-
-* wire load
-Xw1 drain vss cparasitic c=20f
 .ends lna_load

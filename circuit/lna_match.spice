@@ -7,7 +7,4 @@
 * present about 220 ohm at the drain, short of the tank's own loss, to cap the drain swing
 Xcs drain rf_out cap_cmim w=20u l=20u
 Xcp rf_out vss cap_cmim w=8u l=8u
-
-* wire load
-Xw1 rf_out vss cparasitic c=20f
 .ends lna_match

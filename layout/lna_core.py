@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# lna_core.py  drawn core of the amplifier, coils excluded
+# ----------------------------------------------------------------------------
+# Run under KLayout with the kit's macros, so that the SG13_dev PCells exist:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#   klayout -zz -r layout/lna_core.py -rd output=build/gds/lna_core.gds
+# With -rd block=NAME only that block is drawn, into a cell of its own name.
+import os
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- layers
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+UM = 1000
+
+
+def nm(value):
+    return int(round(value * UM))
+
+
+# ---------------------------------------------------------------- primitives
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.library = db.Library.library_by_name("SG13_dev")
+        if self.library is None:
+            raise SystemExit("layout: the SG13_dev PCell library is not loaded (run under klayout with KLAYOUT_PATH)")
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYER.items()}
+
+    def layer(self, name, purpose=0):
+        if purpose == 0:
+            return self.index[name]
+        return self.layout.layer(LAYER[name][0], purpose)
+
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        cell = cell or self.top
+        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        cell.shapes(self.layer(layer)).insert(shape)
+        return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+    def label(self, layer, text, x, y):
+        purpose = 25
+        self.top.shapes(self.layer(layer, purpose)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"layout: PCell {name} {params} was not produced")
+        trans = db.Trans(rotation, mirror, nm(x), nm(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    def shapes_of(self, cell, trans, layer):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layer(layer))
+        while not iterator.at_end():
+            box = iterator.shape().bbox().transformed(iterator.trans()).transformed(trans)
+            boxes.append((box.left / UM, box.bottom / UM, box.right / UM, box.top / UM))
+            iterator.next()
+        return sorted(set(boxes))
+
+# cut: size, space, enclosure below, enclosure above
+CUT = {
+    "Via1": (0.19, 0.22, 0.05, 0.05),
+    "Via2": (0.19, 0.22, 0.05, 0.05),
+    "Via3": (0.19, 0.22, 0.05, 0.05),
+    "Via4": (0.19, 0.22, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
+}
+PAD = {"Metal1": 0.30, "Metal2": 0.40, "Metal3": 0.40, "Metal4": 0.40, "Metal5": 0.40,
+       "TopMetal1": 1.90, "TopMetal2": 2.00}
+
+
+def _array(drawing, layer, x, y, size, space, columns, rows):
+    pitch = size + space
+    x0 = x - (columns * pitch - space) / 2
+    y0 = y - (rows * pitch - space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            drawing.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    return (columns * pitch - space) / 2, (rows * pitch - space) / 2
+
+
+def via(drawing, x, y, bottom, top, columns=1, rows=1):
+    low, high = METALS.index(bottom), METALS.index(top)
+    for level in range(low, high):
+        cut = CUTS[level]
+        size, space, below, above = CUT[cut]
+        hx, hy = _array(drawing, cut, x, y, size, space, columns, rows)
+        for metal, enclosure in ((METALS[level], below), (METALS[level + 1], above)):
+            px = max(hx + enclosure, PAD[metal] / 2)
+            py = max(hy + enclosure, PAD[metal] / 2)
+            drawing.box(metal, x - px, y - py, x + px, y + py)
+
+
+def contacts(drawing, x1, y1, x2, y2):
+    # Cont array inside a box, at least 0.07 in from its edges
+    size, space = 0.16, 0.18
+    columns = max(1, int((x2 - x1 - 0.14 + space) // (size + space)))
+    rows = max(1, int((y2 - y1 - 0.14 + space) // (size + space)))
+    _array(drawing, "Cont", (x1 + x2) / 2, (y1 + y2) / 2, size, space, columns, rows)
+
+
+def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
+    # Places the kit's PCell with its Activ corner at (x, y) and returns the terminals:
+    # gate on a Metal1 bar just above the fingers, sources on a Metal1 bar just below,
+    # drains on a Metal2 strap across the fingers at mid-height. Bulk ties are the caller's.
+    params = {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}
+    cell, trans = drawing.pcell(kind, params, x, y)
+    polys = [b for b in drawing.shapes_of(cell, trans, "GatPoly")]
+    strips = [b for b in drawing.shapes_of(cell, trans, "Metal1") if b[3] - b[1] > 0.3]
+    strips = sorted(set(strips))
+    finger = w / ng
+    top = y + finger
+
+    # gate bar over the finger ends
+    gx1 = min(p[0] for p in polys) - 0.1
+    gx2 = max(p[2] for p in polys) + 0.1
+    drawing.box("GatPoly", gx1, top + 0.10, gx2, top + 0.48)
+    for p in polys:
+        count = max(1, int((p[2] - p[0] - 0.14 + 0.18) // 0.34))
+        _array(drawing, "Cont", (p[0] + p[2]) / 2, top + 0.32, 0.16, 0.18, count, 1)
+    middle = (gx1 + gx2) / 2
+    half = max((gx2 - gx1) / 2, 0.2)
+    gate = drawing.box("Metal1", middle - half, top + 0.19, middle + half, top + 0.45)
+
+    # sources down to a Metal1 bar
+    sources = strips[0::2]
+    for s in sources:
+        drawing.box("Metal1", s[0], y - 0.55, s[2], y)
+    sx1, sx2 = sources[0][0], sources[-1][2]
+    if sx2 - sx1 < 0.4:
+        sx1, sx2 = (sx1 + sx2) / 2 - 0.2, (sx1 + sx2) / 2 + 0.2
+    source = drawing.box("Metal1", sx1, y - 0.85, sx2, y - 0.55)
+
+    # drains up to a Metal2 strap across the device
+    height = min(max(finger - 0.2, 0.29), strap)
+    rows = max(1, int((height - 0.10 + 0.22) // 0.41))
+    middle = y + finger / 2
+    drains = strips[1::2]
+    for d in drains:
+        cx = (d[0] + d[2]) / 2
+        drawing.box("Metal1", cx - 0.105, middle - height / 2, cx + 0.105, middle + height / 2)
+        _array(drawing, "Via1", cx, middle, 0.19, 0.22, 1, rows)
+    dx1 = (drains[0][0] + drains[0][2]) / 2 - 0.105
+    dx2 = (drains[-1][0] + drains[-1][2]) / 2 + 0.105
+    drain = drawing.box("Metal2", dx1, middle - height / 2, dx2, middle + height / 2)
+
+    bbox = cell.bbox().transformed(trans)
+    outline = (bbox.left / UM, min(bbox.bottom / UM, y - 0.85), bbox.right / UM, max(bbox.top / UM, top + 0.48))
+    return {"gate": gate, "source": source, "drain": drain, "box": outline,
+            "sources": sources, "drains": drains}
+
+
+def tie(drawing, x1, y1, x2, y2):
+    # substrate tie: p+ Activ with contacts and Metal1
+    drawing.box("Activ", x1, y1, x2, y2)
+    drawing.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    contacts(drawing, x1, y1, x2, y2)
+    return drawing.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def well_tie(drawing, x1, y1, x2, y2):
+    # n+ Activ in NWell with contacts and Metal1
+    drawing.box("Activ", x1, y1, x2, y2)
+    drawing.box("NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
+    contacts(drawing, x1, y1, x2, y2)
+    return drawing.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+# ---------------------------------------------------------------- blocks
+def draw_reference(drawing, x, y):
+    raise NotImplementedError("bias_ref is not drawn yet")
+
+
+def draw_gate_bias(drawing, x, y):
+    raise NotImplementedError("bias_gate is not drawn yet")
+
+
+def draw_input(drawing, x, y):
+    raise NotImplementedError("lna_input is not drawn yet")
+
+
+# ---------------------------------------------------------------- top
+def draw_core(drawing):
+    raise NotImplementedError("lna_core is not drawn yet")
+
+
+BLOCKS = {
+    "bias_ref": draw_reference,
+    "bias_gate": draw_gate_bias,
+    "lna_input": draw_input,
+}
+
+
+def main(output, block=""):
+    if block:
+        if block not in BLOCKS:
+            raise SystemExit(f"layout: unknown block {block}; known: {', '.join(BLOCKS)}")
+        drawing = Drawing(block)
+        ports = BLOCKS[block](drawing, 0, 0)
+        for name, (layer, box) in ports.items():
+            drawing.label(layer, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    else:
+        drawing = Drawing("lna_core")
+        draw_core(drawing)
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    drawing.layout.write(output)
+    print(f"layout: wrote {output}")
+
+
+main(globals().get("output", "build/gds/lna_core.gds"), globals().get("block", ""))
