@@ -182,6 +182,19 @@ def well_tie(drawing, x1, y1, x2, y2):
     return drawing.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
 
 
+def ring(drawing, x1, y1, x2, y2, width=0.8):
+    # substrate guard ring; the sides carry their own contacts, clear of the corners
+    for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        drawing.box("Activ", *box)
+        drawing.box("pSD", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+        drawing.box("Metal1", *box)
+    contacts(drawing, x1, y1, x2, y1 + width)
+    contacts(drawing, x1, y2 - width, x2, y2)
+    contacts(drawing, x1, y1 + width + 0.2, x1 + width, y2 - width - 0.2)
+    contacts(drawing, x2 - width, y1 + width + 0.2, x2, y2 - width - 0.2)
+
+
 # ---------------------------------------------------------------- blocks
 def draw_reference(drawing, x, y):
     raise NotImplementedError("bias_ref is not drawn yet")
@@ -192,7 +205,119 @@ def draw_gate_bias(drawing, x, y):
 
 
 def draw_input(drawing, x, y):
-    raise NotImplementedError("lna_input is not drawn yet")
+    # Two rows of cascode columns: M1 units and MB units below, M2 units and MC units above,
+    # so that every replica unit has the same fingers and neighbours as the devices it copies.
+    pattern = "DBUUUUBBUUUUBD"
+    gap = 1.0
+    row_a, row_b = y + 5.0, y + 15.5
+    left = x + 3.0
+    width = {"D": 0.81, "B": 0.81, "U": 2.34}
+    columns = []
+    position = left
+    for kind in pattern:
+        columns.append((kind, position))
+        position += width[kind] + gap
+    right = position - gap
+    ring_box = (x + 1.0, y + 1.0, right + 2.0, y + 27.3)
+    ring(drawing, *ring_box)
+
+    lower, upper = [], []
+    for kind, left_edge in columns:
+        if kind == "U":
+            lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a))
+            upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b))
+        else:
+            lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
+            upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    # buses
+    source_bus = drawing.box("Metal2", columns[1][1], y + 2.4, right - 0.81, row_a - 0.5)
+    gate_bus = drawing.box("Metal2", columns[1][1], y + 12.0, right - 0.81, y + 13.0)
+    bias_bus = drawing.box("Metal2", columns[1][1], y + 13.6, right - 0.81, y + 14.0)
+    iin_bus = drawing.box("Metal2", columns[1][1], y + 22.5, right - 0.81, y + 22.9)
+    drain_bus = drawing.box("Metal3", columns[1][1], y + 23.5, right - 0.81, y + 25.5)
+    replica_link = drawing.box("Metal4", columns[1][1], y + 9.6, right - 0.81, y + 10.0)
+    cascode_link = drawing.box("Metal4", columns[2][1], y + 10.8, columns[-3][1] + 2.34, y + 11.6)
+    cascode_gate = drawing.box("Metal1", upper[1]["gate"][0], upper[1]["gate"][1],
+                               upper[-2]["gate"][2], upper[1]["gate"][3])
+
+    for (kind, _), a, b in zip(columns, lower, upper):
+        middle = centre(a["box"])
+        if kind == "D":
+            continue
+
+        # sources of row A
+        if kind == "U":
+            for vx in _pitch(a["source"][0] + 0.2, a["source"][2] - 0.2, 0.41):
+                drawing.box("Via1", vx - 0.095, a["source"][1] + 0.055, vx + 0.095, a["source"][1] + 0.245)
+        else:
+            drawing.box("Metal1", middle - 0.2, ring_box[1], middle + 0.2, a["source"][3])
+
+        # gates of row A to the gate bus or the replica bias bus
+        stub = a["gate"][0] + 0.05
+        if kind == "U":
+            drawing.box("Metal1", stub, a["gate"][1], stub + 0.4, gate_bus[3] - 0.05)
+            via(drawing, stub + 0.2, (gate_bus[1] + gate_bus[3]) / 2, "Metal1", "Metal2")
+        else:
+            drawing.box("Metal1", stub, a["gate"][1], stub + 0.4, bias_bus[3])
+            via(drawing, stub + 0.2, (bias_bus[1] + bias_bus[3]) / 2, "Metal1", "Metal2")
+
+        # column: drain of row A up to the source of row B
+        drawing.box("Metal3", middle - 0.3, a["drain"][1], middle + 0.3, b["source"][3])
+        via(drawing, middle, (a["drain"][1] + a["drain"][3]) / 2, "Metal2", "Metal3", 1, 2)
+        via(drawing, middle, (b["source"][1] + b["source"][3]) / 2, "Metal1", "Metal3")
+        link = replica_link if kind == "B" else cascode_link
+        via(drawing, middle, (link[1] + link[3]) / 2, "Metal3", "Metal4")
+
+        # drains of row B
+        top = drain_bus[3] if kind == "U" else iin_bus[3]
+        drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, top)
+        via(drawing, middle, (b["drain"][1] + b["drain"][3]) / 2, "Metal2", "Metal3", 1, 2)
+        if kind == "B":
+            via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
+
+    # dummies at both ends, every terminal on the ring
+    for index, side in ((0, ring_box[0]), (-1, ring_box[2])):
+        for unit in (lower[index], upper[index]):
+            edge = side + 0.8 if index == 0 else side - 0.8
+            drawing.box("Metal1", edge, unit["source"][1], centre(unit["source"]), unit["source"][3])
+            drawing.box("Metal1", edge, unit["gate"][1], centre(unit["gate"]), unit["gate"][3])
+            pad = side + 0.4 if index == 0 else side - 0.4
+            drawing.box("Metal2", pad - 0.2, unit["drain"][1], centre(unit["drain"]), unit["drain"][3])
+            via(drawing, pad, (unit["drain"][1] + unit["drain"][3]) / 2, "Metal1", "Metal2", 1, 3)
+
+    # gate-source trim capacitor beside the array
+    cap_x, cap_y = x - 13.5, y + 8.0
+    drawing.pcell("cmim", {"w": "11u", "l": "11u"}, cap_x, cap_y)
+    drawing.box("Metal2", x - 1.0, gate_bus[1], gate_bus[0], gate_bus[3])
+    via(drawing, x - 0.5, (gate_bus[1] + gate_bus[3]) / 2, "Metal2", "TopMetal1")
+    drawing.box("TopMetal1", cap_x + 10.0, gate_bus[1] - 0.45, x - 0.5, gate_bus[3] + 0.45)
+    drawing.box("Metal2", x - 8.0, source_bus[1], source_bus[0], source_bus[3])
+    via(drawing, x - 7.0, (source_bus[1] + source_bus[3]) / 2, "Metal2", "Metal5", 2, 2)
+    drawing.box("Metal5", x - 8.0, source_bus[1], x - 6.0, cap_y)
+
+    return {
+        "gate": ("Metal2", gate_bus),
+        "source": ("Metal2", source_bus),
+        "drain": ("Metal3", drain_bus),
+        "vcas": ("Metal1", cascode_gate),
+        "x": ("Metal4", replica_link),
+        "gb": ("Metal2", bias_bus),
+        "iin": ("Metal2", iin_bus),
+        "vss": ("Metal1", (ring_box[0], ring_box[1], ring_box[2], ring_box[1] + 0.8)),
+        "cgs_top": ("TopMetal1", (cap_x, cap_y, cap_x + 11, cap_y + 11)),
+        "cgs_bottom": ("Metal5", (cap_x - 0.6, cap_y - 0.6, cap_x + 11.6, cap_y + 11.6)),
+    }
+
+
+def _pitch(start, stop, step):
+    count = max(1, int((stop - start) // step) + 1)
+    span = (count - 1) * step
+    first = (start + stop - span) / 2
+    return [first + i * step for i in range(count)]
 
 
 # ---------------------------------------------------------------- top
@@ -203,7 +328,7 @@ def draw_core(drawing):
 BLOCKS = {
     "bias_ref": draw_reference,
     "bias_gate": draw_gate_bias,
-    "lna_input": draw_input,
+    "rf_array": draw_input,
 }
 
 
