@@ -5,9 +5,13 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS     := build/gds/lna_core.gds
 
-.PHONY: typ corners crossings test pytest signoff venv clean
+.PHONY: typ corners crossings gds layout plot test pytest signoff venv clean
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.done
@@ -32,8 +36,21 @@ corners: venv
 crossings: venv
 	$(PYTHON) -m nookcoil.corners crossings
 
+# ---------------------------------------------------------------- layout
+gds: $(GDS)
+
+$(GDS): layout/lna_core.py
+	$(KLAYOUT) -r layout/lna_core.py -rd output=$@
+
+layout: venv gds
+	signoff run signoff/lna_core.toml
+	signoff run signoff/lna.toml
+
+plot: venv gds
+	$(PYTHON) doc/plot_layout.py $(GDS) doc/layout.png
+
 # ---------------------------------------------------------------- tests
-test: pytest signoff
+test: pytest gds signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
