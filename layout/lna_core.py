@@ -320,9 +320,85 @@ def _pitch(start, stop, step):
     return [first + i * step for i in range(count)]
 
 
+def capacitor(drawing, side, x, y):
+    cell, trans = drawing.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    return {"top": drawing.shapes_of(cell, trans, "TopMetal1")[0],
+            "bottom": drawing.shapes_of(cell, trans, "Metal5")[0]}
+
+
+def pin(drawing, name, x1, y1, x2, y2):
+    box = drawing.box("TopMetal2", x1, y1, x2, y2)
+    drawing.label("TopMetal2", name, (x1 + x2) / 2, (y1 + y2) / 2)
+    return box
+
+
+def place_block(drawing, function, name, x, y, mirror=False):
+    # Draws a block into a cell of its own and places it, mirrored about its
+    # vertical axis if asked, with its lower-left corner at (x, y).
+    outer = drawing.top
+    drawing.top = drawing.layout.create_cell(name)
+    ports = function(drawing, 0, 0)
+    cell, drawing.top = drawing.top, outer
+    width = cell.bbox().right / UM
+    if mirror:
+        trans = db.Trans(db.Trans.M90, nm(x + width), nm(y))
+    else:
+        trans = db.Trans(nm(x), nm(y))
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), trans))
+    placed = {}
+    for port, (layer, box) in ports.items():
+        moved = db.Box(nm(box[0]), nm(box[1]), nm(box[2]), nm(box[3])).transformed(trans)
+        placed[port] = (layer, (moved.left / UM, moved.bottom / UM, moved.right / UM, moved.top / UM))
+    return placed
+
+
 # ---------------------------------------------------------------- top
 def draw_core(drawing):
-    raise NotImplementedError("lna_core is not drawn yet")
+    # input devices with Cgs
+    rf = draw_input(drawing, 82.0, 6.0)
+    gate_bus, source_bus, drain_bus = rf["gate"][1], rf["source"][1], rf["drain"][1]
+
+    # input DC block Cin: rf_in on its top plate, lg_in on its bottom plate
+    cin = capacitor(drawing, 52, 3.0, 3.0)
+    drawing.box("TopMetal1", 0.0, 26.0, cin["top"][0] + 1.0, 30.0)
+    via(drawing, 2.0, 28.0, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_in", 0.0, 26.0, 4.0, 30.0)
+    drawing.box("Metal5", cin["bottom"][2] - 1.0, 3.0, 59.0, 5.0)
+    via(drawing, 58.0, 4.0, "Metal5", "TopMetal2")
+    pin(drawing, "lg_in", 57.0, 0.0, 59.0, 5.0)
+
+    # isolation resistor, its gate end beside the gate bus
+    drawing.pcell("rppd", {"w": "1u", "l": "46u"}, 61.0, 20.0)
+    drawing.box("Metal2", 61.0, gate_bus[1], gate_bus[0], gate_bus[3])
+    drawing.box("Metal2", 61.3, gate_bus[1], 61.7, 19.92)
+    via(drawing, 61.5, 19.72, "Metal1", "Metal2")
+    via(drawing, 64.0, (gate_bus[1] + gate_bus[3]) / 2, "Metal2", "TopMetal2")
+    pin(drawing, "gate", 63.0, 0.0, 65.0, gate_bus[3] + 0.5)
+
+    # source plate over the source bus
+    for sx in range(88, 120, 4):
+        via(drawing, sx, (source_bus[1] + source_bus[3]) / 2, "Metal2", "TopMetal2")
+    pin(drawing, "source", 86.0, 0.0, 120.0, source_bus[3] - 0.05)
+
+    # drain strip on TopMetal1 over the drain bus, on to Cs, Ctune and the pin
+    for dx in range(88, 122, 4):
+        via(drawing, dx, (drain_bus[1] + drain_bus[3]) / 2, "Metal3", "TopMetal1")
+    middle = (drain_bus[1] + drain_bus[3]) / 2
+    drawing.box("TopMetal1", 87.0, middle - 0.95, 163.0, middle + 0.95)
+    cs = capacitor(drawing, 20, 130.0, 12.0)
+    ctune = capacitor(drawing, 4, 153.5, 27.5)
+    via(drawing, 161.5, middle, "TopMetal1", "TopMetal2")
+    pin(drawing, "drain", 160.0, middle - 2.0, 163.0, middle + 2.0)
+
+    # output match: Cs bottom plate and Cp top plate are rf_out
+    cp = capacitor(drawing, 8, 152.0, 3.0)
+    drawing.box("Metal5", 140.0, 8.0, 142.0, cs["bottom"][1] + 0.5)
+    via(drawing, 141.0, 9.0, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", 140.05, 8.05, 163.0, 9.95)
+    via(drawing, 161.5, 9.0, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_out", 160.0, 7.0, 163.0, 11.0)
+
+    return rf, cin, cs, ctune, cp
 
 
 BLOCKS = {

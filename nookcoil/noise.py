@@ -154,9 +154,18 @@ _CARD = re.compile(r"^ *(\d+) : (.*\S)\s*$")
 _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*$")
 
 
+_EXTRACTED_PREFIX = re.compile(r"^x[a-z0-9]+_(.+)$")
+
+
 def local_net(node):
-    """Schematic name of a flattened node: its last segment after '.' or '/'."""
-    return re.split(r"[./]", node)[-1]
+    """Schematic name of a flattened node: its last segment after '.' or '/', less the
+    instance prefixes that an extracted netlist joins with '_' (xbias_filt is filt)."""
+    net = re.split(r"[./]", node)[-1]
+    while True:
+        match = _EXTRACTED_PREFIX.match(net)
+        if not match:
+            return net
+        net = match.group(1)
 
 
 def device_kind(model):

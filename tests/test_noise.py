@@ -347,3 +347,15 @@ def test_post_table(simulate, post):
     assert [float(row[0]) for row in rows] == pytest.approx(np.linspace(2.40, 2.48, 9))
     for row in rows:
         assert [float(value) for value in row[2:]] == [-6.02, 6.02, 2.12]
+
+
+@pytest.mark.parametrize("node, net", [
+    ("xlna.xcore.xbias_filt", "filt"),
+    ("xlna.xcore.xbias/filt", "filt"),
+    ("xlna.xcore.xinput_mid", "mid"),
+    ("xbias_x", "x"),
+    ("xlna.xcore.rf_in", "rf_in"),
+    ("gate", "gate"),
+])
+def test_local_net_of_extracted_names(node, net):
+    assert noise.local_net(node) == net
