@@ -188,7 +188,125 @@ def draw_reference(drawing, x, y):
 
 
 def draw_gate_bias(drawing, x, y):
-    raise NotImplementedError("bias_gate is not drawn yet")
+    width, height = 22.4, 11.2
+
+    def rect(layer, x1, y1, x2, y2):
+        return drawing.box(layer, x + x1, y + y1, x + x2, y + y2)
+
+    def stack(cx, cy, bottom, top):
+        via(drawing, x + cx, y + cy, bottom, top)
+
+    # filter resistor along the south edge, gb end east
+    drawing.pcell("rppd", {"w": "1u", "l": "19u"}, x + 20.7, y + 1.2, rotation=1)
+
+    # enable inverter, cascode switch and filter discharge, then kicker, diode and level shifter
+    devices = {
+        "MD":  mos(drawing, "nmos", 1,   0.13, 1, x + 2.0,  y + 3.6),
+        "MV2": mos(drawing, "nmos", 1,   0.13, 1, x + 3.4,  y + 3.6),
+        "MI1": mos(drawing, "nmos", 0.5, 0.13, 1, x + 4.8,  y + 3.6),
+        "MI2": mos(drawing, "pmos", 1,   0.13, 1, x + 6.6,  y + 3.6),
+        "MV1": mos(drawing, "pmos", 4,   0.13, 1, x + 8.0,  y + 3.6),
+        "MK":  mos(drawing, "pmos", 1,   1,    1, x + 9.6,  y + 3.6),
+        "MT":  mos(drawing, "nmos", 1.5, 0.13, 1, x + 12.8, y + 4.2),
+        "MS":  mos(drawing, "pmos", 40,  0.13, 8, x + 15.4, y + 4.3),
+    }
+
+    # wells and ties
+    tie(drawing, x + 1.05, y + 3.0, x + 1.45, y + 5.5)
+    tie(drawing, x + 12.0, y + 4.2, x + 12.3, y + 5.7)
+    rect("NWell", 6.1, 3.29, 11.6, 7.91)
+    # MI2 and MV1 implants are 0.23 apart, under the pSD space of 0.31, so they are bridged
+    rect("pSD", 7.5, 3.3, 7.9, 4.9)
+    well_tie(drawing, x + 9.6, y + 6.0, x + 11.2, y + 6.4)
+    rect("NWell", 14.1, 3.99, 20.09, 9.61)
+    well_tie(drawing, x + 14.41, y + 4.3, x + 14.81, y + 9.3)
+
+    # vss
+    rect("Metal1", 1.07, 2.75, 5.15, 3.05)
+    rect("Metal1", 1.07, 2.75, 1.43, 9.0)
+    rect("Metal1", 12.02, 3.35, 13.15, 3.65)
+    rect("Metal1", 12.02, 3.35, 12.28, 9.0)
+    rect("Metal2", 1.05, 8.6, 12.35, 9.0)
+    stack(1.25, 8.8, "Metal1", "Metal3")
+    stack(12.15, 8.8, "Metal1", "Metal2")
+    vss = rect("Metal3", 1.05, 8.6, 1.45, height)
+
+    # vdd
+    rect("Metal1", 6.55, 2.75, 9.26, 3.05)
+    rect("Metal1", 9.02, 2.75, 9.26, 6.38)
+    rect("Metal1", 9.02, 6.02, 9.7, 6.38)
+    stack(10.6, 6.2, "Metal1", "Metal3")
+    vdd = rect("Metal3", 10.4, 6.0, 10.8, height)
+
+    # en
+    rect("Metal1", 5.005, 4.55, 5.405, 5.2)
+    stack(5.2, 5.05, "Metal1", "Metal3")
+    stack(7.0, 4.94, "Metal1", "Metal3")
+    rect("Metal3", 5.0, 4.85, 7.2, 5.14)
+    en = rect("Metal3", 5.8, 4.85, 6.2, height)
+
+    # enb
+    for name in ("MD", "MV2"):
+        gate = devices[name]["gate"]
+        rect("Metal1", gate[0] - x, gate[3] - y, gate[2] - x, 5.76)
+    rect("Metal1", 2.205, 5.5, 6.35, 5.76)
+    stack(6.2, 5.63, "Metal1", "Metal2")
+    rect("Metal2", 5.355, 3.7, 7.365, 4.0)
+    rect("Metal2", 6.0, 3.7, 6.4, 8.14)
+    rect("Metal2", 6.0, 7.74, 8.6, 8.14)
+    stack(8.4, 7.94, "Metal1", "Metal2")
+
+    # vcas
+    rect("Metal2", 3.955, 0.3, 4.165, 4.5)
+    rect("Metal2", 8.555, 0.3, 8.765, 6.6)
+    rect("Metal2", 3.955, 0.3, 22.2, 0.7)
+    stack(22.0, 0.5, "Metal2", "Metal3")
+    vcas = rect("Metal3", 21.8, 0.3, width, 0.7)
+
+    # filt
+    stack(1.42, 1.7, "Metal1", "Metal2")
+    rect("Metal2", 1.22, 1.5, 1.62, 4.15)
+    rect("Metal2", 1.22, 3.75, 2.765, 4.15)
+    stack(1.8, 3.95, "Metal2", "Metal3")
+    stack(10.3, 4.92, "Metal1", "Metal3")
+    rect("Metal3", 10.1, 4.15, 10.5, 4.72)
+    filt = rect("Metal3", 1.6, 3.75, width, 4.15)
+
+    # iin
+    stack(9.75, 2.9, "Metal1", "Metal2")
+    rect("Metal2", 9.55, 2.7, 14.81, 3.1)
+    stack(14.61, 2.9, "Metal1", "Metal2")
+    rect("Metal1", 14.43, 2.75, 14.79, 9.75)
+    rect("Metal1", 14.43, 3.45, 15.6, 3.75)
+    stack(14.61, 9.55, "Metal1", "Metal3")
+    iin = rect("Metal3", 14.41, 9.35, 14.81, height)
+
+    # gb
+    rect("Metal2", 11.025, 4.1, 13.565, 4.5)
+    stack(13.2, 6.04, "Metal1", "Metal2")
+    rect("Metal2", 13.355, 5.6, 13.565, 6.24)
+    rect("Metal2", 13.0, 5.84, 16.1, 6.24)
+    stack(21.08, 1.7, "Metal1", "Metal2")
+    rect("Metal2", 20.88, 1.5, 21.28, 6.3)
+    rect("Metal2", 19.0, 5.9, 21.28, 6.3)
+    stack(19.0, 7.4, "Metal2", "Metal3")
+    gb = rect("Metal3", 18.8, 7.2, width, 7.6)
+
+    # x
+    stack(19.3, 9.64, "Metal1", "Metal3")
+    rect("Metal3", 19.1, 9.44, 19.5, 11.05)
+    port_x = rect("Metal3", 19.1, 10.65, width, 11.05)
+
+    def north(box):
+        return ("Metal3", (box[0], y + height - 0.5, box[2], y + height))
+
+    def east(box):
+        return ("Metal3", (x + width - 0.5, box[1], x + width, box[3]))
+
+    return {
+        "iin": north(iin), "en": north(en), "vdd": north(vdd), "vss": north(vss),
+        "x": east(port_x), "gb": east(gb), "filt": east(filt), "vcas": east(vcas),
+    }
 
 
 def draw_input(drawing, x, y):
@@ -203,6 +321,7 @@ def draw_core(drawing):
 BLOCKS = {
     "bias_ref": draw_reference,
     "bias_gate": draw_gate_bias,
+    "gate_bias": draw_gate_bias,
     "lna_input": draw_input,
 }
 
