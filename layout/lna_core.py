@@ -183,8 +183,276 @@ def well_tie(drawing, x1, y1, x2, y2):
 
 
 # ---------------------------------------------------------------- blocks
+class _ReferenceFrame:
+    # drawing calls in coordinates relative to the block's corner
+    def __init__(self, drawing, x, y):
+        self.drawing, self.x, self.y = drawing, x, y
+
+    def shift(self, box, sign=1):
+        return (box[0] + sign * self.x, box[1] + sign * self.y, box[2] + sign * self.x, box[3] + sign * self.y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        return self.shift(self.drawing.box(layer, *self.shift((x1, y1, x2, y2))), -1)
+
+    def via(self, x, y, bottom, top, columns=1, rows=1):
+        via(self.drawing, self.x + x, self.y + y, bottom, top, columns, rows)
+
+    def mos(self, kind, w, l, ng, x, y):
+        device = mos(self.drawing, kind, w, l, ng, self.x + x, self.y + y)
+        for key in ("gate", "source", "drain", "box"):
+            device[key] = self.shift(device[key], -1)
+        for key in ("sources", "drains"):
+            device[key] = [self.shift(strip, -1) for strip in device[key]]
+        strips = device["sources"] + device["drains"]
+        device["activ"] = (x, y, max(s[2] for s in strips) + 0.07, y + w / ng)
+        return device
+
+    def tie(self, x1, y1, x2, y2):
+        return self.shift(tie(self.drawing, *self.shift((x1, y1, x2, y2))), -1)
+
+    def well_tie(self, x1, y1, x2, y2):
+        return self.shift(well_tie(self.drawing, *self.shift((x1, y1, x2, y2))), -1)
+
+    def resistor(self, params, x, y):
+        # rppd turned by 90 degrees so that its body runs along x
+        cell, trans = self.drawing.pcell("rppd", params, self.x + x, self.y + y, rotation=1)
+        pads = sorted(self.shift(b, -1) for b in self.drawing.shapes_of(cell, trans, "Metal1"))
+        return pads[0], pads[-1]
+
+
+def _middle(box):
+    return (box[0] + box[2]) / 2
+
+
+def _shorted(frame, device, bottom):
+    # dummy with gate, source and drain under one Metal1 plate
+    activ = device["activ"]
+    frame.box("Metal1", min(activ[0], device["source"][0]), bottom, max(activ[2], device["drain"][2]),
+              device["gate"][3])
+
+
+# box and common-centroid rows
+REFERENCE_SIZE = (76.0, 24.7)
+REFERENCE_PMOS = ["dummy", "MP3", "MP1", "MP3", "MP2", "MP3", "MP3", "MP3", "MP2", "MP3", "MP1", "MP3", "dummy"]
+REFERENCE_NMOS = ["dummy", "MN2", "MN2", "MN1", "MN2", "MN2", "MN2", "MN2", "MN1", "MN2", "MN2", "dummy"]
+# unit: total width (um), fingers
+REFERENCE_UNIT = {"MP3": (50, 5), "MP1": (20, 2), "MP2": (20, 2), "dummy": (10, 1)}
+
+
 def draw_reference(drawing, x, y):
-    raise NotImplementedError("bias_ref is not drawn yet")
+    frame = _ReferenceFrame(drawing, x, y)
+    box = frame.box
+    link = frame.via
+
+    # ------------------------------------------------------------ floor plan
+    width = REFERENCE_SIZE[0]
+    pmos_x, pmos_y     = 1.4, 3.2       # mirror row, lower-left Activ corner
+    nmos_x, nmos_y     = 15.5, 17.2     # pair row
+    nmos_pitch         = 3.18
+    unit_gap           = 0.6
+    tie_low, tie_top   = 14.9, 15.9     # substrate tie strip, Activ to 15.4
+    vn_low, vn_high    = 14.05, 14.55   # vn bus over the mirror gates
+    vp_low, vp_high    = 19.1, 20.3     # vp bus on Metal3 over the pair drains
+    ns_low, ns_high    = 16.25, 16.75   # ns bus under the pair
+    top_low, top_high  = 22.3, 22.75    # vn bus over the pair gates
+    upper_y            = 21.0           # start-up pmos row
+    vn_riser           = (14.75, 15.15)
+    supply_riser       = (1.3, 1.7)
+    enable_column      = (0.3, 0.9)
+    ground_column      = (2.0, 3.0)
+
+    # ------------------------------------------------------------ pmos mirror
+    units = []
+    position = pmos_x
+    for name in REFERENCE_PMOS:
+        w, ng = REFERENCE_UNIT[name]
+        device = frame.mos("pmos", w, 1, ng, position, pmos_y)
+        device["name"] = name
+        units.append(device)
+        position = device["activ"][2] + unit_gap
+    row_end = units[-1]["activ"][2]
+
+    # well tie and vdd plate
+    frame.well_tie(pmos_x, 1.35, row_end, 1.85)
+    box("NWell", pmos_x - 0.31, 1.04, row_end + 0.31, pmos_y + 10.31)
+    box("pSD", pmos_x - 0.18, pmos_y - 0.3, row_end + 0.18, pmos_y + 10.3)
+    plate_top = pmos_y - 0.55
+    box("Metal1", pmos_x, 1.37, row_end, plate_top)
+    box("Metal2", pmos_x, 1.37, row_end, plate_top)
+    supply_x1, supply_x2 = 5.6, row_end - 2.0
+    box("Metal3", supply_x1, 1.37, supply_x2, plate_top)
+    position = pmos_x + 0.6
+    while position < row_end - 0.5:
+        link(position, 2.01, "Metal1", "Metal2", 2, 2)
+        if supply_x1 + 0.4 < position < supply_x2 - 0.4:
+            link(position, 2.01, "Metal2", "Metal3", 2, 2)
+        position += 1.8
+
+    # shared gate bar (vp) and drains
+    gate_y = pmos_y + 10.32
+    box("Metal1", units[1]["gate"][0], units[1]["gate"][1], units[-2]["gate"][2], units[-2]["gate"][3])
+    output_drains, vn_drains, vp_drains = [], [], []
+    for device in units:
+        centres = [_middle(d) for d in device["drains"]]
+        if device["name"] == "dummy":
+            _shorted(frame, device, device["source"][1])
+        elif device["name"] == "MP3":
+            for cx in centres:
+                link(cx, pmos_y + 5, "Metal2", "Metal3", 1, 3)
+            output_drains += centres
+        elif device["name"] == "MP1":
+            for cx in centres:
+                box("Metal2", cx - 0.2, pmos_y + 5, cx + 0.2, vn_high)
+            vn_drains += centres
+        else:
+            for cx in centres:
+                box("Metal2", cx - 0.2, pmos_y + 5, cx + 0.2, gate_y)
+                # via raised so that its Metal1 pad clears the drain strip end below
+                link(cx, gate_y + 0.07, "Metal1", "Metal3")
+                box("Metal3", cx - 0.2, gate_y - 0.2, cx + 0.2, vp_low + 0.4)
+            vp_drains += centres
+    box("Metal2", min(vn_drains) - 0.2, vn_low, max(vn_drains) + 0.2, vn_high)
+
+    # output bus down to the south edge
+    output_x1, output_x2 = row_end - 1.6, row_end - 0.6
+    box("Metal3", output_drains[0] - 0.2, pmos_y + 4.4, output_x2, pmos_y + 5.6)
+    box("Metal3", output_x1, 0, output_x2, pmos_y + 5.6)
+
+    # ------------------------------------------------------------ substrate tie
+    frame.tie(ground_column[0], tie_low, width - 1.1, tie_low + 0.5)
+    box("Metal1", ground_column[0] + 0.02, tie_low + 0.02, width - 0.8, tie_top)
+    box("Metal2", vn_riser[1] + 0.45, tie_low + 0.07, width - 1.5, tie_top - 0.07)
+    position = vn_riser[1] + 0.9
+    while position < width - 1.8:
+        link(position, tie_low + 0.5, "Metal1", "Metal2", 2, 2)
+        position += 3.0
+
+    # ------------------------------------------------------------ nmos pair
+    pair = []
+    for index, name in enumerate(REFERENCE_NMOS):
+        device = frame.mos("nmos", 5, 2, 1, nmos_x + index * nmos_pitch, nmos_y)
+        device["name"] = name
+        pair.append(device)
+    box("Metal1", pair[1]["gate"][0], pair[1]["gate"][1], pair[-2]["gate"][2], pair[-2]["gate"][3])
+    for device in pair:
+        source, drain = device["source"], device["drain"]
+        if device["name"] == "dummy":
+            _shorted(frame, device, tie_top)
+        elif device["name"] == "MN1":
+            box("Metal1", source[0], tie_top, source[2], source[3])
+            box("Metal2", _middle(drain) - 0.2, nmos_y + 2.5, _middle(drain) + 0.2, top_high)
+            link(_middle(device["gate"]), nmos_y + 5.32, "Metal1", "Metal2")
+        else:
+            link(_middle(source), nmos_y - 0.7, "Metal1", "Metal2")
+            link(_middle(drain), nmos_y + 2.5, "Metal2", "Metal3", 1, 3)
+    box("Metal2", vn_riser[0], top_low, pair[-2]["gate"][2], top_high)
+
+    # ------------------------------------------------------------ resistor
+    strip_y = [16.2, 19.02, 21.84]
+    pads = [frame.resistor({"w": "2u", "l": "18.8u"}, width - 1.97, strip) for strip in strip_y]
+    (west_low, east_low), (west_r1, east_r1), (west_high, east_high) = pads
+    ns_x = _middle(west_r1)
+    box("Metal2", pair[1]["source"][0] - 0.05, ns_low, ns_x + 0.2, ns_high)
+    ns_y = (west_r1[1] + west_r1[3]) / 2
+    box("Metal2", ns_x - 0.2, ns_low, ns_x + 0.2, ns_y + 0.2)
+    link(ns_x, ns_y, "Metal1", "Metal2")
+
+    # dummy strips and the vss end of R1 to the tie
+    west_bar = (west_low[0] - 0.8, west_low[0] - 0.4)
+    east_bar = (east_low[2] + 0.34, east_low[2] + 0.74)
+    box("Metal1", west_bar[0], tie_top - 0.1, west_bar[1], west_high[3] - 0.3)
+    box("Metal1", east_bar[0], tie_top - 0.1, east_bar[1], east_high[3] - 0.3)
+    for pad in (west_low, east_low):
+        box("Metal1", pad[0], tie_top - 0.1, pad[2], pad[1] + 0.1)
+    box("Metal1", west_bar[0], west_high[1] + 0.6, west_high[2], west_high[3] - 0.6)
+    for pad in (east_low, east_r1, east_high):
+        box("Metal1", pad[0], pad[1] + 0.6, east_bar[1], pad[3] - 0.6)
+
+    # ------------------------------------------------------------ start-up and enable
+    mi1 = frame.mos("nmos", 0.5, 0.13, 1, 2.8, nmos_y)
+    mo2 = frame.mos("nmos", 1,   0.13, 1, 4.2, nmos_y)
+    mo3 = frame.mos("nmos", 0.5, 0.13, 1, 5.6, nmos_y)
+    ms3 = frame.mos("nmos", 2,   1,    1, 7.0, nmos_y)
+    ms2 = frame.mos("nmos", 2,   1,    1, 9.3, nmos_y)
+    mi2 = frame.mos("pmos", 1,   0.13, 1, 2.8, upper_y)
+    mo1 = frame.mos("pmos", 1,   0.13, 1, 4.2, upper_y)
+    ms1 = frame.mos("pmos", 0.5, 8,    1, 5.6, upper_y)
+
+    # vss sources down to the tie
+    for device in (mi1, mo2, mo3, ms2):
+        source = device["source"]
+        box("Metal1", source[0], tie_top - 0.1, source[2], source[3])
+    link(ground_column[0] + 0.5, tie_low + 0.5, "Metal1", "Metal3", 2, 2)
+
+    # vdd: riser from the mirror dummy, rail, well tie
+    box("Metal2", supply_riser[0], pmos_y + 9.9, supply_riser[1], 23.3)
+    riser_x = sum(supply_riser) / 2
+    link(riser_x, pmos_y + 10.1, "Metal1", "Metal2")
+    link(riser_x, upper_y - 0.7, "Metal1", "Metal2")
+    box("Metal1", riser_x - 0.15, upper_y - 0.85, ms1["source"][2], upper_y - 0.55)
+    frame.well_tie(pmos_x, 22.9, 14.0, 23.3)
+    link(riser_x, 23.1, "Metal1", "Metal2")
+    box("NWell", pmos_x - 0.31, upper_y - 0.31, ms1["activ"][2] + 0.31, 23.61)
+    box("pSD", mi2["activ"][0] - 0.18, upper_y - 0.3, ms1["activ"][2] + 0.18, upper_y + 1.3)
+
+    # en
+    enable_x = sum(enable_column) / 2
+    box("Metal3", enable_column[0], 0, enable_column[1], 22.52)
+    link(enable_x, 22.32, "Metal1", "Metal3")
+    box("Metal1", enable_x - 0.15, mi2["gate"][1], mo1["gate"][2], mi2["gate"][3])
+    link(2.4, 18.02, "Metal1", "Metal3")
+    box("Metal3", enable_column[0], 17.82, 2.6, 18.22)
+    box("Metal1", 2.25, mi1["gate"][1], mi1["gate"][2], mi1["gate"][3])
+
+    # enb
+    drain_x = _middle(mi1["drain"])
+    box("Metal2", drain_x - 0.15, mi1["drain"][1], drain_x + 0.15, mi2["drain"][3])
+    box("Metal1", mo2["gate"][2] - 0.1, mo2["gate"][1], 5.55, mo2["gate"][3])
+    box("Metal1", 5.25, mo3["gate"][1], mo3["gate"][2], mo3["gate"][3])
+    box("Metal1", 5.25, mo3["gate"][1], 5.55, mo2["gate"][3])
+    link(5.4, 18.27, "Metal1", "Metal2")
+    box("Metal2", 5.2, 18.07, 5.6, 20.8)
+    box("Metal2", drain_x - 0.15, 20.5, 6.7, 20.8)
+    link(6.5, (ms1["gate"][1] + ms1["gate"][3]) / 2, "Metal1", "Metal2")
+    box("Metal2", 6.3, 20.5, 6.7, (ms1["gate"][1] + ms1["gate"][3]) / 2)
+
+    # sense
+    for device in (mo3, ms2, ms1):
+        cx = _middle(device["drain"])
+        box("Metal2", cx - 0.105, min(device["drain"][1], 19.8), cx + 0.105, max(device["drain"][3], 20.1))
+    box("Metal2", _middle(mo3["drain"]) - 0.105, 19.8, _middle(ms1["drain"]) + 0.105, 20.1)
+    sense_x, sense_y = _middle(ms3["gate"]), (ms3["gate"][1] + ms3["gate"][3]) / 2
+    link(sense_x, sense_y, "Metal1", "Metal2")
+    box("Metal2", sense_x - 0.2, sense_y, sense_x + 0.2, 20.1)
+
+    # vn
+    box("Metal2", vn_riser[0], vn_low, vn_riser[1], top_high)
+    box("Metal2", _middle(mo2["drain"]) - 0.105, 16.25, vn_riser[1], 16.65)
+    box("Metal2", _middle(mo2["drain"]) - 0.105, 16.25, _middle(mo2["drain"]) + 0.105, 17.4)
+    link(_middle(ms3["source"]), nmos_y - 0.7, "Metal1", "Metal2")
+    box("Metal1", ms2["gate"][2] - 0.1, ms2["gate"][1], vn_riser[1] - 0.05, ms2["gate"][3])
+    link(sum(vn_riser) / 2, (ms2["gate"][1] + ms2["gate"][3]) / 2, "Metal1", "Metal2")
+
+    # vp
+    box("Metal3", _middle(mo1["drain"]) - 0.2, vp_low, vp_drains[-1] + 0.2, vp_high)
+    cx = _middle(ms3["drain"])
+    link(cx, 18.95, "Metal2", "Metal3")
+    box("Metal3", cx - 0.2, 18.75, cx + 0.2, vp_high)
+    cx = _middle(mo1["drain"])
+    link(cx, 21.5, "Metal2", "Metal3")
+    box("Metal3", cx - 0.2, vp_low, cx + 0.2, 21.7)
+
+    # ------------------------------------------------------------ ports
+    box("Metal3", ground_column[0], 0, ground_column[1], tie_low + 0.85)
+    box("Metal3", ground_column[0], 0, 5.1, 0.9)
+    box("Metal3", 8.3, 0, 11.3, 2.0)
+    ports = {
+        "iout": (output_x1, 0, output_x2, 1.0),
+        "en":   (enable_column[0], 0, enable_column[1], 0.9),
+        "vdd":  (8.3, 0, 11.3, 1.0),
+        "vss":  (4.1, 0, 5.1, 0.9),
+    }
+    return {name: ("Metal3", frame.shift(port)) for name, port in ports.items()}
 
 
 def draw_gate_bias(drawing, x, y):
