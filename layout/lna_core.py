@@ -232,7 +232,7 @@ def _shorted(frame, device, bottom):
 
 
 # box and common-centroid rows
-REFERENCE_SIZE = (76.0, 24.7)
+REFERENCE_SIZE = (74.2, 24.7)
 REFERENCE_PMOS = ["dummy", "MP3", "MP1", "MP3", "MP2", "MP3", "MP3", "MP3", "MP2", "MP3", "MP1", "MP3", "dummy"]
 REFERENCE_NMOS = ["dummy", "MN2", "MN2", "MN1", "MN2", "MN2", "MN2", "MN2", "MN1", "MN2", "MN2", "dummy"]
 # unit: total width (um), fingers
@@ -248,8 +248,8 @@ def draw_reference(drawing, x, y):
     width = REFERENCE_SIZE[0]
     pmos_x, pmos_y     = 1.4, 3.2       # mirror row, lower-left Activ corner
     nmos_x, nmos_y     = 15.5, 17.2     # pair row
-    nmos_pitch         = 3.18
-    unit_gap           = 0.6
+    nmos_pitch         = 3.0
+    unit_gap           = 0.45
     tie_low, tie_top   = 14.9, 15.9     # substrate tie strip, Activ to 15.4
     vn_low, vn_high    = 14.05, 14.55   # vn bus over the mirror gates
     vp_low, vp_high    = 19.1, 20.3     # vp bus on Metal3 over the pair drains
@@ -410,8 +410,8 @@ def draw_reference(drawing, x, y):
     box("Metal1", mo2["gate"][2] - 0.1, mo2["gate"][1], 5.55, mo2["gate"][3])
     box("Metal1", 5.25, mo3["gate"][1], mo3["gate"][2], mo3["gate"][3])
     box("Metal1", 5.25, mo3["gate"][1], 5.55, mo2["gate"][3])
-    link(5.4, 18.27, "Metal1", "Metal2")
-    box("Metal2", 5.2, 18.07, 5.6, 20.8)
+    link(5.4, 18.45, "Metal1", "Metal2")
+    box("Metal2", 5.2, 18.25, 5.6, 20.8)
     box("Metal2", drain_x - 0.15, 20.5, 6.7, 20.8)
     link(6.5, (ms1["gate"][1] + ms1["gate"][3]) / 2, "Metal1", "Metal2")
     box("Metal2", 6.3, 20.5, 6.7, (ms1["gate"][1] + ms1["gate"][3]) / 2)
