@@ -245,7 +245,7 @@ def draw_reference(drawing, x, y):
     link = frame.via
 
     # ------------------------------------------------------------ floor plan
-    width = REFERENCE_SIZE[0]
+    width              = REFERENCE_SIZE[0]
     pmos_x, pmos_y     = 1.4, 3.2       # mirror row, lower-left Activ corner
     nmos_x, nmos_y     = 15.5, 17.2     # pair row
     nmos_pitch         = 3.0
