@@ -110,8 +110,8 @@ def via(drawing, x, y, bottom, top, columns=1, rows=1):
 def contacts(drawing, x1, y1, x2, y2):
     # Cont array inside a box, at least 0.07 in from its edges
     size, space = 0.16, 0.18
-    columns = max(1, int((x2 - x1 - 0.14 + space) // (size + space)))
-    rows = max(1, int((y2 - y1 - 0.14 + space) // (size + space)))
+    columns = max(1, int((x2 - x1 - 0.14 + space) / (size + space) + 1e-6))
+    rows = max(1, int((y2 - y1 - 0.14 + space) / (size + space) + 1e-6))
     _array(drawing, "Cont", (x1 + x2) / 2, (y1 + y2) / 2, size, space, columns, rows)
 
 
@@ -132,7 +132,7 @@ def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
     gx2 = max(p[2] for p in polys) + 0.1
     drawing.box("GatPoly", gx1, top + 0.10, gx2, top + 0.48)
     for p in polys:
-        count = max(1, int((p[2] - p[0] - 0.14 + 0.18) // 0.34))
+        count = max(1, int((p[2] - p[0] - 0.14 + 0.18) / 0.34 + 1e-6))
         _array(drawing, "Cont", (p[0] + p[2]) / 2, top + 0.32, 0.16, 0.18, count, 1)
     middle = (gx1 + gx2) / 2
     half = max((gx2 - gx1) / 2, 0.2)
@@ -149,7 +149,7 @@ def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
 
     # drains up to a Metal2 strap across the device
     height = min(max(finger - 0.2, 0.29), strap)
-    rows = max(1, int((height - 0.10 + 0.22) // 0.41))
+    rows = max(1, int((height - 0.10 + 0.22) / 0.41 + 1e-6))
     middle = y + finger / 2
     drains = strips[1::2]
     for d in drains:
@@ -685,22 +685,29 @@ def draw_input(drawing, x, y):
     via(drawing, x - 7.0, (source_bus[1] + source_bus[3]) / 2, "Metal2", "Metal5", 2, 2)
     drawing.box("Metal5", x - 8.0, source_bus[1], x - 6.0, cap_y)
 
+    # exits: bias nets to the west under Cgs, the cascode gate to the east
+    bias_exit = drawing.box("Metal2", x - 12.2, bias_bus[1], bias_bus[0], bias_bus[3])
+    replica_exit = drawing.box("Metal4", x - 13.2, replica_link[1], replica_link[0], replica_link[3])
+    iin_exit = drawing.box("Metal2", x - 14.2, iin_bus[1], iin_bus[0], iin_bus[3])
+    last = upper[-2]["gate"]
+    drawing.box("Metal1", last[0], last[1], last[2] + 0.6, last[3])
+    via(drawing, last[2] + 0.4, (last[1] + last[3]) / 2, "Metal1", "Metal2")
+    cascode_exit = drawing.box("Metal2", last[2] + 0.2, last[1] - 0.07, ring_box[2] + 2.2, last[3] + 0.07)
+
     return {
         "gate": ("Metal2", gate_bus),
         "source": ("Metal2", source_bus),
         "drain": ("Metal3", drain_bus),
-        "vcas": ("Metal1", cascode_gate),
-        "x": ("Metal4", replica_link),
-        "gb": ("Metal2", bias_bus),
-        "iin": ("Metal2", iin_bus),
-        "vss": ("Metal1", (ring_box[0], ring_box[1], ring_box[2], ring_box[1] + 0.8)),
-        "cgs_top": ("TopMetal1", (cap_x, cap_y, cap_x + 11, cap_y + 11)),
-        "cgs_bottom": ("Metal5", (cap_x - 0.6, cap_y - 0.6, cap_x + 11.6, cap_y + 11.6)),
+        "vcas": ("Metal2", cascode_exit),
+        "x": ("Metal4", replica_exit),
+        "gb": ("Metal2", bias_exit),
+        "iin": ("Metal2", iin_exit),
+        "vss": ("Metal1", (ring_box[0], ring_box[3] - 0.8, ring_box[2], ring_box[3])),
     }
 
 
 def _pitch(start, stop, step):
-    count = max(1, int((stop - start) // step) + 1)
+    count = max(1, int((stop - start) / step + 1e-6) + 1)
     span = (count - 1) * step
     first = (start + stop - span) / 2
     return [first + i * step for i in range(count)]
@@ -784,7 +791,102 @@ def draw_core(drawing):
     via(drawing, 161.5, 9.0, "TopMetal1", "TopMetal2")
     pin(drawing, "rf_out", 160.0, 7.0, 163.0, 11.0)
 
-    return rf, cin, cs, ctune, cp
+    # bias blocks, mirrored so that their ports face the input devices and the
+    # isolation resistor
+    gate_bias = place_block(drawing, draw_gate_bias, "gate_bias", 72.0, 52.0, mirror=True)
+    reference = place_block(drawing, draw_reference, "bias_ref", 52.0, 81.0, mirror=True)
+    cv = capacitor(drawing, 41, 98.0, 36.0)
+    cf = capacitor(drawing, 45, 3.0, 60.0)
+
+    def centre(port):
+        box = port[1]
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    # replica node and diode gate, up the west side of Cgs
+    x_port, gb_port = gate_bias["x"][1], gate_bias["gb"][1]
+    via(drawing, 69.0, 15.8, "Metal3", "Metal4")
+    drawing.box("Metal3", 68.8, 15.6, 69.2, x_port[3])
+    drawing.box("Metal3", 68.8, x_port[1], x_port[2], x_port[3])
+    via(drawing, 70.0, 19.8, "Metal2", "Metal3")
+    drawing.box("Metal3", 69.8, 19.6, 70.2, gb_port[3])
+    drawing.box("Metal3", 69.8, gb_port[1], gb_port[2], gb_port[3])
+
+    # reference current to the replica stack and the level shifter
+    iin_port, iout_port = gate_bias["iin"][1], reference["iout"][1]
+    via(drawing, 68.0, 28.7, "Metal2", "Metal3")
+    drawing.box("Metal3", 67.8, 28.5, 68.2, 78.2)
+    drawing.box("Metal3", 67.8, 64.8, iin_port[2], 65.2)
+    drawing.box("Metal3", iin_port[0], iin_port[3] - 0.1, iin_port[2], 65.2)
+    drawing.box("Metal3", iout_port[0], 77.8, 68.2, 78.2)
+    drawing.box("Metal3", iout_port[0], 77.8, iout_port[2], iout_port[1] + 0.1)
+
+    # filter node to the isolation resistor and CF
+    fx, fy = centre(gate_bias["filt"])
+    via(drawing, fx, fy, "Metal3", "Metal4")
+    drawing.box("Metal4", 50.7, fy - 0.3, fx + 0.2, fy + 0.3)
+    drawing.box("Metal4", 50.7, fy - 0.3, 51.3, 62.0)
+    via(drawing, 51.0, 62.0, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", cf["top"][2] - 1.0, 61.05, 51.95, 62.95)
+    via(drawing, 61.5, 66.28, "Metal1", "Metal4")
+    drawing.box("Metal4", 61.2, fy - 0.3, 61.8, 66.5)
+
+    # cascode gate: CV from the input devices and from the enable switches
+    vx, vy = centre(gate_bias["vcas"])
+    via(drawing, vx, vy, "Metal3", "Metal4")
+    drawing.box("Metal4", vx - 0.2, vy - 0.3, 96.2, vy + 0.3)
+    via(drawing, 96.0, vy, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", 95.05, vy - 0.95, cv["top"][0] + 1.0, vy + 0.95)
+    cascode = rf["vcas"][1]
+    via(drawing, 125.5, (cascode[1] + cascode[3]) / 2, "Metal2", "Metal3")
+    drawing.box("Metal3", 125.3, cascode[1], 125.7, 34.6)
+    via(drawing, 125.5, 34.5, "Metal3", "TopMetal1")
+    drawing.box("TopMetal1", 124.55, 33.55, 126.45, cv["top"][1] + 1.0)
+
+    # vss: guard ring, CV, CF, Cp, both bias blocks and the pin
+    ring_top = rf["vss"][1]
+    for gx in (90, 98, 106, 114, 122):
+        via(drawing, gx, (ring_top[1] + ring_top[3]) / 2, "Metal1", "Metal4")
+    drawing.box("Metal4", 84.0, ring_top[1] + 0.05, 123.0, ring_top[3] - 0.05)
+    drawing.box("Metal4", 100.0, ring_top[1] + 0.05, 102.0, 35.9)
+    via(drawing, 101.0, 35.7, "Metal4", "Metal5")
+    vss_port, vss_ref = gate_bias["vss"][1], reference["vss"][1]
+    drawing.box("Metal3", vss_port[0], vss_port[3] - 0.1, vss_port[2], 72.3)
+    via(drawing, (vss_port[0] + vss_port[2]) / 2, 72.0, "Metal3", "Metal4")
+    drawing.box("Metal4", 48.0, 71.7, vss_ref[2], 72.3)
+    via(drawing, 48.3, 72.0, "Metal4", "Metal5")
+    via(drawing, 97.7, 72.0, "Metal4", "Metal5")
+    via(drawing, (vss_ref[0] + vss_ref[2]) / 2, 72.0, "Metal3", "Metal4")
+    drawing.box("Metal3", vss_ref[0], 71.7, vss_ref[2], vss_ref[1] + 0.1)
+    ring_bottom = (ring_top[0], 7.0, ring_top[2], 7.8)
+    drawing.box("Metal1", ring_bottom[2] - 0.5, 7.0, 127.5, 7.8)
+    drawing.box("Metal1", 125.5, 3.0, 127.5, 7.8)
+    via(drawing, 126.5, 4.0, "Metal1", "TopMetal2")
+    drawing.box("Metal5", 126.2, 3.0, cp["bottom"][0] + 0.6, 5.0)
+    pin(drawing, "vss", 124.5, 0.0, 128.5, 5.0)
+
+    # vdd: both bias blocks, Ctune and the pin beside the drain pin
+    vdd_port, vdd_ref = gate_bias["vdd"][1], reference["vdd"][1]
+    drawing.box("Metal3", vdd_port[0], vdd_port[3] - 0.1, vdd_port[2], 76.3)
+    via(drawing, (vdd_port[0] + vdd_port[2]) / 2, 76.0, "Metal3", "Metal4")
+    drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, 155.8, 76.3)
+    via(drawing, (vdd_ref[0] + vdd_ref[2]) / 2, 76.0, "Metal3", "Metal4", 3, 1)
+    drawing.box("Metal3", vdd_ref[0], 75.7, vdd_ref[2], vdd_ref[1] + 0.1)
+    drawing.box("Metal4", 155.2, ctune["bottom"][3] - 0.5, 155.8, 76.3)
+    via(drawing, 155.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
+    drawing.box("Metal4", 155.2, 37.7, 161.5, 38.3)
+    via(drawing, 161.0, 38.0, "Metal4", "TopMetal2")
+    pin(drawing, "vdd", 159.5, 36.5, 163.0, 40.0)
+
+    # en: both bias blocks and the pin
+    en_port, en_ref = gate_bias["en"][1], reference["en"][1]
+    drawing.box("Metal3", en_port[0], en_port[3] - 0.1, en_port[2], 74.3)
+    via(drawing, (en_port[0] + en_port[2]) / 2, 74.0, "Metal3", "Metal4")
+    drawing.box("Metal4", en_port[0] - 0.1, 73.7, 150.3, 74.3)
+    via(drawing, (en_ref[0] + en_ref[2]) / 2, 74.0, "Metal3", "Metal4")
+    drawing.box("Metal3", en_ref[0], 73.7, en_ref[2], en_ref[1] + 0.1)
+    via(drawing, 150.0, 74.0, "Metal4", "TopMetal2")
+    drawing.box("TopMetal2", 149.0, 73.0, 163.0, 75.0)
+    pin(drawing, "en", 159.5, 72.5, 163.0, 75.5)
 
 
 BLOCKS = {
