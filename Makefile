@@ -37,10 +37,9 @@ crossings: venv
 	$(PYTHON) -m nookcoil.corners crossings
 
 # ---------------------------------------------------------------- layout
-gds: $(GDS)
-
-$(GDS): layout/lna_core.py
-	$(KLAYOUT) -r layout/lna_core.py -rd output=$@
+# always redrawn, so that a patched script in a copy of the project reaches its GDS
+gds:
+	$(KLAYOUT) -r layout/lna_core.py -rd output=$(GDS)
 
 layout: venv gds
 	signoff run signoff/lna_core.toml
