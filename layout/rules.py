@@ -115,6 +115,47 @@ def read_cell(path, name=None):
     return layout, cell
 
 
+def pin_labels(cell):
+    """Names of the texts in the cell itself (not its children), lower case."""
+    layout = cell.layout()
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            names.add(shape.text_string.lower())
+    return names
+
+
+def netlist_ports(path, name):
+    """Ports of subcircuit NAME in a SPICE netlist, lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"netlist {path} missing")
+    cards, card = [], ""
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+"):
+            card += " " + line[1:]
+            continue
+        cards.append(card)
+        card = line
+    cards.append(card)
+    for card in cards:
+        words = card.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise MeasurementError(f"netlist {path} has no subcircuit {name}")
+
+
+def check_pins(cell, netlist):
+    """The measured cell must be the layout of the netlist's subcircuit of its name."""
+    labels = pin_labels(cell)
+    ports = set(netlist_ports(netlist, cell.name))
+    if labels != ports:
+        missing = ", ".join(sorted(ports - labels)) or "none"
+        extra = ", ".join(sorted(labels - ports)) or "none"
+        raise MeasurementError(f"the pins of {cell.name} differ from its netlist's ports "
+                               f"(unlabelled ports: {missing}; labels that are no port: {extra})")
+
+
 def has_shapes(cell):
     layout = cell.layout()
     for index in layout.layer_indexes():
@@ -282,11 +323,14 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Latch-up and wide-metal space figures of a GDS cell.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", nargs="?", help="cell to measure (default: the single top cell)")
+    parser.add_argument("--netlist", help="netlist of the same cell, whose ports the pin labels must match")
     options = parser.parse_args(arguments)
 
     # The layout is kept referenced, because its cell is void once it is collected.
     try:
         layout, cell = read_cell(options.gds, options.cell)
+        if options.netlist:
+            check_pins(cell, options.netlist)
         figures = measure(cell)
     except MeasurementError as error:
         print(f"rules.py: {error}", file=sys.stderr)

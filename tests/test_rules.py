@@ -367,3 +367,41 @@ def test_command_two_top_cells(tmp_path):
     failure(run_script(path), "2 top cells")
     failure(run_script(path, "spare"), "no shapes")
     assert run_script(path, "core").figures == expected(metal1_wide_space_violations=1)
+
+
+# ---------------------------------------------------------------- pins against the netlist
+
+def labelled(names):
+    drawing = lines("Metal1", 0.29, 0.2, 1.1, 0.2)
+    for index, name in enumerate(names):
+        drawing.cell.shapes(drawing.layout.layer(134, 25)).insert(db.DText(name, db.DTrans(index * 3.0, 5.0)))
+    return drawing
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    return path
+
+
+def test_pins_match_the_netlist(tmp_path):
+    path = labelled(["rf_in", "rf_out", "VSS"]).write(tmp_path / "core.gds")
+    spice = netlist(tmp_path, "* core\n.subckt core rf_in\n+ rf_out vss\nX1 a b c\n.ends core\n")
+    result = run_script(path, "--netlist", spice)
+    assert result.returncode == 0, result.stderr
+    assert result.figures == expected()
+
+
+@pytest.mark.parametrize("labels, text, words", [
+    (["rf_in", "rf_out"], ".subckt core rf_in rf_out vss\n.ends\n", "unlabelled ports: vss"),
+    (["rf_in", "rf_out", "vss", "en"], ".subckt core rf_in rf_out vss\n.ends\n", "labels that are no port: en"),
+    (["rf_in"], ".subckt other rf_in\n.ends\n", "no subcircuit core"),
+])
+def test_pins_that_differ_from_the_netlist_fail(tmp_path, labels, text, words):
+    path = labelled(labels).write(tmp_path / "core.gds")
+    failure(run_script(path, "--netlist", netlist(tmp_path, text)), words)
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = labelled(["rf_in"]).write(tmp_path / "core.gds")
+    failure(run_script(path, "--netlist", tmp_path / "absent.spice"), "missing")
