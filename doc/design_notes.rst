@@ -6,8 +6,9 @@
 nookcoil-lna design notes
 ========================
 
-Each note below records a failure met while the first cut was built, with its
-cause and its fix. Figures name the run that gave them.
+Each note below records a failure met while the design was built, with its
+cause and its fix, or a condition that was checked beside the benches. Figures
+name the run that gave them.
 
 1 Port resistor at 317 K in .noise
 ==================================
@@ -315,5 +316,202 @@ return cut S21 by 0.43 and 0.85 dB, and 150 fF at rf_in moves S11 from -19.9 to
 -17.3 dB. With the bond wire at ss_hot, 0.2 nH of return gives 13.25 dB, and at
 ss_cold 150 fF gives S11 of -15.6 dB. The package bench stays in lna.toml with
 own rows on S21, S11, K and delta at every corner, so a change in the core's
-supply return shows in CI. These runs are repeated on the extracted core once
-it is drawn.
+supply return shows in CI.
+
+The same runs were repeated on the extracted core at commit 50cc32a, where
+signoff/lna.toml simulates the Magic extraction of the drawn core (note 13).
+The table below gives them at tt; the first row is the sparams bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 12
+
+   * - Condition at tt, extracted core
+     - S21 (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - K least
+   * - ideal supply
+     - 14.83
+     - -19.6
+     - -15.6
+     - 3.79
+   * - bond wire
+     - 15.11
+     - -21.2
+     - -8.6
+     - 3.22
+   * - bond wire, 0.1 nH return
+     - 14.71
+     - -22.4
+     - -8.6
+     - 3.46
+   * - bond wire, 0.2 nH return
+     - 14.32
+     - -20.8
+     - -8.7
+     - 3.65
+   * - bond wire, 150 fF pad
+     - 15.11
+     - -21.7
+     - -8.5
+     - 3.22
+   * - 0.2 nH return, no bond wire
+     - 13.95
+     - -22.9
+     - -16.0
+     - 4.27
+   * - 150 fF pad, no bond wire
+     - 14.77
+     - -18.8
+     - -15.4
+     - 3.84
+
+On the extracted core the bond wire moves S21 by +0.28, +0.33, +0.12 and
++0.22 dB at tt, ss_hot, ss_cold and ff_cold, and K stays at 2.49 or more, so the
+core still needs no decoupling of its own. With the bond wire, 0.2 nH of return
+at ss_hot gives 12.99 dB and 150 fF of pad capacitance at ss_cold gives S11 of
+-16.3 dB. S22 with the bond wire is -6.6 dB at ss_cold.
+
+13 The drawn core
+=================
+
+The core is drawn by layout/lna_core.py, which places the kit's PCells one at a
+time and draws every wire itself (``make gds``). It is 163 um by 106 um, and
+``signoff run signoff/lna_core.toml`` at commit 50cc32a gave a core area
+(lna_core.area_um2) of 17213 um2, zero DRC errors and an LVS match. The seven
+cap_cmim capacitors take about two fifths of the area.
+
+The input devices sit in two rows of cascode columns inside one substrate guard
+ring. The lower row holds the eight M1 units with the four MB units between
+them (MB, four M1, two MB, four M1, MB), the upper row the eight M2 units and
+the four MC units in the same places, so every replica unit has the same
+fingers, orientation and neighbours as the devices it copies. A dummy column
+ends each row. Each column joins the drain of its lower device to the source of
+its upper one, and a Metal4 link joins the columns' middle nodes (note 15). Cgs
+is beside the array, and R_iso runs up its west side, so that its gate end is
+next to the gate bus. The gate-bias block, mirrored, sits above the array with
+its ports towards R_iso and the replica nets, and the reference, also mirrored,
+lies across the top. In the reference, MP1, MP2 and MP3 are interdigitated in
+one row of units (D P3 P1 P3 P2 P3 P3 P3 P2 P3 P1 P3 D), MN1 and MN2 are single
+5 um units in common centroid (D N2 N2 N1 N2 N2 N2 N2 N1 N2 N2 D) and R1 has a
+dummy strip on each side. Dummies have every terminal on their supply, so LVS
+drops them.
+
+The coils are placed outside the core and land on TopMetal2 pins at its edges.
+The table below gives every pin, for a core placed with its lower-left corner
+at the origin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 40
+
+   * - Pin
+     - Edge
+     - TopMetal2 box (um)
+     - Coil or use
+   * - lg_in
+     - south
+     - 57 to 59, 0 to 5
+     - gate coil, far end; bottom plate of Cin
+   * - gate
+     - south
+     - 63 to 65, 0 to 19.5
+     - gate coil, near end; 4 um from lg_in
+   * - source
+     - south
+     - 86 to 120, 0 to 10.45
+     - source coil, plate over the source bus
+   * - vss
+     - south
+     - 124.5 to 128.5, 0 to 5
+     - source coil return, ground
+   * - drain
+     - east
+     - 160 to 163, 28.5 to 32.5
+     - load coil, drain end
+   * - vdd
+     - east
+     - 159.5 to 163, 36.5 to 40
+     - load coil, supply end; supply
+   * - rf_in
+     - west
+     - 0 to 4, 26 to 30
+     - antenna side, top plate of Cin
+   * - rf_out
+     - east
+     - 160 to 163, 7 to 11
+     - output, 50 ohm
+   * - en
+     - east
+     - 159.5 to 163, 72.5 to 75.5
+     - enable, CMOS level
+
+Every nmos lies within 11 um of a substrate tie, and the project's rules
+script (layout/rules.py, bench rules of lna_core.toml) found no part of an N+
+area farther than 20 um from one, and no wide-metal space violation. The kit's
+own LU.b check flags only an N+ area that lies wholly beyond 20 um, and the
+script flags any part of one, which is the rule as written (seen when both
+were run on a test layout while the script was written). The cparasitic wire
+loads were taken out of the five drawn blocks and Cin, because the extraction
+now gives the wiring capacitance. From the extracted netlist the wiring adds
+about 26 fF to the gate, 46 fF to the source, 43 fF to the drain, 30 fF to vcas
+and 62 fF to the cascode's middle node, summed over every neighbour.
+
+14 Gate resistance of M1
+========================
+
+The extraction holds capacitance only and the kit's sg13_lv_nmos model has no
+gate resistance, so M1's gate resistance is an estimate that no bench holds.
+Each of the 32 fingers is 6 um wide and 0.13 um long, contacted at its top end
+only, on silicided GatPoly of about 7 ohm per square (the kit's rsil sheet
+resistance). A finger fed from one end gives Rsh W / (3 L), 108 ohm, and the
+32 fingers in parallel give 3.4 ohm, with the poly contacts left out. In series
+with a matched input this adds Rg/Rs, about 0.07 at 300 K, to F.
+
+A scratch copy of the project with a 3.37 ohm resistor in series with the gate
+coil at the gate pin (``signoff sim signoff/lna_core.toml noise``, extracted
+core, commit 50cc32a) gave F - 1 of 0.611 at tt against 0.525 without it, so
+the resistor holds 0.076, 12.5 % of F - 1, and NF goes from 1.84 to 2.07 dB.
+At ss_hot NF goes from 2.40 to 2.64 dB and S21 from 13.39 to 13.08 dB. Both stay
+inside the NF row of 4 dB and the stretch row of 3 dB at tt. Contacting the
+fingers at both ends would bring the estimate to about 0.9 ohm; it was not
+drawn.
+
+15 Cascode columns with separate middle nodes
+=============================================
+
+The first drawing of the input array joined each M1 unit's drain only to the
+M2 unit above it. LVS reported 18 devices against 4, because the schematic has
+one middle node for all M1 drains and M2 sources, while the drawing had eight.
+A Metal4 link across the columns now joins the middle nodes, and LVS matches.
+
+16 Contact counts that moved with placement
+===========================================
+
+The primitives sized contact and via rows by floor division of float widths. A
+2 um gate then got five or six contacts depending on where its block was
+placed, so a block that passed DRC at the origin could change when moved. The
+counts are now taken with a small tolerance, so a width that fits exactly N
+cuts gets N wherever it lies.
+
+17 Extracted net names in the noise budget
+==========================================
+
+The noise budget groups the devices of the core by the names of their terminal
+nets. The extracted netlist is flat and joins an instance's name and a net's
+name with an underscore (the filter node is xbias_filt), not with the slash
+that the flat test deck used. R_iso would then have found no device and the
+noise bench would have failed. The net name is now read without such instance
+prefixes, a test holds the extracted forms, and the noise bench on the
+extracted core finds every group at every corner.
+
+18 The rules bench and its netlist
+==================================
+
+signoff refuses the figures of a command bench that never reads
+$SIGNOFF_NETLIST, and the rules script read only the GDS. The script now also
+takes the netlist that signoff gives it and fails unless the pins labelled in
+the measured cell are exactly the ports of the netlist's subcircuit of the same
+name, so the figures can only come from the layout of the circuit being signed
+off.

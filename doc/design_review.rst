@@ -252,3 +252,88 @@ column name their runs in the design notes.
        of the copy is kept as a schematic design figure.
      - loop bench, row loop_step
 
+
+5 Review of the drawn core
+==========================
+
+The cases below were met while the core was drawn and moved onto the extracted
+netlist, or come from the plan's review of the drawn core. Figures name their
+runs in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - signoff/lna.toml is of kind models, which simulates the schematic
+       without a word when the core's layout key is lost, so every row would
+       stay met and CI green.
+     - high
+     - signoff/lna_core.toml, of kind analog, holds the binding rows again as
+       own rows (S21, S11, K, delta, NF, compression and start-up at every
+       corner, power at tt) on the same benches, which signoff/benches.toml
+       defines once for both. Kind analog fails a row whose layout is
+       missing.
+     - own rows of lna_core.toml
+   * - 17
+     - A slip in the layout script, such as a row of vias left out of a strap,
+       leaves devices unconnected while the schematic still simulates well.
+     - high
+     - DRC, LVS and extraction of the drawn core in lna_core.toml. A planted
+       fault leaves out the Via1 row between the M1 units' source bars and
+       the source bus.
+     - lvs of lna_core.toml; fault no_source_via
+   * - 18
+     - Once the core is drawn, every bench simulates its extraction, so a
+       circuit fault planted only in the schematic never reaches the netlist
+       that is simulated.
+     - high
+     - The start-up fault removes MS1, MS2 and MS3 from the schematic and from
+       the layout script, and its entries rebuild the GDS with make gds. Both
+       entries still fail their rows on the extracted core.
+     - faults no_startup and no_startup_enable of lna.toml
+   * - 19
+     - The first drawing gave each cascode column its own middle node, which
+       the schematic does not have. LVS refused it.
+     - medium
+     - A Metal4 link joins the middle nodes of every column (design note 15).
+     - lvs of lna_core.toml
+   * - 20
+     - The extracted netlist joins instance and net names with an underscore
+       (xbias_filt), so the noise budget's R_iso group found no device by its
+       net names.
+     - high
+     - Net names are read without instance prefixes (design note 17).
+     - noise bench on the extracted core; test of the extracted name forms
+       in tests/test_noise.py
+   * - 21
+     - The kit's LU.b check flags only an N+ area wholly beyond 20 um of a tie,
+       so a long finger or a row of units partly out of reach passes it.
+     - medium
+     - The project's rules script measures every part of each N+ area, and
+       its own row holds the count at zero.
+     - bench rules and row lu_b of lna_core.toml; tests/test_rules.py
+   * - 22
+     - The extraction is capacitance only and the model has no gate
+       resistance, so the noise of M1's gate resistance is in no figure.
+     - medium
+     - Estimated from the drawn fingers at 3.4 ohm and simulated once in a
+       scratch copy: 12.5 % of F - 1 and 2.07 dB at tt, 2.64 dB at ss_hot
+       (design note 14). No change; contacting both finger ends is the
+       remedy if margin is needed.
+     - design note 14 only; no bench holds it
+   * - 23
+     - On a figure of lna.toml, signoff writes "met on the schematic" and
+       the netlist column of spec/values.csv reads schematic, although the
+       core is the Magic extraction (build/signoff/lna/netlists/lna_core.spice)
+       and only the coil models are schematic. The figures equal those that
+       lna_core.toml labels layout.
+     - low
+     - No change to the tool. The README marks the rows of lna.toml that run
+       on the extracted core.
+     - README results table

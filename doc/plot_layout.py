@@ -39,7 +39,9 @@ def main(gds, png):
     top = tops[0]
     scale = layout.dbu
 
-    figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
+    box = top.bbox()
+    aspect = box.height() / max(box.width(), 1)
+    figure, axes = plt.subplots(figsize=(7.5, 1.2 + 5.6 * aspect), dpi=100)
     for name, (layer, datatype), colour in LAYERS:
         index = layout.find_layer(layer, datatype)
         if index is None:
@@ -62,7 +64,6 @@ def main(gds, png):
                           ha="center", va="center", weight="bold")
             shapes.next()
 
-    box = top.bbox()
     axes.set_xlim(box.left * scale, box.right * scale)
     axes.set_ylim(box.bottom * scale, box.top * scale)
     axes.set_aspect("equal")
