@@ -59,7 +59,8 @@ The table below gives the figures of `signoff run signoff/lna_core.toml`
 (SIGNOFF PASS: zero DRC errors, LVS match, every row met, the layout fault
 caught) and `signoff run signoff/lna.toml` (SIGNOFF OPEN, only the model's rows
 open, both circuit faults caught), run at commit 50cc32a on 2026-12-24 and
-again by .ci/run on a clean clone at the final commit of the drawn core. Rows
+again by .ci/run on a clean clone of commit 62140d2 (3 min 8 s, pytest 480
+passed), which gave the same figures. Rows
 marked extracted ran on the Magic extraction of the drawn core (capacitance
 only) with the coil models. signoff labels the rows of lna.toml "schematic",
 because the coil models have no layout, but its lna_core netlist is the
