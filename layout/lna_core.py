@@ -616,9 +616,6 @@ def draw_input(drawing, x, y):
             lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
             upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
 
-    def centre(box):
-        return (box[0] + box[2]) / 2
-
     # buses
     source_bus = drawing.box("Metal2", columns[1][1], y + 2.4, right - 0.81, row_a - 0.5)
     gate_bus = drawing.box("Metal2", columns[1][1], y + 12.0, right - 0.81, y + 13.0)
@@ -631,7 +628,7 @@ def draw_input(drawing, x, y):
                                upper[-2]["gate"][2], upper[1]["gate"][3])
 
     for (kind, _), a, b in zip(columns, lower, upper):
-        middle = centre(a["box"])
+        middle = _middle(a["box"])
         if kind == "D":
             continue
 
@@ -669,10 +666,10 @@ def draw_input(drawing, x, y):
     for index, side in ((0, ring_box[0]), (-1, ring_box[2])):
         for unit in (lower[index], upper[index]):
             edge = side + 0.8 if index == 0 else side - 0.8
-            drawing.box("Metal1", edge, unit["source"][1], centre(unit["source"]), unit["source"][3])
-            drawing.box("Metal1", edge, unit["gate"][1], centre(unit["gate"]), unit["gate"][3])
+            drawing.box("Metal1", edge, unit["source"][1], _middle(unit["source"]), unit["source"][3])
+            drawing.box("Metal1", edge, unit["gate"][1], _middle(unit["gate"]), unit["gate"][3])
             pad = side + 0.4 if index == 0 else side - 0.4
-            drawing.box("Metal2", pad - 0.2, unit["drain"][1], centre(unit["drain"]), unit["drain"][3])
+            drawing.box("Metal2", pad - 0.2, unit["drain"][1], _middle(unit["drain"]), unit["drain"][3])
             via(drawing, pad, (unit["drain"][1] + unit["drain"][3]) / 2, "Metal1", "Metal2", 1, 3)
 
     # gate-source trim capacitor beside the array
