@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------- typical
-typ: venv
+typ: venv gds
 	signoff sim signoff/lna.toml sparams --corner tt
 	signoff sim signoff/lna.toml noise --corner tt
 	$(PYTHON) -m nookcoil.post table \
@@ -30,10 +30,10 @@ typ: venv
 	  build/signoff/lna.sim.noise/spec/noise/tt
 
 # ---------------------------------------------------------------- corners
-corners: venv
+corners: venv gds
 	$(PYTHON) -m nookcoil.corners corners
 
-crossings: venv
+crossings: venv gds
 	$(PYTHON) -m nookcoil.corners crossings
 
 # ---------------------------------------------------------------- layout

@@ -149,17 +149,18 @@ design note 14 and would add about 0.076.
 
 ## 3 Set-up
 
-Two commands do all the set-up and checking. Both need ngspice 45, the IHP
-SG13G2 kit under PDK_ROOT and the `signoff` command on the PATH.
+Two commands do all the set-up and checking. Both need ngspice 45, KLayout, the
+IHP SG13G2 kit under PDK_ROOT and the `signoff` command on the PATH.
 
 ```
 make typ     # sparams and noise benches at tt, table of S11, S21, NF and K over 2.40 to 2.48 GHz
 make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-Both create a Python virtual environment in .venv from requirements.txt, and
-`make test` draws the core's GDS (`make gds`, with KLayout) before it signs
-off. .ci/run installs the system packages and runs `make test`.
+Both create a Python virtual environment in .venv from requirements.txt and
+draw the core's GDS first (`make gds`, with KLayout), because every bench
+simulates the extracted core. .ci/run installs the system packages and runs
+`make test`.
 
 The layout has three targets of its own.
 
