@@ -154,7 +154,7 @@ _CARD = re.compile(r"^ *(\d+) : (.*\S)\s*$")
 _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*$")
 
 
-_EXTRACTED_PREFIX = re.compile(r"^x[a-z0-9]+_(.+)$")
+_EXTRACTED_PREFIX = re.compile(r"^x[a-z0-9]+_(.+)$", re.IGNORECASE)
 
 
 def local_net(node):
