@@ -37,9 +37,14 @@ crossings: venv gds
 	$(PYTHON) -m nookcoil.corners crossings
 
 # ---------------------------------------------------------------- layout
-# always redrawn, so that a patched script in a copy of the project reaches its GDS
+# Always redrawn, so that a patched script in a copy of the project reaches its GDS.
+# The kit's PCell library writes scratch modules to the temporary folder, so each
+# copy draws with its own, and a failed draw leaves no stale GDS behind.
 gds:
-	$(KLAYOUT) -r layout/lna_core.py -rd output=$(GDS)
+	rm -f $(GDS)
+	mkdir -p build/klayout
+	TMPDIR=$(CURDIR)/build/klayout $(KLAYOUT) -r layout/lna_core.py -rd output=$(GDS)
+	test -s $(GDS)
 
 layout: venv gds
 	signoff run signoff/lna_core.toml

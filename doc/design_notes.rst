@@ -515,3 +515,17 @@ takes the netlist that signoff gives it and fails unless the pins labelled in
 the measured cell are exactly the ports of the netlist's subcircuit of the same
 name, so the figures can only come from the layout of the circuit being signed
 off.
+
+19 A fault build that drew nothing
+==================================
+
+In one clean-clone run of .ci/run the fault no_startup was not caught. The two
+entries of the start-up fault rebuild the GDS in their own copies at the same
+time, and the kit's PCell library writes a scratch module to a fixed name in
+the temporary folder and removes it after loading. One copy removed the other's
+file, KLayout then loaded no PCell library, and the layout script's refusal was
+lost, because KLayout exits with 0 on a SystemExit that carries a message. The
+copy kept the unpatched GDS it was copied with, so the start-up was still drawn
+and the row passed. ``make gds`` now removes the old GDS first, gives KLayout a
+temporary folder inside the project copy, and checks that the GDS was written,
+and the script exits with code 1 on every refusal.

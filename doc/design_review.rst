@@ -337,3 +337,12 @@ runs in the design notes.
      - No change to the tool. The README marks the rows of lna.toml that run
        on the extracted core.
      - README results table
+   * - 24
+     - Two fault builds drew the GDS at once and raced on the kit's scratch
+       file in the temporary folder. KLayout exited with 0 without drawing,
+       the copy kept its unpatched GDS, and the start-up fault went uncaught.
+     - high
+     - make gds removes the old GDS, draws with a temporary folder of the
+       project copy's own and checks that the GDS was written; the script
+       exits non-zero on any refusal (design note 19).
+     - faults no_startup and no_startup_enable of lna.toml in .ci/run

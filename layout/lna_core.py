@@ -24,6 +24,12 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 UM = 1000
 
 
+def fail(message):
+    # KLayout exits with 0 on a SystemExit that carries a message, so exit with a code
+    print(f"layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 def nm(value):
     return int(round(value * UM))
 
@@ -37,7 +43,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.library = db.Library.library_by_name("SG13_dev")
         if self.library is None:
-            raise SystemExit("layout: the SG13_dev PCell library is not loaded (run under klayout with KLAYOUT_PATH)")
+            fail("the SG13_dev PCell library is not loaded (run under klayout with KLAYOUT_PATH)")
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYER.items()}
 
     def layer(self, name, purpose=0):
@@ -58,7 +64,7 @@ class Drawing:
     def pcell(self, name, params, x, y, rotation=0, mirror=False):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit(f"layout: PCell {name} {params} was not produced")
+            fail(f"PCell {name} {params} was not produced")
         trans = db.Trans(rotation, mirror, nm(x), nm(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell, trans
@@ -896,7 +902,7 @@ BLOCKS = {
 def main(output, block=""):
     if block:
         if block not in BLOCKS:
-            raise SystemExit(f"layout: unknown block {block}; known: {', '.join(BLOCKS)}")
+            fail(f"unknown block {block}; known: {', '.join(BLOCKS)}")
         drawing = Drawing(block)
         ports = BLOCKS[block](drawing, 0, 0)
         for name, (layer, box) in ports.items():
