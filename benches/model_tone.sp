@@ -1,0 +1,26 @@
+model tone bench of nookcoil-lna
+* ----------------------------------------------------------------------------
+* model_tone.sp  short two-tone on the compiled model
+* ----------------------------------------------------------------------------
+* nookcoil.modelbench writes model_card.spice with the fitted g3 and c3,
+* compiles lna.osdi into the run folder and sets pin before it runs this deck.
+.include model_card.spice
+
+* two tones of pin dBm each, available from 50 ohm
+.param pin=-38
+.param emf={sqrt(8*50*pwr(10, (pin-30)/10))}
+
+V1 s1 0 dc 0 sin(0 {emf} 2.44G)
+V2 s2 s1 dc 0 sin(0 {emf} 2.45G)
+R1 s2 p1 50
+N1 p1 p2 0 lna_fit
+R2 p2 0 50
+
+.option method=gear reltol=1e-6
+.control
+pre_osdi lna.osdi
+set num_threads=1
+tran 2p 160n 0 2p
+write model_twotone.raw v(p2)
+.endc
+.end

@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------------
+# model.py  fit of the two-port model from block runs
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from nookcoil.band import value_at
+from nookcoil.errors import MeasurementError
+
+CENTRE_HZ = 2.44e9
+FIT_BAND_HZ = (2.40e9, 2.48e9)
+PORT_OHM = 50.0
+
+# A local fit over the band must leave at most this share of the fitted
+# susceptance, so that a tank that is not a parallel RLC fails the fit.
+RESIDUAL_LIMIT = 0.02
+
+
+def _positive(name, value):
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"fitted {name} is {value:.4g}, not a positive value")
+    return float(value)
+
+
+def _not_negative(name, value):
+    if not math.isfinite(value) or value < 0:
+        raise MeasurementError(f"fitted {name} is {value:.4g}, a negative loss")
+    return float(value)
+
+
+# ---------------------------------------------------------------- spot fits
+
+def series_rl(frequency, impedance, point=CENTRE_HZ):
+    """(R, L) of Z = R + j w L at one frequency."""
+    z = value_at(frequency, impedance, point)
+    return _not_negative("series resistance", z.real), _positive("inductance", z.imag / (2 * math.pi * point))
+
+
+def series_rc(frequency, impedance, point=CENTRE_HZ):
+    """(R, C) of Z = R + 1 / (j w C) at one frequency."""
+    z = value_at(frequency, impedance, point)
+    if z.imag >= 0:
+        raise MeasurementError(f"impedance {z:.4g} at {point:.4g} Hz is not capacitive")
+    return _not_negative("series resistance", z.real), _positive("capacitance", -1 / (2 * math.pi * point * z.imag))
+
+
+def shunt_gc(frequency, admittance, point=CENTRE_HZ):
+    """(G, C) of Y = G + j w C at one frequency."""
+    y = value_at(frequency, admittance, point)
+    return _not_negative("shunt conductance", y.real), _positive("capacitance", y.imag / (2 * math.pi * point))
+
+
+# ---------------------------------------------------------------- band fit
+
+def parallel_rlc(frequency, admittance, band=FIT_BAND_HZ, point=CENTRE_HZ):
+    """(R, L, C, residual) of Y = 1/R + 1/(j w L) + j w C.
+
+    C and L come from a least-squares line of Im Y = w C - 1/(w L) over the
+    band, R from Re Y at the centre. The residual is the RMS misfit of Im Y
+    over the band, as a share of |Y| at the centre.
+    """
+    frequency = np.asarray(frequency, dtype=float).real
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"fewer than three points in the band {band[0]:.4g} to {band[1]:.4g} Hz")
+    # columns scaled to the centre frequency, so that both are near 1
+    ratio = frequency[inside] / point
+    omega_centre = 2 * math.pi * point
+    susceptance = admittance[inside].imag
+    basis = np.column_stack([ratio, -1 / ratio])
+    (capacitive, inductive), *_ = np.linalg.lstsq(basis, susceptance, rcond=None)
+    centre = value_at(frequency, admittance, point)
+    misfit = basis @ [capacitive, inductive] - susceptance
+    residual = float(np.sqrt(np.mean(misfit ** 2)) / abs(centre))
+    if residual > RESIDUAL_LIMIT:
+        raise MeasurementError(f"parallel RLC misfit {residual:.3g} of |Y| exceeds {RESIDUAL_LIMIT}")
+    capacitance = _positive("tank capacitance", capacitive / omega_centre)
+    inductance = 1 / (omega_centre * _positive("inverse inductance", inductive))
+    conductance = _positive("tank conductance", centre.real)
+    return 1 / conductance, inductance, capacitance, residual
+
+
+# ---------------------------------------------------------------- two-ports
+
+def y_from_z(z11, z12, z21, z22):
+    """Y matrices, shape (n, 2, 2), of a sweep of Z matrices."""
+    z = np.empty((len(z11), 2, 2), dtype=complex)
+    z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1] = z11, z12, z21, z22
+    if np.any(np.abs(np.linalg.det(z)) == 0):
+        raise MeasurementError("singular impedance matrix")
+    return np.linalg.inv(z)
+
+
+def output_network(frequency, y, load_ohm=PORT_OHM):
+    """Tank, series capacitor and shunt of the pi that y holds, less the port's load."""
+    y = np.array(y, dtype=complex)
+    y[:, 1, 1] -= 1 / load_ohm
+    tank = y[:, 0, 0] + y[:, 0, 1]
+    series = -y[:, 0, 1]
+    shunt = y[:, 1, 1] + y[:, 0, 1]
+    r_tank, l_tank, c_tank, residual = parallel_rlc(frequency, tank)
+    r_series, c_series = series_rc(frequency, 1 / series)
+    g_shunt, c_shunt = shunt_gc(frequency, shunt)
+    return {"r_tank": r_tank, "l_tank": l_tank, "c_tank": c_tank, "r_series": r_series,
+            "c_series": c_series, "g_shunt": g_shunt, "c_shunt": c_shunt}, residual
+
+
+def stage(frequency, y11, y21, point=CENTRE_HZ):
+    """(r_gs, c_gs, gm, phase in degrees) of the stage with its drain shorted."""
+    r_gs, c_gs = series_rc(frequency, 1 / np.asarray(y11), point)
+    transfer = value_at(frequency, y21, point)
+    return r_gs, c_gs, _positive("gm", abs(transfer)), math.degrees(np.angle(transfer))
+
+
+# ---------------------------------------------------------------- whole fit
+
+def linear_parameters(blocks):
+    """Model parameters from the block sweeps.
+
+    blocks holds complex sweeps over frequency: gate_coil and source_coil
+    (series impedance of each coil), dc_block (impedance of the input DC block),
+    stage_y11 and stage_y21, and the output network's z11, z12, z21, z22.
+    """
+    frequency = blocks["frequency"]
+    r_gate_coil, l_gate = series_rl(frequency, blocks["gate_coil"])
+    r_source, l_source = series_rl(frequency, blocks["source_coil"])
+    r_block, c_block = series_rc(frequency, blocks["dc_block"])
+    r_gs, c_gs, gm, gm_phase = stage(frequency, blocks["stage_y11"], blocks["stage_y21"])
+    y = y_from_z(blocks["z11"], blocks["z12"], blocks["z21"], blocks["z22"])
+    output, residual = output_network(frequency, y)
+    parameters = {"r_gate": r_gate_coil + r_block + r_gs, "l_gate": l_gate, "c_block": c_block,
+                  "c_gs": c_gs, "r_source": r_source, "l_source": l_source, "gm": gm, **output}
+    figures = {"gm_ms": gm * 1e3, "gm_phase_deg": gm_phase, "c_gs_ff": c_gs * 1e15,
+               "r_gate_ohm": parameters["r_gate"], "l_gate_nh": l_gate * 1e9,
+               "l_source_nh": l_source * 1e9, "r_tank_ohm": output["r_tank"],
+               "tank_misfit": residual}
+    return parameters, figures
+
+
+def model_card(name, parameters, g3=0.0, c3=0.0):
+    """The .model line of the compiled Verilog-A module."""
+    values = {**parameters, "g3": g3, "c3": c3}
+    return f".model {name} lna " + " ".join(f"{key}={value:.6e}" for key, value in values.items())
+
+
+# ---------------------------------------------------------------- third order
+
+TONES_HZ = (2.44e9, 2.45e9)
+WINDOW_S = 100e-9
+
+SLOPE_RANGE = (2.5, 3.5)
+
+
+def products(tones=TONES_HZ):
+    """Lower and upper third-order products, 2 f1 - f2 and 2 f2 - f1."""
+    first, second = tones
+    return 2 * first - second, 2 * second - first
+
+
+def power_dbm(peak_volts, load_ohm=PORT_OHM):
+    if peak_volts == 0:
+        raise MeasurementError("zero amplitude has no power in dBm")
+    return float(10 * math.log10(abs(peak_volts) ** 2 / (2 * load_ohm) / 1e-3))
+
+
+def intercept_dbm(pin_dbm, fundamental_dbm, im3_dbm):
+    """Input third-order intercept from one level in the slope-3 region."""
+    return pin_dbm + (fundamental_dbm - im3_dbm) / 2
+
+
+# The model's output products may miss the transistors' by this share of their
+# size, or the fit fails.
+PRODUCT_MISFIT = 0.1
+
+
+def solve_third_order(target, baseline, trial_g3, trial_c3, g3_step, c3_step):
+    """(g3, c3, misfit) whose output products match target.
+
+    Each argument maps the two third-order products to complex outputs:
+    target from the transistors, baseline from a model run with g3 = c3 = 0
+    (the transient's own residue at those frequencies), trial_g3 from a run
+    with g3 = g3_step, trial_c3 from one with c3 = c3_step. Over the baseline
+    the products are linear in g3 and c3 while both are weak, so a
+    least-squares fit over the real and imaginary parts of both products
+    gives the two signed coefficients.
+    """
+    wanted = sorted(target)
+    if len(wanted) != 2 or any(frequency not in run for run in (baseline, trial_g3, trial_c3) for frequency in wanted):
+        raise MeasurementError("the runs must hold both third-order products")
+    basis = np.array([[trial_g3[frequency] - baseline[frequency], trial_c3[frequency] - baseline[frequency]]
+                      for frequency in wanted])
+    goal = np.array([target[frequency] - baseline[frequency] for frequency in wanted])
+    real_basis = np.vstack([basis.real, basis.imag])
+    real_goal = np.concatenate([goal.real, goal.imag])
+    (g3, c3), *_ = np.linalg.lstsq(real_basis, real_goal, rcond=None)
+    misfit = float(np.linalg.norm(real_basis @ [g3, c3] - real_goal) / np.linalg.norm(real_goal))
+    if not math.isfinite(misfit) or misfit > PRODUCT_MISFIT:
+        raise MeasurementError(f"the model's products miss the transistors' by {misfit:.2f} of their size")
+    return float(g3) * g3_step, float(c3) * c3_step, misfit
+
+
+def im3_slope(low, high):
+    """dB of IM3 per dB of input between two (pin_dbm, im3_dbm) levels; fails outside 2.5 to 3.5."""
+    if high[0] == low[0]:
+        raise MeasurementError("the two levels are the same")
+    slope = (high[1] - low[1]) / (high[0] - low[0])
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise MeasurementError(f"IM3 slope {slope:.2f} dB/dB lies outside {SLOPE_RANGE}, not a third-order region")
+    return slope
