@@ -10,7 +10,7 @@ model two-tone bench of nookcoil-lna
 .include circuit/coil_load.spice
 
 * two tones of pin dBm each, available from 50 ohm
-.param pin=-32
+.param pin=-38
 .param emf={sqrt(8*50*pwr(10, (pin-30)/10))}
 
 * supply and enable
@@ -37,7 +37,7 @@ save v(p2)
 tran 5p 160n 0 5p
 write twotone_low.raw v(p2)
 
-alterparam pin=-26
+alterparam pin=-32
 reset
 tran 5p 160n 0 5p
 write twotone_high.raw v(p2)

@@ -346,3 +346,85 @@ runs in the design notes.
        project copy's own and checks that the GDS was written; the script
        exits non-zero on any refusal (design note 19).
      - faults no_startup and no_startup_enable of lna.toml in .ci/run
+
+6 Review of the model plan
+==========================
+
+The plan for the Verilog-A model, its fit and its comparison was checked
+against the specification before the model was built, by reading and hand
+calculation. The table gives each finding and what was built in answer. Figures
+come from ``signoff sim signoff/lna.toml model`` and ``model_tone`` at the
+corners named, on the extracted core with the coil models, as design note 20
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The plan took gm from the drain-shorted amplifier and the output
+       transimpedance from the same terminated amplifier. By Norton's theorem
+       their product with the input transfer is the amplifier's S21 exactly,
+       so the comparison would read about 0 dB for any element values.
+     - high
+     - Every parameter comes from block runs: each coil alone, the DC block
+       alone, the stage with its source grounded and its drain held at vdd,
+       and the output network with the gate at AC ground. The terminated
+       amplifier gives only the transistors' S21. The error reads +0.18 dB
+       at tt, and the model's S11 (-32.8 dB) differs from the transistors'
+       (-21.6 dB), which a circular fit could not show.
+     - bench model, row model_s21
+   * - 26
+     - The source coil read from v(source) over the loop current also carries
+       the drain current, so l_source came out 43 % low and r_loss 2x high,
+       with every value still positive. A wide-band series RLC fit of the
+       input would put c_block at about half its drawn value.
+     - medium
+     - l_source, l_gate and their losses come from each coil alone, c_block
+       from the DC block alone (4.07 pF at tt for a drawn 4.06 pF). Each
+       element must be positive and the tank's band fit over 2.40 to
+       2.48 GHz must leave at most 2 % of its admittance.
+     - tests/test_model.py: block runs of known elements given back within
+       0.5 %, a second resonance and a wrong sign refused
+   * - 27
+     - Tone levels of -15 to -6 dBm lie past the class-A limit (the RF drain
+       current reaches the bias near -19 dBm at tt), so at most one level
+       would fall in a usable window and the fit would fail or fit clipping.
+     - high
+     - g3 comes from a short two-tone on the transistors at -38 and -32 dBm
+       per tone, and the fit fails unless the IM3 slope between them lies in
+       2.5 to 3.5 (3.07 at tt).
+     - bench model_tone, row iip3 (stretch)
+   * - 28
+     - IIP3 is read from the size of IM3 alone, so a g3 of the wrong sign
+       passes, and the expansive corner ss_cold is not in the long record.
+     - medium
+     - The fit solves a signed in-phase g3 and a signed quadrature c3 against
+       the transistors' complex products, so the sign comes from the phase.
+       The model's gain change at -22 dBm is not compared with the tone
+       bench's.
+     - tests/test_model.py: known coefficients of both signs given back
+       through the compiled model
+   * - 29
+     - Halving M1 also halves its Cgs and lifts vgs, so S21 falls by about
+       3 dB, not 6 dB, and the fault would move the model only through the
+       copied S21.
+     - low
+     - With the block fit the model refits from the faulted stage. Under the
+       fault the transistors read 11.74, 10.50, 10.80 and 13.03 dB at tt,
+       ss_hot, ss_cold and ff_cold, and the model 11.74, 10.55, 10.80 and
+       12.90 dB (design note 22).
+     - faults half_m1 and half_m1_model
+   * - 30
+     - The model has no supply or enable pin, so it cannot show the disabled
+       state in a larger simulation.
+     - low
+     - No change. The model is the enabled amplifier's signal path at one
+       corner's bias. Enable and supply behaviour are shown on the
+       transistors, and the datasheet lists the omission.
+     - datasheet, section on what is not covered

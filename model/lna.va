@@ -1,9 +1,8 @@
 // ----------------------------------------------------------------------------
 // lna.va  two-port model of the 2.44 GHz amplifier
 // ----------------------------------------------------------------------------
-// Parameters default to the fit at tt (1.20 V, 27 C) on the extracted core with
-// the coil models. The model and model_tone benches refit them at every corner
-// and pass them on the instance's .model card.
+// The model and model_tone benches refit every parameter at their own corner
+// and pass it on the instance's .model card.
 
 `include "disciplines.vams"
 
@@ -12,29 +11,33 @@ module lna(rf_in, rf_out, vss);
     electrical rf_in, rf_out, vss;
     electrical block, gate, source, drain, tank, series;
 
+    // Each value is the fit at tt from the block runs of nookcoil.modelbench:
+    // the coils alone, the DC block, the stage with its source grounded and its
+    // drain held, and the output network driven at the drain and at rf_out.
+
     // input loop
-    parameter real r_gate    = 15.0    from [0:inf);   // ohm, gate coil, DC block and gate loss in series
-    parameter real l_gate    = 8.7e-9  from (0:inf);   // H, gate coil at 2.44 GHz
-    parameter real c_block   = 4.0e-12 from (0:inf);   // F, input DC block
-    parameter real c_gs      = 0.5e-12 from (0:inf);   // F, stage input capacitance, drain shorted
-    parameter real r_source  = 0.7     from [0:inf);   // ohm, source coil loss
-    parameter real l_source  = 0.47e-9 from (0:inf);   // H, source coil at 2.44 GHz
+    parameter real r_gate   = 18.52     from [0:inf);  // ohm, gate coil, DC block and stage input in series
+    parameter real l_gate   = 8.659e-9  from (0:inf);  // H, gate coil, series branch at 2.44 GHz
+    parameter real c_block  = 4.069e-12 from (0:inf);  // F, DC block Cin
+    parameter real c_gs     = 530.1e-15 from (0:inf);  // F, stage input, from its y11
+    parameter real r_source = 0.7351    from [0:inf);  // ohm, source coil, series branch
+    parameter real l_source = 0.4681e-9 from (0:inf);  // H, source coil, series branch
 
-    // transconductance
-    parameter real gm        = 35e-3   from (0:inf);   // S, stage y21 magnitude at 2.44 GHz
-    parameter real g3        = 0.0;                    // A/V^3, signed third-order term, from IM3 in phase
-    parameter real c3        = 0.0;                    // F/V^2, signed third-order charge, from IM3 in quadrature
+    // stage
+    parameter real gm       = 34.40e-3  from (0:inf);  // S, |y21| of the stage at 2.44 GHz
+    parameter real g3       = -30.70e-3;               // A/V^3, signed, IM3 of a two-tone in phase
+    parameter real c3       = -1.842e-12;              // F/V^2, signed, IM3 of a two-tone in quadrature
 
-    // drain tank
-    parameter real r_tank    = 400.0   from (0:inf);   // ohm, tank loss with the cascode's output
-    parameter real l_tank    = 6.0e-9  from (0:inf);   // H
-    parameter real c_tank    = 0.7e-12 from (0:inf);   // F
+    // drain tank, the load coil with the cascode and tuning capacitor
+    parameter real r_tank   = 354.3     from (0:inf);  // ohm, from Re(y11 + y12) of the output network
+    parameter real l_tank   = 6.378e-9  from (0:inf);  // H, band fit of Im(y11 + y12)
+    parameter real c_tank   = 192.0e-15 from (0:inf);  // F, band fit of Im(y11 + y12)
 
     // output L-section
-    parameter real r_series  = 1.0     from [0:inf);   // ohm, series capacitor loss
-    parameter real c_series  = 0.6e-12 from (0:inf);   // F, series capacitor
-    parameter real g_shunt   = 0.0     from [0:inf);   // S, shunt loss at rf_out
-    parameter real c_shunt   = 0.15e-12 from (0:inf);  // F, shunt capacitor and pad
+    parameter real r_series = 0.05427   from [0:inf);  // ohm, from -1/y12
+    parameter real c_series = 605.1e-15 from (0:inf);  // F, from -1/y12
+    parameter real g_shunt  = 0.1557e-6 from [0:inf);  // S, from Re(y22 + y12), port load removed
+    parameter real c_shunt  = 106.3e-15 from (0:inf);  // F, from Im(y22 + y12)
 
     real vgs;
 
