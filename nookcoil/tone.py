@@ -13,6 +13,7 @@ TONE_HZ = 2.44e9
 TONE_EMF = 50.2e-3
 WINDOW_PERIODS = 100
 SAMPLES_PER_PERIOD = 64
+HARMONIC_POINTS = 20
 
 
 def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
@@ -22,6 +23,12 @@ def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
     The phase is referred to t = 0 in the cosine convention of AC analysis,
     so A cos(2 pi f t + phi) gives A exp(j phi).
     """
+    return harmonics(time, signal, (1,), frequency, periods, samples)[0]
+
+
+def harmonics(time, signal, orders, frequency=TONE_HZ, periods=WINDOW_PERIODS,
+              samples=SAMPLES_PER_PERIOD):
+    """Complex peak amplitudes at the given multiples of frequency, as fundamental gives them."""
     time = np.asarray(time, dtype=float).real
     signal = np.asarray(signal, dtype=float).real
     if time.shape != signal.shape or time.size < 4:
@@ -30,6 +37,8 @@ def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
         raise MeasurementError("time is not strictly rising")
     if periods < 1:
         raise MeasurementError("the window needs at least one period")
+    if any(order < 1 or 2 * order >= samples for order in orders):
+        raise MeasurementError(f"harmonic orders {list(orders)} do not fit {samples} samples a period")
 
     span = periods / frequency
     start = time[-1] - span
@@ -45,7 +54,33 @@ def fundamental(time, signal, frequency=TONE_HZ, periods=WINDOW_PERIODS,
     grid = start + np.arange(periods * samples) * (span / (periods * samples))
     grid[0] = max(grid[0], time[0])
     spectrum = np.fft.rfft(spline(grid))
-    return 2 * spectrum[periods] / grid.size * np.exp(-2j * np.pi * frequency * start)
+    return [2 * spectrum[order * periods] / grid.size * np.exp(-2j * np.pi * order * frequency * start)
+            for order in orders]
+
+
+def harmonic_dbc(time, signal, order=2, frequency=TONE_HZ, periods=WINDOW_PERIODS):
+    """Level of one harmonic against the fundamental, in dBc."""
+    time = np.asarray(time, dtype=float).real
+    signal = np.asarray(signal, dtype=float).real
+    if not np.all(np.isfinite(signal)):
+        raise MeasurementError("signal holds NaN or infinite values")
+
+    # The spline resamples the harmonic faithfully only with enough record points per its period.
+    window = time[time >= time[-1] - periods / frequency]
+    if window.size >= 2:
+        step = float(np.max(np.diff(window)))
+        needed = 1 / (order * frequency * HARMONIC_POINTS)
+        if step > needed:
+            raise MeasurementError(
+                f"record steps reach {step * 1e12:.3g} ps, too coarse for harmonic {order} "
+                f"({needed * 1e12:.3g} ps at most)")
+
+    first, harmonic = harmonics(time, signal, (1, order), frequency, periods)
+    if abs(first) == 0:
+        raise MeasurementError("the fundamental is zero")
+    if abs(harmonic) == 0:
+        raise MeasurementError(f"harmonic {order} is exactly zero")
+    return float(20 * np.log10(abs(harmonic) / abs(first)))
 
 
 def transducer_gain_db(output, emf):
@@ -56,12 +91,14 @@ def transducer_gain_db(output, emf):
 def figures(tone_path, ac_path, frequency=TONE_HZ, emf=TONE_EMF, periods=WINDOW_PERIODS):
     """The tone bench figures, in print order."""
     tone = read_raw(tone_path)
-    output = fundamental(tone.real("time"), tone.real("v(p2)"), frequency, periods)
+    time, wave = tone.real("time"), tone.real("v(p2)")
+    output = fundamental(time, wave, frequency, periods)
     ac = read_raw(ac_path)
     small = _spot(ac.real("frequency"), ac.vector("v(p2)"), frequency, ac_path)
     gain = transducer_gain_db(output, emf)
     s21 = transducer_gain_db(small, 1.0)
-    return {"gain_db": gain, "s21_db": s21, "deviation_db": gain - s21}
+    hd2 = harmonic_dbc(time, wave, 2, frequency, periods)
+    return {"gain_db": gain, "s21_db": s21, "deviation_db": gain - s21, "hd2_dbc": hd2}
 
 
 def _spot(frequency, values, point, path):

@@ -115,3 +115,73 @@ def test_post_tone(copy_run, post):
     result = post("tone", "--dir", folder)
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+# ---------------------------------------------------------------- second harmonic
+
+@pytest.mark.parametrize("ratio", [0.05, 0.3])
+def test_second_harmonic_of_known_ratio(ratio):
+    time = uneven_time(101e-9)
+    omega = 2 * np.pi * TONE_HZ
+    signal = 0.4 * np.cos(omega * time + 0.3) + ratio * 0.4 * np.sin(2 * omega * time) + 0.02
+
+    assert tone.harmonic_dbc(time, signal) == pytest.approx(20 * math.log10(ratio), abs=1e-4)
+
+
+def test_second_harmonic_is_against_the_fundamental():
+    time = uneven_time(101e-9)
+    omega = 2 * np.pi * TONE_HZ
+    signal = 0.05 * np.cos(omega * time) + 0.2 * np.cos(2 * omega * time)
+
+    assert tone.harmonic_dbc(time, signal) == pytest.approx(20 * math.log10(4), abs=1e-4)
+
+
+@pytest.mark.parametrize("multiple", [1.5, 2.5, 3])
+def test_tone_outside_the_second_harmonic_bin_is_not_counted(multiple):
+    time = uneven_time(101e-9)
+    omega = 2 * np.pi * TONE_HZ
+    signal = 0.4 * np.cos(omega * time) + 0.1 * np.cos(multiple * omega * time)
+
+    assert tone.harmonic_dbc(time, signal) < -90
+
+
+def test_coarse_record_fails_for_the_harmonic():
+    time = np.arange(0, 101e-9, 12e-12)
+    signal = np.cos(2 * np.pi * TONE_HZ * time)
+    with pytest.raises(MeasurementError, match="too coarse for harmonic 2"):
+        tone.harmonic_dbc(time, signal)
+
+
+def test_harmonic_with_missing_data_fails():
+    time = uneven_time(101e-9)
+    signal = np.cos(2 * np.pi * TONE_HZ * time)
+    signal[len(signal) // 2:] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        tone.harmonic_dbc(time, signal)
+    with pytest.raises(MeasurementError, match="zero"):
+        tone.harmonic_dbc(time, np.zeros_like(time))
+    with pytest.raises(MeasurementError, match="fewer than the 100-period window"):
+        tone.harmonic_dbc(time[time < 30e-9], np.cos(2 * np.pi * TONE_HZ * time[time < 30e-9]))
+
+
+# the square term gives 0.5 g2 A^2 at twice the tone beside g1 A at the tone
+SQUARE_HD2_DBC = 20 * math.log10(0.4 * (50.2e-3 / 2) / (2 * 0.1))
+
+
+def test_square_stage(simulate):
+    folder = simulate("tone_square")
+    figures = tone.figures(folder / "tone.raw", folder / "tone_ac.raw")
+
+    assert figures["hd2_dbc"] == pytest.approx(SQUARE_HD2_DBC, abs=1e-3)
+    assert figures["deviation_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_post_tone_prints_the_second_harmonic(copy_run, post):
+    result = post("tone", "--dir", copy_run("tone_square"))
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures) == ["gain_db", "s21_db", "deviation_db", "hd2_dbc"]
+    assert result.figures["hd2_dbc"] == pytest.approx(SQUARE_HD2_DBC, abs=1e-3)
+
+    result = post("tone", "--dir", copy_run("tone_cubic"))
+    assert result.returncode == 0, result.stderr
+    assert result.figures["hd2_dbc"] < -90
