@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookcoil import coil, loop, noise, sparams, startup, tone
+from nookcoil import coil, linearity, loop, noise, sparams, startup, tone
 from nookcoil.band import value_at
 from nookcoil.errors import MeasurementError
 
@@ -55,6 +55,17 @@ def post_tone(arguments):
     folder = run_folder(arguments.dir)
     print_figures(tone.figures(folder / "tone.raw", folder / "tone_ac.raw",
                                emf=arguments.emf, periods=arguments.periods))
+
+
+def post_sweep(arguments):
+    folder = run_folder(arguments.dir)
+    print_figures(linearity.sweep_figures(folder / "sweep.raw", periods=arguments.periods))
+
+
+def post_twotone(arguments):
+    folder = run_folder(arguments.dir)
+    print_figures(linearity.two_tone_figures(folder / "twotone.raw", window=arguments.window * 1e-9,
+                                             settle=arguments.settle * 1e-9))
 
 
 def post_coils(arguments):
@@ -117,6 +128,16 @@ def parser():
     command.add_argument("--periods", type=int, default=tone.WINDOW_PERIODS)
     command.add_argument("--emf", type=float, default=tone.TONE_EMF, help="peak EMF in volts")
     command.set_defaults(action=post_tone)
+
+    command = commands.add_parser("sweep", help="sweep.raw")
+    command.add_argument("--periods", type=int, default=tone.WINDOW_PERIODS)
+    command.set_defaults(action=post_sweep)
+
+    command = commands.add_parser("twotone", help="twotone.raw")
+    command.add_argument("--window", type=float, default=linearity.WINDOW_S * 1e9, help="window in ns")
+    command.add_argument("--settle", type=float, default=linearity.SETTLE_S * 1e9,
+                         help="time before the window in ns")
+    command.set_defaults(action=post_twotone)
 
     command = commands.add_parser("coils", help="coil_gate.raw, coil_source.raw, coil_load.raw")
     command.set_defaults(action=post_coils)
