@@ -175,7 +175,13 @@ Longer runs stay outside CI and write their records to doc/.
 ```
 make corners    # every bench at the four corners and the 16-seed mismatch runs, doc/corners.rst
 make crossings  # every bench once at ss with bcs passives and ff with wcs passives, doc/crossings.rst
+make iip3       # two-tone IIP3, gain sweep and second harmonic of the extracted core, doc/iip3.rst
 ```
+
+make iip3 runs the twotone and sweep benches, which no row uses, with
+`signoff sim signoff/lna.toml BENCH --at pin=...`. It writes the gain sweeps to
+doc/linearity.csv and takes the model's IIP3 from build/model/iip3.csv where
+the model bench has written one (`python3 -m nookcoil.records --help`).
 
 `tools/bias_study.py` holds two design runs of the gate bias on the schematic:
 the core current's spread with mismatch in one device group at a time
@@ -193,13 +199,13 @@ means that everything that failed is on the pending list, signoff/pending.
 |---|---|
 | circuit/ | the blocks and coils, hand-written SPICE |
 | layout/ | lna_core.py, the script that draws the core with the kit's PCells; rules.py, the project's own measure of LU.b and the wide-metal spaces |
-| benches/ | sparams, noise, tone, startup, package, loop and coils benches (plain ngspice decks) |
-| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain, start-up and loop step, coil L and Q, the corners and crossings pages |
+| benches/ | sparams, noise, tone, startup, package, loop, coils, sweep and twotone benches (plain ngspice decks) |
+| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain and second harmonic, gain sweep, compression point and two-tone IIP3, start-up and loop step, coil L and Q, the corners, crossings and linearity pages |
 | tools/ | design runs of the gate bias on the schematic |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | lna.toml (the amplifier) and lna_core.toml (the drawn core), benches.toml with the benches that both share, the locked lna.limits.toml and lna_core.limits.toml, and the pending list |
 | crossings/ | lna_crossings.toml, lna.toml with the crossing corners, outside CI |
-| doc/ | design review table, design notes, generated corners and crossings pages, layout.png with its generator plot_layout.py |
+| doc/ | design review table, design notes, generated corners, crossings and linearity pages (iip3.rst, linearity.csv), layout.png with its generator plot_layout.py |
 
 The measurement code reads ngspice raw files with spicelib's RawRead. The
 specification names numpy, scipy, scikit-rf and pytest but no raw-file reader,
