@@ -241,6 +241,25 @@ def near_three(slope):
     return abs(slope - IM3_SLOPE) <= SLOPE_TOLERANCE
 
 
+def slope_text(slopes):
+    """Where the IM3 slope is away from 3, and the corners with no step near 3."""
+    away = {}
+    for corner, low, high, _, im3 in slopes:
+        if not near_three(im3):
+            away.setdefault(corner, []).append(f"{low:g} to {high:g} dBm ({im3:.2f})")
+    if not away:
+        return "Every IM3 slope in the table is near 3."
+    text = ("The IM3 slope is away from 3 " + corners.listing(
+        f"at {corner} from {corners.listing(steps)}" for corner, steps in away.items())
+        + ". The intercept read at the upper level of such a step lies outside the slope-3 region.")
+    outside = [corner for corner in dict.fromkeys(row[0] for row in slopes)
+               if all(not near_three(row[4]) for row in slopes if row[0] == corner)]
+    if outside:
+        text += (f" At {corners.listing(outside)} no step between the levels run is near 3, so no "
+                 "level run there lies in the slope-3 region.")
+    return text
+
+
 # ---------------------------------------------------------------- page
 
 def number(value, digits=2):
@@ -308,13 +327,7 @@ def page_lines(runs, model, origin, goal, page=PAGE, table=TABLE):
         ["Corner", "From (dBm)", "To (dBm)", "Tone slope", "IM3 slope", "Near 3"],
         [[corner, f"{low:g}", f"{high:g}", number(tone), number(im3), "yes" if near_three(im3) else "no"]
          for corner, low, high, tone, im3 in slopes]) + [""]
-    away = [(corner, low, high, im3) for corner, low, high, _, im3 in slopes if not near_three(im3)]
-    if away:
-        lines += corners.paragraph(" ".join(
-            f"At {corner} the IM3 slope from {low:g} to {high:g} dBm is {im3:.2f}, so the intercepts "
-            "read at those levels are outside the slope-3 region." for corner, low, high, im3 in away))
-    else:
-        lines += corners.paragraph("Every IM3 slope in the table is near 3.")
+    lines += corners.paragraph(slope_text(slopes))
 
     # compression
     lines += corners.section(3, "Compression")
@@ -387,7 +400,8 @@ def table_lines(runs, origin):
             if point.failure:
                 lines.append(f"{corner},{point.level:g},failed")
             else:
-                lines.append(f"{corner},{point.figures['pin_dbm']:.6g},{point.figures['gain_db']:.6g}")
+                level = round(point.figures["pin_dbm"], 4) + 0.0
+                lines.append(f"{corner},{level:g},{point.figures['gain_db']:.6g}")
     return lines
 
 
