@@ -129,7 +129,9 @@ finger as its own device, so more independent draws average out. Design note 9
 gives the device groups behind the spread, and doc/corners.rst every figure of
 every bench by corner on the schematic. The model rows (S21 of the model against
 the transistors, IIP3) are not measured, because the model is not built yet,
-and stand in signoff/pending with every other part not built.
+and stand in signoff/pending with every other part not built. The two-tone
+IIP3, input P1dB and second harmonic of the extracted core are recorded in
+doc/iip3.rst by `make iip3`, with the runs that made them.
 
 The noise bench splits F - 1 by device group. M1, M2 and the isolation
 resistor are found by the nets on their terminals, and the coils by their
