@@ -1,6 +1,6 @@
 noise bench of nookcoil-lna
 * ----------------------------------------------------------------------------
-* noise.sp  noise figure over 2.40 to 2.48 GHz
+* noise.sp  noise figure over 2.30 to 2.60 GHz
 * ----------------------------------------------------------------------------
 .include circuit/lna.spice
 
@@ -33,7 +33,8 @@ echo "supply_current_ma = $&supply_ma"
 echo "core_current_ma = $&core_ma"
 
 * noise with per-device summary
-noise v(p2) Vs1 lin 17 2.40G 2.48G 1
+* 5 MHz steps from 2.30 GHz, so that 2.40 to 2.48 GHz falls on the points of the band rows
+noise v(p2) Vs1 lin 61 2.30G 2.60G 1
 setplot noise1
 write noise.raw all
 .endc
