@@ -11,7 +11,7 @@ export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS     := build/gds/lna_core.gds
 
-.PHONY: typ corners crossings gds layout plot test pytest signoff venv clean
+.PHONY: typ corners crossings budget datasheet gds layout plot test pytest signoff venv clean
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.done
@@ -35,6 +35,14 @@ corners: venv gds
 
 crossings: venv gds
 	$(PYTHON) -m nookcoil.corners crossings
+
+# ---------------------------------------------------------------- records
+budget: venv gds
+	$(PYTHON) -m nookcoil.budget
+
+# Reads the last signoff runs under build/signoff and the records in doc/
+datasheet: venv
+	$(PYTHON) -m nookcoil.datasheet
 
 # ---------------------------------------------------------------- layout
 # Always redrawn, so that a patched script in a copy of the project reaches its GDS.

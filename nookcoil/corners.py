@@ -393,11 +393,11 @@ def _git(*arguments, root=ROOT):
     return done.stdout
 
 
-def provenance(root=ROOT):
+def provenance(root=ROOT, generated=GENERATED):
     """(commit, changed, date) of the tree that the runs start from."""
     commit = _git("rev-parse", "--short", "HEAD", root=root).strip()
     # The pages themselves are outputs, so a stale copy of one does not count as a change.
-    changed = _git("status", "--porcelain", "--", ".", *(f":(exclude){page}" for page in GENERATED),
+    changed = _git("status", "--porcelain", "--", ".", *(f":(exclude){page}" for page in generated),
                    root=root).strip()
     return commit, bool(changed), datetime.date.today().isoformat()
 
