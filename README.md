@@ -175,7 +175,13 @@ Longer runs stay outside CI and write their records to doc/.
 ```
 make corners    # every bench at the four corners and the 16-seed mismatch runs, doc/corners.rst
 make crossings  # every bench once at ss with bcs passives and ff with wcs passives, doc/crossings.rst
+make budget     # noise bench at the four corners, NF budget by device group in doc/budget.rst
+make datasheet  # doc/datasheet.rst and its curves from the last signoff runs and the records in doc/
 ```
+
+make datasheet runs no simulation. It reads build/signoff/lna and
+build/signoff/lna_core, so it follows `make layout`, and it also writes a
+Touchstone file of each corner to build/datasheet/.
 
 `tools/bias_study.py` holds two design runs of the gate bias on the schematic:
 the core current's spread with mismatch in one device group at a time
@@ -194,12 +200,12 @@ means that everything that failed is on the pending list, signoff/pending.
 | circuit/ | the blocks and coils, hand-written SPICE |
 | layout/ | lna_core.py, the script that draws the core with the kit's PCells; rules.py, the project's own measure of LU.b and the wide-metal spaces |
 | benches/ | sparams, noise, tone, startup, package, loop and coils benches (plain ngspice decks) |
-| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain, start-up and loop step, coil L and Q, the corners and crossings pages |
+| nookcoil/ | measurement code: S-parameters, K and delta, NF and noise budget, tone gain, start-up and loop step, coil L and Q, the corners, crossings, budget and datasheet pages |
 | tools/ | design runs of the gate bias on the schematic |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | lna.toml (the amplifier) and lna_core.toml (the drawn core), benches.toml with the benches that both share, the locked lna.limits.toml and lna_core.limits.toml, and the pending list |
 | crossings/ | lna_crossings.toml, lna.toml with the crossing corners, outside CI |
-| doc/ | design review table, design notes, generated corners and crossings pages, layout.png with its generator plot_layout.py |
+| doc/ | design review table, design notes, generated corners, crossings, budget and datasheet pages with their curves, layout.png with its generator plot_layout.py |
 
 The measurement code reads ngspice raw files with spicelib's RawRead. The
 specification names numpy, scipy, scikit-rf and pytest but no raw-file reader,
