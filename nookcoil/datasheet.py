@@ -714,7 +714,9 @@ class Datasheet:
         if not self.lna.spec_run:
             raise MeasurementError(f"the run in {RUNS}/{LNA} left its rows out (verdict {self.lna.verdict}); "
                                    f"run signoff run {CONFIGS[LNA]} whole")
-        self.origin = corners.provenance(self.root, generated=(PAGE, *PICTURES.values()))
+        # The records name their own runs, so a fresh uncommitted record is no change of the tree.
+        self.origin = corners.provenance(self.root, generated=(PAGE, *PICTURES.values(), BUDGET, budget.PAGE,
+                                                               IIP3, LINEARITY))
         self.missing_records = []
         self.numbers = [0, 0]
 
