@@ -308,7 +308,7 @@ def simulate(command, root=ROOT):
     print(done.stdout, end="", flush=True)
     if done.stderr.strip():
         print(done.stderr, end="", file=sys.stderr, flush=True)
-    # exit code 1 is a missed row, which leaves the figures readable
+    # Exit code 1 is a missed row, so the figures are still read.
     if done.returncode not in (0, 1):
         raise MeasurementError(f"signoff sim ended with exit code {done.returncode}")
 

@@ -1077,7 +1077,7 @@ class Datasheet:
         note, sweeps = read_linearity(self.root / LINEARITY)
         lines += self.subsection("Gain against input level")
         if not sweeps:
-            # a curve of an earlier record would be left behind
+            # Removed, so that the curve of an earlier record is not left in doc/.
             (self.root / PICTURES["gain"]).unlink(missing_ok=True)
             self.missing_records.append("The gain sweep and the input P1dB were not run (make iip3).")
             lines += intro(f"The gain sweep and the input 1 dB compression point were {NOT_RUN}. "
