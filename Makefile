@@ -11,7 +11,7 @@ export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS     := build/gds/lna_core.gds
 
-.PHONY: typ corners crossings iip3 gds layout plot test pytest signoff venv clean
+.PHONY: typ corners crossings model iip3 budget datasheet gds layout plot test pytest signoff venv clean
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.done
@@ -36,9 +36,20 @@ corners: venv gds
 crossings: venv gds
 	$(PYTHON) -m nookcoil.corners crossings
 
-# ---------------------------------------------------------------- linearity
+# ---------------------------------------------------------------- model
+model: venv gds
+	signoff sim signoff/lna.toml model model_tone --samples 0 -j 2
+
+# ---------------------------------------------------------------- records
 iip3: venv gds
 	$(PYTHON) -m nookcoil.records
+
+budget: venv gds
+	$(PYTHON) -m nookcoil.budget
+
+# Reads the last signoff runs under build/signoff and the records in doc/
+datasheet: venv
+	$(PYTHON) -m nookcoil.datasheet
 
 # ---------------------------------------------------------------- layout
 # Always redrawn, so that a patched script in a copy of the project reaches its GDS.
