@@ -190,7 +190,6 @@ the model bench has written one (`python3 -m nookcoil.records --help`).
 make datasheet runs no simulation. It reads build/signoff/lna and
 build/signoff/lna_core, so it follows `make layout`, and it also writes a
 Touchstone file of each corner to build/datasheet/.
->>>>>>> datasheet
 
 `tools/bias_study.py` holds two design runs of the gate bias on the schematic:
 the core current's spread with mismatch in one device group at a time
