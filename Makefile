@@ -41,7 +41,10 @@ model: venv gds
 	signoff sim signoff/lna.toml model model_tone --samples 0 -j 2
 
 # ---------------------------------------------------------------- records
+# The model's long two-tone takes each corner's card from the model_tone runs.
 iip3: venv gds
+	signoff sim signoff/lna.toml model_tone --samples 0 -j 2
+	$(PYTHON) -m nookcoil.modelbench record
 	$(PYTHON) -m nookcoil.records
 
 budget: venv gds

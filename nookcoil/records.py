@@ -25,8 +25,8 @@ OUT = "build/records"
 MANIFEST = "runs.json"
 JOBS = 3
 
-TWO_TONE_CORNERS = ("tt", "ss_hot", "ff_cold")
-TWO_TONE_LEVELS = (-35.0, -30.0, -25.0)
+TWO_TONE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+TWO_TONE_LEVELS = (-40.0, -35.0, -30.0)
 SWEEP_CORNERS = ("tt", "ss_hot")
 SWEEP_LEVELS = tuple(float(level) for level in range(-40, 1, 2))
 HARMONIC_CORNERS = ("tt", "ss_hot")
