@@ -529,3 +529,120 @@ copy kept the unpatched GDS it was copied with, so the start-up was still drawn
 and the row passed. ``make gds`` now removes the old GDS first, gives KLayout a
 temporary folder inside the project copy, and checks that the GDS was written,
 and the script exits with code 1 on every refusal.
+
+20 The model and its fit
+========================
+
+model/lna.va is a continuous-time two-port (rf_in, rf_out, vss) that OpenVAF
+compiles. Its input is a series loop of r_gate, l_gate, c_block and c_gs, closed
+through the source coil (r_source, l_source). The device current
+gm vgs + g3 vgs^3 + d(c3 vgs^3)/dt flows from the drain into the source node,
+so the loop sees the real part gm l_source / c_gs as the transistors do. The
+drain carries a parallel tank and the L-section into 50 ohm.
+
+The bench model fits every linear parameter at its own corner from block runs
+of the extracted core and the coil models, made in one AC sweep over 2.40 to
+2.48 GHz (benches/model_blocks.sp). The table gives the block behind each
+parameter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - l_gate, l_source and their losses
+     - each coil alone, port a driven and port b held, series branch at
+       2.44 GHz
+   * - c_block
+     - the core with rf_in driven and lg_in held at AC ground
+   * - c_gs, gm and the stage's input loss
+     - the core with its source grounded, its gate driven through a fixture
+       capacitor and its drain held at vdd (y11 and y21 at 2.44 GHz)
+   * - tank, series and shunt elements
+     - the core with its load coil and its gate at AC ground, 1 A injected
+       at the drain and then at rf_out, inverted to Y with port 2's load
+       removed
+
+The terminated amplifier in the same sweep gives only the transistors' S21 for
+the comparison. The compiled model is then simulated between 50 ohm ports
+(benches/model_ports.sp). At tt (``signoff sim signoff/lna.toml model --corner
+tt`` at commit c0dc038) the model reads 15.01 dB against 14.83 dB, an error of
++0.18 dB, while its S11 is -32.8 dB against -21.6 dB. The model is unilateral
+and its fitted elements hold at 2.44 GHz, so the match is the figure that
+shows its simplification first.
+
+21 The third-order fit
+======================
+
+The bench model_tone runs a short two-tone on the transistors (2.44 and
+2.45 GHz, 100 ns coherent window after 60 ns) at -38 and -32 dBm per tone and
+fails unless the IM3 slope between the two levels lies in 2.5 to 3.5. The fit
+then needs a signed coefficient, and two first attempts gave wrong ones.
+
+The first divided the device's IM3 current (output over the drain-to-output
+transimpedance) by the cube of the measured vgs phasors. The IM3 current also
+flows through the source coil, which feeds part of it back into vgs. The model
+has the same loop and applied it again, so its IIP3 came out 1.8 dB above the
+transistors' at tt. The second took gm times vgs's own IM3 content off the
+current first. That also removed the IM3 that the nonlinear input capacitance
+puts into vgs, which the model's linear input cannot return, and the model
+came out 1.35 dB low.
+
+The fit now runs the compiled model itself. A run with g3 = c3 = 0 gives the
+transient's own residue at the product frequencies, and one run each with
+g3 = 0.01 A/V^3 and c3 = 1 pF/V^2 gives the response to each term. The
+products are linear in g3 and c3 while both are weak, so a least-squares fit
+of the real and imaginary parts of both products to the transistors' gives the
+in-phase g3 and the quadrature c3, each with its sign. The fit fails where the
+model's products miss the transistors' by more than 10 %. The model is a pure
+cubic, so its runs are made at -20 dBm, with the transistors' products carried
+up along slope 3, to hold them some 60 dB above the residue. At tt the model
+then reads 4.03 dBm against the transistors' 4.06 dBm.
+
+22 The half-M1 fault
+====================
+
+The model-moving fault draws the eight units of M1 with two of their four
+fingers, in the schematic and in the layout script. The patched layout passed
+DRC and LVS in a copy of the project (``signoff run signoff/lna_core.toml
+--only drc,lvs``). The replica bias keeps its 1:8 sense while M1 loses half its
+width, so the core current halves with it. Because M1's share of Cgs halves as
+well, vgs rises and S21 falls by about 3 dB rather than 6 dB. The table gives
+the figures of ``signoff sim signoff/lna.toml model`` in that copy, extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure under the fault (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 of the transistors
+     - 11.74
+     - 10.50
+     - 10.80
+     - 13.03
+   * - S21 of the refitted model
+     - 11.74
+     - 10.55
+     - 10.80
+     - 12.90
+
+The fault fails spec:s21 and the own row model_gain at tt, ss_hot and ss_cold.
+A model that kept the parameters of the whole circuit would have stayed near
+15 dB at tt.
+
+23 IM3 at ss_cold
+=================
+
+At ss_cold the core runs at 1.87 mA and its IM3 does not follow slope 3 at the
+lowest levels. Between -44 and -38 dBm per tone the slope read 2.42, and between
+-38 and -32 dBm it read 3.47 (``signoff sim signoff/lna.toml model_tone
+--corner ss_cold``). The third-order term nearly cancels near -41 dBm against
+the higher orders, and the in-phase g3 that the fit returns at -38 dBm is
+positive, an expansion, as the tone bench's +0.018 dB at -22 dBm also shows.
+The fit levels stay at -38 and -32 dBm, where every corner passes the slope
+check, and the IIP3 at ss_cold is read as a figure of that level only.

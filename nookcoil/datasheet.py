@@ -1183,7 +1183,14 @@ class Datasheet:
         if all(cell == NOT_RUN for row in rows for cell in row[1:-1]):
             self.missing_records.append("The Verilog-A model was not run, so no figure of this "
                                         "datasheet is marked model.")
-        lines += intro("The Verilog-A model is compared with the transistors at every corner. The table "
+        lines += intro("model/lna.va is a continuous-time Verilog-A two-port (rf_in, rf_out, vss) that OpenVAF "
+                       "compiles. Its input loop holds the gate coil, the DC block, the stage's input capacitance "
+                       "and the source coil, its device current has a signed third-order term in phase (g3) and "
+                       "in quadrature (c3), and its drain carries a parallel tank and the output L-section. The "
+                       "bench model fits every linear parameter at its own corner from block runs of the "
+                       "extracted core and the coil models, never from S21, and model_tone fits g3 and c3 to the "
+                       "products of a short two-tone on the transistors (design notes 20 and 21).")
+        lines += intro("The model is compared with the transistors at every corner. The table "
                        f"below gives its figures from the model runs of the lna run, or {NOT_RUN} where the run "
                        "holds none.")
         lines += table(["Figure", *self.corner_names, "Source"], rows)
@@ -1249,6 +1256,8 @@ class Datasheet:
             "and the transistor model has no gate resistance. Wire resistance is not extracted.",
             "The coils are equivalent-circuit models with no drawn layout and no electromagnetic "
             "simulation.",
+            "The Verilog-A model stands for the enabled amplifier at one corner's bias. It has no supply or "
+            "enable pin, no reverse transmission and no noise, and its elements are fitted at 2.44 GHz.",
             "Pads, ESD protection and the package are not part of the IP. Section 9 gives the bond wire, "
             "ground return and pad capacitance that were simulated.",
         ]

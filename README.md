@@ -151,8 +151,9 @@ design note 14 and would add about 0.076.
 
 ## 3 Set-up
 
-Two commands do all the set-up and checking. Both need ngspice 45, KLayout, the
-IHP SG13G2 kit under PDK_ROOT and the `signoff` command on the PATH.
+Two commands do all the set-up and checking. Both need ngspice 45, KLayout,
+OpenVAF, the IHP SG13G2 kit under PDK_ROOT and the `signoff` command on the
+PATH.
 
 ```
 make typ     # sparams and noise benches at tt, table of S11, S21, NF and K over 2.40 to 2.48 GHz
@@ -163,6 +164,13 @@ Both create a Python virtual environment in .venv from requirements.txt and
 draw the core's GDS first (`make gds`, with KLayout), because every bench
 simulates the extracted core. .ci/run installs the system packages and runs
 `make test`.
+
+The model has a target of its own, which runs its two benches at the four
+corners. Each compiles model/lna.va with OpenVAF into its run folder.
+
+```
+make model      # bench model (linear fit and S21 against the transistors) and model_tone (g3, c3, IIP3)
+```
 
 The layout has three targets of its own.
 
