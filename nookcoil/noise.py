@@ -157,10 +157,17 @@ _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*$")
 _EXTRACTED_PREFIX = re.compile(r"^x[a-z0-9]+_(.+)$", re.IGNORECASE)
 
 
+_PIECE_SUFFIX = re.compile(r"__.*$")
+
+
 def local_net(node):
     """Schematic name of a flattened node: its last segment after '.' or '/', less the
-    instance prefixes that an extracted netlist joins with '_' (xbias_filt is filt)."""
-    net = re.split(r"[./]", node)[-1]
+    instance prefixes that an extracted netlist joins with '_' (xbias_filt is filt).
+
+    An extraction with resistance splits a net into pieces and names the others
+    NET__*, so gate__3 is a piece of gate.
+    """
+    net = _PIECE_SUFFIX.sub("", re.split(r"[./]", node)[-1])
     while True:
         match = _EXTRACTED_PREFIX.match(net)
         if not match:

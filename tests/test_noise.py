@@ -136,6 +136,20 @@ def test_flat_core_gives_the_hierarchical_budget(simulate):
     assert min(hierarchical.values()) > 0
 
 
+def test_pieces_of_a_net_join_its_group(simulate):
+    run, devices = read_budget(simulate("budget_pieces"))
+    members = noise.assign(run.shares(), noise.DEFAULT_GROUPS, devices)
+
+    for group, path in MEMBERS["budget_flat"].items():
+        assert members_of(members, group) == {path}
+    # the 1 mohm wire pieces fall in other and add almost nothing
+    flat = budget_figures(simulate("budget_flat"))
+    pieces = noise.bench_figures(run, devices)
+    assert list(pieces) == list(flat)
+    assert pieces == pytest.approx(flat, rel=1e-3, abs=1e-4)
+    assert pieces["nf_share_other"] > flat["nf_share_other"]
+
+
 def test_net_groups_match_path_groups(simulate):
     run, devices = read_budget(simulate("budget_hier"))
     by_path = {group: (MEMBERS["budget_hier"][group],) if group in MEMBERS["budget_hier"] else spec
@@ -356,6 +370,9 @@ def test_post_table(simulate, post):
     ("xbias_x", "x"),
     ("xlna.xcore.rf_in", "rf_in"),
     ("gate", "gate"),
+    ("xlna.xcore.gate__3", "gate"),
+    ("xlna.xcore.xbias_filt__12", "filt"),
+    ("source__1", "source"),
 ])
 def test_local_net_of_extracted_names(node, net):
     assert noise.local_net(node) == net
