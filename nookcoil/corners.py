@@ -31,9 +31,11 @@ BIAS_SAMPLES = 16
 SHARE_FIGURES = ("startup.core_current_ma",)
 
 CORES = 2
+CORE = "lna_core"
 
 FIGURE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 VERDICT_LINE = re.compile(r"row ([\w.+-]+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)")
+NETLIST_LINE = re.compile(r"Not a sign-off\. (?:Schematic of (.*)|Configured netlists|Extracted netlists); runs in ")
 STATUSES = ("met", "missed", "measured")
 PASSIVES = ("res", "cap", "hbt")
 
@@ -48,6 +50,7 @@ class Config:
     rows: list
     corners: list
     own_corners: list
+    layouts: list = field(default_factory=list)
 
 
 def _load(path):
@@ -61,7 +64,8 @@ def _load(path):
 
 def read_config(path, root=ROOT):
     """The configuration with every included file added in, as signoff adds them up."""
-    merged = {"bench": [], "spec": [], "corner": []}
+    merged = {"bench": [], "spec": [], "corner": [], "cell": []}
+    library = {}
 
     def add(file, chain):
         if file in chain:
@@ -72,6 +76,7 @@ def read_config(path, root=ROOT):
             add((root / name).resolve(), chain + [file])
         for key, entries in merged.items():
             entries.extend(data.get(key, []))
+        library.update(data.get("library", {}))
         return data
 
     top = add((root / path).resolve(), [])
@@ -81,7 +86,22 @@ def read_config(path, root=ROOT):
     if not merged["corner"]:
         raise MeasurementError(f"configuration {path} has no [[corner]]")
     return Config(path=str(path), name=top.get("name", Path(path).stem), benches=benches,
-                  rows=merged["spec"], corners=merged["corner"], own_corners=top.get("corner", []))
+                  rows=merged["spec"], corners=merged["corner"], own_corners=top.get("corner", []),
+                  layouts=layout_cells(library, merged["cell"]))
+
+
+def layout_cells(library, cells):
+    """Cells whose extraction is simulated in place of their schematic, as kind models asks for it."""
+    keys = ("layout", "extracted", "parasitics", "netlist")
+    found = [name for name in library.get("cells", []) if any(key in library for key in keys)]
+    found += [cell["name"] for cell in cells if any(key in cell for key in keys)]
+    return list(dict.fromkeys(found))
+
+
+def require_layout(config, cell=CORE):
+    if cell not in config.layouts:
+        raise MeasurementError(f"configuration {config.path} gives {cell} no layout key, so its schematic "
+                               "would be simulated")
 
 
 def row_bench(row):
@@ -234,13 +254,30 @@ def share(values):
     return 100 * figures["sigma"] / abs(figures["mean"])
 
 
+def check_extracted(label, stdout, layouts):
+    """signoff sim must have simulated the extraction of every cell that has a layout key."""
+    lines = [match for match in map(NETLIST_LINE.match, stdout.splitlines()) if match]
+    if len(lines) != 1:
+        raise MeasurementError(f"{label}: signoff sim printed {len(lines)} lines naming its netlists, not one")
+    if lines[0][1] is None:
+        return
+    shown = lines[0][1]
+    more = re.search(r" and \d+ more$", shown)
+    names = set(shown[:more.start()].split(", ") if more else shown.split(", "))
+    schematic = [cell for cell in layouts if cell in names]
+    if schematic:
+        raise MeasurementError(f"{label}: signoff sim ran the schematic of {', '.join(schematic)}, not its extraction")
+    if more:
+        raise MeasurementError(f"{label}: signoff sim shortened its list of schematic cells, so the extraction "
+                               f"of {', '.join(layouts)} cannot be told from it")
+
+
 def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
     """The figures of one signoff sim of one bench at one corner, checked against what it printed."""
     label = f"{bench} at {corner}"
     if returncode not in (0, 1):
         raise MeasurementError(f"{label}: signoff sim ended with exit code {returncode}")
-    if not any(line.startswith("Not a sign-off. Schematic of") for line in stdout.splitlines()):
-        raise MeasurementError(f"{label}: signoff sim did not report a schematic run")
+    check_extracted(label, stdout, config.layouts)
 
     printed = summaries(stdout, bench)
     if (corner, False) not in printed:
@@ -287,7 +324,7 @@ def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
 
 def simulate(config, bench, corner, samples, cores, root=ROOT):
     command = ["signoff", "sim", config.path, bench, "--corner", corner, "--samples", str(samples),
-               "--schematic", "-j", str(cores)]
+               "-j", str(cores)]
     print(" ".join(command), flush=True)
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
@@ -402,7 +439,7 @@ def provenance(root=ROOT, generated=GENERATED):
     return commit, bool(changed), datetime.date.today().isoformat()
 
 
-def header(page, about, target, kind, origin):
+def header(page, about, target, kind, origin, config):
     commit, changed, date = origin
     tree = (" The tree held uncommitted changes, so the figures may differ from that commit."
             if changed else "")
@@ -418,7 +455,9 @@ def header(page, about, target, kind, origin):
         "",
     ] + paragraph(f"This page is generated by ``make {target}``, which runs ``python3 -m nookcoil.corners "
                   f"{kind}`` (nookcoil/corners.py). It comes from the run of commit {commit} on {date}.{tree} "
-                  "Every figure is from the schematic, since every bench was run with ``--schematic``.")
+                  f"Every figure is from the extracted core (Magic, capacitance only) with the coil models, "
+                  f"because {config.path} gives {', '.join(config.layouts)} a layout key and no bench was run "
+                  "with ``--schematic``.")
 
 
 def section(index, title):
@@ -447,11 +486,11 @@ def paragraph(text):
 def corners_page(config, runs, origin, samples_text, page=CORNERS_PAGE):
     corners = [corner["name"] for corner in config.corners]
     table = corners_table(config, runs)
-    lines = header(page, "figures by corner", "corners", "corners", origin)
+    lines = header(page, "figures by corner", "corners", "corners", origin, config)
     lines += paragraph("The amplifier is simulated on transistors at the corners of the specification. "
                        f"Each bench of {config.path} is run on its own at each corner with ``signoff sim "
-                       f"{config.path} BENCH --corner CORNER --samples N --schematic``, and every figure is "
-                       "read from the run folders under build/signoff.")
+                       f"{config.path} BENCH --corner CORNER --samples N``, and every figure is read from the "
+                       "run folders under build/signoff.")
     lines += section(1, "Corners")
     lines += ["The corners are set by the locked limits of the specification.", ""]
     lines += corner_table(config, config.corners) + [""]
@@ -531,6 +570,7 @@ def missed_text(config, runs):
 def make_corners(arguments):
     origin = provenance()
     config = read_config(arguments.config)
+    require_layout(config)
     plan = mismatch_plan(config)
     runs = [simulate(config, bench, corner["name"], plan.get((bench, corner["name"]), 0), arguments.cores)
             for bench in config.benches for corner in config.corners]
@@ -553,7 +593,7 @@ def crossings_page(config, runs, origin, page=CROSSINGS_PAGE):
                             for figure, values in figure_rows(runs, crossings)])
     rows, missed = verdict_table(config, runs, crossings)
 
-    lines = header(page, "figures at the crossings", "crossings", "crossings", origin)
+    lines = header(page, "figures at the crossings", "crossings", "crossings", origin, config)
     lines += paragraph("The locked corners pair slow transistors with worst-case passives and fast transistors "
                        "with best-case passives. The crossings pair them the other way round, within the "
                        f"specification's range of {min(supplies):.2f} to {max(supplies):.2f} V and "
@@ -561,7 +601,7 @@ def crossings_page(config, runs, origin, page=CROSSINGS_PAGE):
                        f"{listing(_includes(config))} and adds only the crossing corners, so it shares every "
                        "bench and row. It is kept out of signoff/, so CI does not run it. Each bench is run "
                        f"once at each crossing with ``signoff sim {config.path} BENCH --corner CORNER "
-                       "--samples 0 --schematic``.")
+                       "--samples 0``.")
     lines += section(1, "Crossings")
     lines += ["The table below gives the crossing corners.", ""]
     lines += corner_table(config, config.own_corners) + [""]
@@ -620,6 +660,7 @@ def verdict_table(config, runs, crossings):
 def make_crossings(arguments):
     origin = provenance()
     config = read_config(arguments.config)
+    require_layout(config)
     if not config.own_corners:
         raise MeasurementError(f"{arguments.config} adds no [[corner]] of its own")
     runs = [simulate(config, bench, corner["name"], 0, arguments.cores)

@@ -116,11 +116,28 @@ def test_missed_row_is_recorded(config, spec):
     assert run.verdicts["s21"][0] == "met"
 
 
-def test_extracted_run_fails(config, spec):
-    stdout = STDOUT.replace("Schematic of coil_source, lna_input, lna_load, lna_match, bias_ref and 2 more",
-                            "Extracted netlists")
-    with pytest.raises(MeasurementError, match="schematic"):
+def test_schematic_run_fails(config, spec):
+    stdout = STDOUT.replace("Schematic of coil_stack, coil_source", "Schematic of lna_core, coil_stack, coil_source")
+    with pytest.raises(MeasurementError, match="schematic of lna_core"):
         read(config, spec, stdout)
+
+
+def test_shortened_cell_list_fails(config, spec):
+    stdout = STDOUT.replace("Schematic of coil_stack, coil_source",
+                            "Schematic of coil_stack, coil_source, bias_ref, lna_load, lna_match and 2 more")
+    with pytest.raises(MeasurementError, match="cannot be told"):
+        read(config, spec, stdout)
+
+
+def test_run_without_its_netlist_line_fails(config, spec):
+    stdout = "\n".join(line for line in STDOUT.splitlines() if not line.startswith("Not a sign-off"))
+    with pytest.raises(MeasurementError, match="naming its netlists"):
+        read(config, spec, stdout)
+
+
+def test_run_on_extracted_netlists_alone_is_read(config, spec):
+    stdout = STDOUT.replace("Schematic of coil_stack, coil_source", "Extracted netlists")
+    assert read(config, spec, stdout).figures["s21_db"] == 15.2927
 
 
 # ---------------------------------------------------------------- spread
@@ -149,6 +166,24 @@ def test_included_files_add_up():
     assert config.name == "crossing"
 
 
+def test_layout_key_is_read(config):
+    assert config.layouts == ["lna_core"]
+    corners.require_layout(config)
+
+
+def test_configuration_without_the_layout_key_fails(config):
+    schematic = corners.Config(config.path, config.name, config.benches, config.rows, config.corners,
+                               config.own_corners)
+    with pytest.raises(MeasurementError, match="no layout key"):
+        corners.require_layout(schematic)
+
+
+def test_library_layout_key_covers_its_cells():
+    library = {"cells": ["lna_core", "bias_ref"], "layout": "build/gds/{cell}.gds"}
+    assert corners.layout_cells(library, []) == ["lna_core", "bias_ref"]
+    assert corners.layout_cells({"cells": ["lna_core"]}, [{"name": "coil_stack"}]) == []
+
+
 def test_missing_configuration_fails():
     with pytest.raises(MeasurementError, match="missing"):
         corners.read_config(f"{CASE}/absent.toml")
@@ -159,6 +194,7 @@ def test_crossings_share_the_benches_and_cross_the_passives():
     crossing = corners.read_config(corners.CROSSINGS_CONFIG)
     assert crossing.benches == signoff.benches
     assert crossing.rows == signoff.rows
+    assert crossing.layouts == signoff.layouts == ["lna_core"]
     crossed = {"ss": "bcs", "ff": "wcs"}
     for corner in crossing.own_corners:
         assert {corner[part] for part in corners.PASSIVES} == {crossed[corner["process"]]}
@@ -224,12 +260,13 @@ def test_missed_text_without_misses(config):
     assert "no row missed" in text and "Each run gives" not in text
 
 
-def test_header_names_the_run():
+def test_header_names_the_run(config):
     clean = "\n".join(corners.header("doc/corners.rst", "figures by corner", "corners", "corners",
-                                     ("8b22c59", False, "2026-12-24")))
+                                     ("8b22c59", False, "2026-12-24"), config))
     changed = "\n".join(corners.header("doc/corners.rst", "figures by corner", "corners", "corners",
-                                       ("8b22c59", True, "2026-12-24")))
-    assert "commit 8b22c59 on 2026-12-24" in clean and "schematic" in clean
+                                       ("8b22c59", True, "2026-12-24"), config))
+    assert "commit 8b22c59 on 2026-12-24" in clean and "extracted core" in clean
+    assert "case.toml gives lna_core a layout key" in clean
     assert "uncommitted" not in clean and "uncommitted" in changed
 
 
