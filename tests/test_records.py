@@ -33,8 +33,11 @@ def case_runs(spec, sweep_levels=SWEEP_LEVELS, returncode=0):
     return [run(1, "tone", None), run(2, "sweep", sweep_levels), run(3, "twotone", TWO_TONE_LEVELS)]
 
 
-def page(runs, model=None):
-    return "\n".join(records.page_lines(runs, model or {}, ORIGIN, ""))
+MODEL = {"tt": -6.25}
+
+
+def page(runs, model=MODEL):
+    return "\n".join(records.page_lines(runs, model, ORIGIN, ""))
 
 
 # ---------------------------------------------------------------- run folders
@@ -139,10 +142,26 @@ def test_page_lists_every_figure(spec):
     text = page(case_runs(spec))
 
     assert "commit abc1234 on 2026-12-24" in text
-    assert "tt            -35       -20.20      -80.00                 -5.10  not run             3" in text
+    assert "tt            -35       -20.20      -80.00                 -5.10             -6.25    3" in text
     assert "-24.09" in text
     assert "finished" in text
     assert "--schematic``." in text
+
+
+def test_page_without_the_model_at_a_corner_fails(spec):
+    with pytest.raises(MeasurementError, match="no IIP3 of the model at tt"):
+        page(case_runs(spec), {"ss_hot": -7.0})
+
+
+def test_model_must_give_every_two_tone_corner():
+    records.require_model({"tt": -6.0, "ss_hot": -7.0, "ss_cold": -6.5, "ff_cold": -8.0}, records.TWO_TONE_CORNERS)
+    with pytest.raises(MeasurementError, match="ss_cold, ff_cold"):
+        records.require_model({"tt": -6.0, "ss_hot": -7.0}, records.TWO_TONE_CORNERS)
+
+
+def test_every_record_runs_at_the_four_corners():
+    assert records.TWO_TONE_CORNERS == records.SWEEP_CORNERS == records.HARMONIC_CORNERS
+    assert set(records.TWO_TONE_CORNERS) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
 
 
 # ---------------------------------------------------------------- model file
@@ -155,12 +174,15 @@ def test_model_figures_fill_their_column(spec, tmp_path):
 
     assert model == {"tt": -6.25, "ss_cold": -8.0}
     assert "-5.10             -6.25    3" in text
-    assert "not run   " not in text
     assert "also gives ss_cold (-8.00 dBm)" in text
 
 
-def test_missing_model_file_reads_not_run(tmp_path):
-    assert records.read_model(tmp_path / "none.csv") == {}
+def test_missing_model_file_fails_the_record(tmp_path):
+    model = records.read_model(tmp_path / "none.csv")
+
+    assert model == {}
+    with pytest.raises(MeasurementError, match="no IIP3 of the model"):
+        records.require_model(model, records.TWO_TONE_CORNERS)
 
 
 @pytest.mark.parametrize("content, message", [
