@@ -167,11 +167,15 @@ def parse_figures(text, source):
 
 
 def read_folder(folder, has_post):
-    """Figures of one run folder, from run.log and post.log."""
+    """Figures of one run folder, from run.log (command.log for a command bench) and post.log."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"run folder {folder} missing")
-    logs = ["run.log"] + ["post.log"] * has_post
+    logs = [name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise MeasurementError(f"{folder} holds {' and '.join(logs) or 'neither run.log nor command.log'}, "
+                               "not one of them")
+    logs += ["post.log"] * has_post
     figures = {}
     for name in logs:
         log = folder / name

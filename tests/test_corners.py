@@ -73,6 +73,24 @@ def test_missing_post_log_fails(config, spec):
         read(config, spec)
 
 
+def test_command_bench_folder_is_read(spec):
+    figures = corners.read_folder(spec / "model" / "tt", False)
+    assert figures["s21_error_db"] == -0.0534
+    assert figures["transistor_s21_db"] == 14.8265
+
+
+def test_folder_with_two_logs_fails(spec):
+    (spec / "model" / "tt" / "run.log").write_text("s21_db = 14.7731\n")
+    with pytest.raises(MeasurementError, match="run.log and command.log"):
+        corners.read_folder(spec / "model" / "tt", False)
+
+
+def test_folder_without_a_log_fails(spec):
+    (spec / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(MeasurementError, match="neither run.log nor command.log"):
+        corners.read_folder(spec / "model" / "tt", False)
+
+
 def test_garbled_run_folder_fails(config, spec):
     (spec / "sparams" / "tt_sample_1" / "post.log").write_text("s21_db = 15.0341\nk_min = -nan\n")
     with pytest.raises(MeasurementError, match="k_min = -nan"):
