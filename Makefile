@@ -11,7 +11,7 @@ export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS     := build/gds/lna_core.gds
 
-.PHONY: typ corners crossings model iip3 budget datasheet gds layout plot test pytest signoff venv clean
+.PHONY: typ corners crossings model iip3 budget integration datasheet gds layout plot test pytest signoff venv clean
 
 # ---------------------------------------------------------------- set-up
 venv: $(VENV)/.done
@@ -49,6 +49,10 @@ iip3: venv gds
 
 budget: venv gds
 	$(PYTHON) -m nookcoil.budget
+
+# The package bench under each bond wire, ground return and pad condition.
+integration: venv gds
+	$(PYTHON) -m nookcoil.integration
 
 # Reads the last signoff runs under build/signoff and the records in doc/
 datasheet: venv
