@@ -55,7 +55,7 @@ FIGURES = {
 COLUMNS = ("condition", "corner", *PARAMETERS, *FIGURES)
 FAILED = "failed"
 
-# signoff turns a plain number of --at into a float before it names the run folder
+# signoff names a run folder by its changes in name order, a plain number made a float
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -102,7 +102,7 @@ def settings(condition):
 
 def folder_name(corner, changes):
     words = [corner] + [f"{name}={float(value) if NUMBER.fullmatch(value) else value}"
-                        for name, value in changes.items()]
+                        for name, value in sorted(changes.items())]
     return re.sub(r"[^\w.+-]", "_", " ".join(words))
 
 
@@ -320,19 +320,20 @@ def shifts(record, condition, name, reference=REFERENCE):
 
 
 def shift_text(record):
-    """Sentences on the S21 that the bond wire and the ground return move."""
+    """A sentence on the S21 that the bond wire and the ground return move."""
     if REFERENCE not in record.conditions:
         return ""
-    sentences = []
-    for condition in ("bond wire", "0.2 nH return, no bond wire"):
+    parts = []
+    for condition, words in (("bond wire", "the bond wire"), ("0.2 nH return, no bond wire", "0.2 nH of return alone")):
         if condition not in record.conditions:
             continue
         moved = shifts(record, condition, "s21_db")
         read = [f"{value:+.2f} dB at {corner}" for corner, value in moved.items() if value is not None]
         if read:
-            sentences.append(f"Against no bond wire, the {condition.replace(', no bond wire', '')} moves S21 "
-                             f"by {corners.listing(read)}.")
-    return " ".join(sentences)
+            parts.append(f"{words} moves it by {corners.listing(read)}")
+    if not parts:
+        return ""
+    return f"Against S21 with no bond wire, {corners.listing(parts)}."
 
 
 # ---------------------------------------------------------------- page

@@ -44,6 +44,8 @@ def test_folder_names_follow_signoff():
     assert integration.folder_name("tt", {"lbond": "0", "rbond": "1m"}) == "tt_lbond_0.0_rbond_1m"
     assert integration.folder_name("ss_hot", {"lret": "0.1n"}) == "ss_hot_lret_0.1n"
     assert integration.folder_name("tt", {"lret": "2e-10"}) == "tt_lret_2e-10"
+    assert integration.folder_name("tt", {"lbond": "0", "rbond": "1m", "lret": "0.2n"}) == \
+        "tt_lbond_0.0_lret_0.2n_rbond_1m"
 
 
 def test_command():
@@ -171,7 +173,8 @@ def test_bond_wire_shift_in_both_orders(spec):
     assert moved["tt"] == pytest.approx(0.2847)
     assert moved["ss_hot"] == pytest.approx(0.3309)
     assert integration.shifts(found, "no bond wire", "s21_db", "bond wire")["tt"] == pytest.approx(-0.2847)
-    assert "moves S21 by +0.28 dB at tt and +0.33 dB at ss_hot" in integration.shift_text(found)
+    assert integration.shift_text(found) == ("Against S21 with no bond wire, the bond wire moves it by +0.28 dB "
+                                             "at tt and +0.33 dB at ss_hot.")
 
 
 def test_page_lists_every_figure_and_run(spec):
