@@ -6,17 +6,19 @@ import argparse
 import csv
 import datetime
 import hashlib
+import io
 import json
 import math
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from nookcoil import budget, corners, noise, sparams, tone
+from nookcoil import budget, corners, integration, noise, sparams, tone
 from nookcoil.errors import MeasurementError
 
 ROOT = corners.ROOT
@@ -25,14 +27,19 @@ LNA = "lna"
 CORE = "lna_core"
 CONFIGS = {LNA: "signoff/lna.toml", CORE: "signoff/lna_core.toml"}
 LOCKED = "signoff/lna.limits.toml"
+CORE_LOCKED = "signoff/lna_core.limits.toml"
 RUNS = "build/signoff"
 GDS = "build/gds/lna_core.gds"
 PLOT_SCRIPT = "doc/plot_layout.py"
 
 PAGE = "doc/datasheet.rst"
+README = "README.md"
 BUDGET = budget.DATA
 IIP3 = "doc/iip3.rst"
 LINEARITY = "doc/linearity.csv"
+INTEGRATION = integration.DATA
+RESULTS_BEGIN = "<!-- results table, written by make datasheet from the runs it names -->"
+RESULTS_END = "<!-- end of the results table -->"
 PICTURES = {
     "sparams": "doc/datasheet_sparams.png",
     "nf":      "doc/datasheet_nf.png",
@@ -48,6 +55,10 @@ RULE_BENCHES = ("rules",)
 HISTORY_DEPTH = 200
 AREA_TOLERANCE_UM2 = 1.0
 COMPRESSION_DB = 1.0
+GAIN_CURVE_CORNERS = ("tt", "ss_hot")
+RECORD_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BAND_COLOUR = "#f3c969"
+ZOOM_HZ = (1.9e9, 3.0e9)
 
 PIN_TEXT = (134, 25)
 
@@ -115,17 +126,6 @@ STARTUP_FIGURES = [
 COIL_FIGURES = [("l_{}_nh", "L from y11 (nH)"), ("l12_{}_nh", "L from y12 (nH)"), ("r_{}_ohm", "series R (ohm)")]
 COILS = ("gate", "source", "load")
 
-# figures of design note 12, tt, extracted core, commit 50cc32a
-PACKAGE_NOTE = [
-    ("ideal supply (sparams bench)", "14.83", "-19.6", "-15.6", "3.79"),
-    ("bond wire", "15.11", "-21.2", "-8.6", "3.22"),
-    ("bond wire, 0.1 nH return", "14.71", "-22.4", "-8.6", "3.46"),
-    ("bond wire, 0.2 nH return", "14.32", "-20.8", "-8.7", "3.65"),
-    ("bond wire, 150 fF pad", "15.11", "-21.7", "-8.5", "3.22"),
-    ("0.2 nH return, no bond wire", "13.95", "-22.9", "-16.0", "4.27"),
-    ("150 fF pad, no bond wire", "14.77", "-18.8", "-15.4", "3.84"),
-]
-
 SOURCE_WORDS = {
     "extracted": "the Magic extraction of the drawn core (capacitance only) with the coil models",
     "extracted layout": "the Magic extraction of the drawn core in the core's own sign-off, with the coil models",
@@ -171,6 +171,81 @@ def read_values(path):
             raise MeasurementError(f"{path} gives row {name} at {where} twice")
         values[name][where] = Value(value, unit, netlist)
     return values
+
+
+LIMIT = re.compile(r"^(?:at least (?P<min>\S+?))?(?:, )?(?:at most (?P<max>\S+))?$")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+@dataclass
+class TableLine:
+    label: str
+    limits: dict
+    status: str
+
+
+def parse_limit(text, source):
+    """{'min': value or None, 'max': value or None} of signoff's limit words."""
+    match = LIMIT.match(text)
+    if text == "no limit":
+        return {"min": None, "max": None}
+    if not match or not (match["min"] or match["max"]):
+        raise MeasurementError(f"{source}: cannot read the limit {text!r}")
+    try:
+        return {key: float(match[key]) if match[key] else None for key in ("min", "max")}
+    except ValueError:
+        raise MeasurementError(f"{source}: cannot read the limit {text!r}") from None
+
+
+def read_table(path):
+    """[TableLine] of a run's spec/table.md, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing")
+    lines = path.read_text().splitlines()
+
+    def cells(line):
+        parts = re.split(r"(?<!\\)\|", line.strip())
+        if len(parts) < 3 or parts[0] or parts[-1]:
+            raise MeasurementError(f"{path}: {line!r} is no table line")
+        return [part.strip().replace("\\|", "|") for part in parts[1:-1]]
+
+    if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER:
+        raise MeasurementError(f"{path} does not start with the header {' | '.join(TABLE_HEADER)}")
+    found = []
+    for number, line in enumerate(lines[2:], 3):
+        row = cells(line)
+        if len(row) != len(TABLE_HEADER):
+            raise MeasurementError(f"{path} line {number} has {len(row)} cells, not {len(TABLE_HEADER)}")
+        found.append(TableLine(row[0], parse_limit(row[1], f"{path} line {number}"), row[7]))
+    return found
+
+
+def run_rows(config_rows, table, source):
+    """Each configured row with the line that the run's table.md gives it, both in the configuration's order.
+
+    table.md names a row by its about text, so rows that share one take its lines in turn.
+    """
+    lines = list(table)
+    matched = []
+    for row in config_rows:
+        label = row.get("about") or row["name"]
+        index = next((index for index, line in enumerate(lines) if line.label == label), None)
+        if index is None:
+            raise MeasurementError(f"{source} has no row {row['name']} ({label}); the run is older than "
+                                   "the configuration, so run it again")
+        line = lines.pop(index)
+        for key in ("min", "max"):
+            configured, given = row.get(key), line.limits[key]
+            if (configured is None) != (given is None) or \
+                    configured is not None and not math.isclose(configured, given, rel_tol=1e-6):
+                raise MeasurementError(f"{source} holds row {row['name']} with the limit {line.limits}, which is "
+                                       "not that of the configuration; run it again")
+        matched.append((row, line))
+    if lines:
+        raise MeasurementError(f"{source} holds rows that the configuration lacks "
+                               f"({', '.join(line.label for line in lines)}); run it again")
+    return matched
 
 
 def split_where(where):
@@ -258,6 +333,7 @@ class Run:
     commit: str = None
     differing: list = field(default_factory=list)
     core: str = "schematic"
+    statuses: dict = field(default_factory=dict)
 
     @property
     def verdict(self):
@@ -505,6 +581,39 @@ def read_iip3(path):
     return found
 
 
+RECORD_ORIGIN = re.compile(r"from the runs of commit ([0-9a-f]+) on (\d{4}-\d{2}-\d{2})")
+
+
+def record_origin(text, path):
+    """(commit, date) that a generated record names for its runs."""
+    match = RECORD_ORIGIN.search(" ".join(text.split()))
+    if not match:
+        raise MeasurementError(f"{path} names no commit and date of its runs")
+    return match[1], match[2]
+
+
+def check_record_table(header, rows, path, column=None, corner_names=RECORD_CORNERS):
+    """A record's table must give every corner, and a figure in the named column on every line."""
+    lowered = [cell.lower() for cell in header]
+    place = next(index for index, cell in enumerate(lowered) if "corner" in cell)
+    lacking = [corner for corner in corner_names if corner not in {row[place] for row in rows}]
+    if lacking:
+        raise MeasurementError(f"the table of {path} with the columns {', '.join(header)} lacks "
+                               f"{', '.join(lacking)}; run its target again")
+    if column is None:
+        return
+    places = [index for index, cell in enumerate(lowered) if column in cell]
+    if not places:
+        raise MeasurementError(f"the table of {path} with the columns {', '.join(header)} has no {column} column")
+    for row in rows:
+        for index in places:
+            try:
+                float(row[index])
+            except ValueError:
+                raise MeasurementError(f"{path} gives {row[index] or 'nothing'} in its {header[index]} column "
+                                       f"at {row[place]}") from None
+
+
 # ---------------------------------------------------------------- figures of run folders
 
 def folder_figures(folder):
@@ -556,66 +665,100 @@ def _pyplot():
     return plt
 
 
-def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": None})
-    _pyplot().close(figure)
-    print(f"wrote {Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path}")
-
-
-def plot_sparams(found, path):
+def png(figure, legend_rows=1):
+    """PNG bytes of a figure whose one legend sits below its axes."""
     plt = _pyplot()
-    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.0))
-    for axis, (row, column, name) in zip(axes, [(0, 0, "S11"), (1, 0, "S21"), (1, 1, "S22")]):
+    handles, labels = figure.axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=max(1, math.ceil(len(labels) / legend_rows)),
+                  fontsize=8, frameon=False)
+    height = figure.get_size_inches()[1]
+    figure.tight_layout(rect=(0, 0.3 * legend_rows / height, 1, 1))
+    data = io.BytesIO()
+    figure.savefig(data, format="png", dpi=90, metadata={"Software": None})
+    plt.close(figure)
+    return data.getvalue()
+
+
+def mark_band(axis, band_hz, label=True):
+    low, high = band_hz[0] / 1e9, band_hz[1] / 1e9
+    axis.axvspan(low, high, color=BAND_COLOUR, alpha=0.45, linewidth=0, zorder=0)
+    for edge in (low, high):
+        axis.axvline(edge, color="0.25", linestyle="--", linewidth=0.7, zorder=1)
+    if label:
+        axis.annotate(f"band {low:.2f} to {high:.2f} GHz", xy=((low + high) / 2, 1.0),
+                      xycoords=("data", "axes fraction"), xytext=(0, 3), textcoords="offset points",
+                      ha="center", va="bottom", fontsize=7)
+
+
+def plot_sparams(found, zoom_hz):
+    plt = _pyplot()
+    figure, axes = plt.subplots(2, 3, figsize=(9.6, 5.6))
+    panels = [(0, 0, "S11"), (1, 0, "S21"), (1, 1, "S22")]
+    for column, (row, port, name) in enumerate(panels):
+        shown = []
         for corner, network in found.items():
-            axis.semilogx(network.f / 1e9, sparams.db(network.s[:, row, column]), linewidth=1, label=corner)
-        axis.axvspan(sparams.BAND_HZ[0] / 1e9, sparams.BAND_HZ[1] / 1e9, color="0.85")
-        axis.set_xlim(sparams.STABILITY_HZ[0] / 1e9, sparams.STABILITY_HZ[1] / 1e9)
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(f"{name} (dB)")
-        axis.grid(True, which="both", linewidth=0.3)
-    axes[0].legend(fontsize=7)
-    save(figure, path)
+            curve = sparams.db(network.s[:, row, port])
+            for axis in axes[:, column]:
+                axis.plot(network.f / 1e9, curve, linewidth=1, label=corner)
+            shown.append(curve[(network.f >= zoom_hz[0]) & (network.f <= zoom_hz[1])])
+        wide, narrow = axes[:, column]
+        wide.set_xscale("log")
+        wide.set_xlim(sparams.STABILITY_HZ[0] / 1e9, sparams.STABILITY_HZ[1] / 1e9)
+        narrow.set_xlim(zoom_hz[0] / 1e9, zoom_hz[1] / 1e9)
+        low, high = float(min(map(np.min, shown))), float(max(map(np.max, shown)))
+        narrow.set_ylim(low - 0.1 * (high - low) - 0.5, high + 0.1 * (high - low) + 0.5)
+        mark_band(wide, sparams.BAND_HZ, label=False)
+        mark_band(narrow, sparams.BAND_HZ)
+        for axis in (wide, narrow):
+            axis.set_xlabel("frequency (GHz)")
+            axis.set_ylabel(f"{name} (dB)")
+            axis.grid(True, which="both", linewidth=0.3)
+    return png(figure)
 
 
-def plot_nf(curves, path):
+def plot_nf(curves):
     plt = _pyplot()
-    figure, axis = plt.subplots(figsize=(4.8, 3.0))
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
     for corner, (frequency, nf_db) in curves.items():
         axis.plot(frequency / 1e9, nf_db, linewidth=1, label=corner)
-    axis.axvspan(noise.BAND_HZ[0] / 1e9, noise.BAND_HZ[1] / 1e9, color="0.85")
+    mark_band(axis, noise.BAND_HZ)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, path)
+    return png(figure)
 
 
-def plot_gain(sweeps, path):
+def plot_gain(sweeps):
     plt = _pyplot()
-    figure, axis = plt.subplots(figsize=(4.8, 3.0))
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
     for corner, sweep in sweeps.items():
         axis.plot(sweep.levels, sweep.gains, marker=".", linewidth=1, label=corner)
+        point = compression_point(sweep.levels, sweep.gains)
+        if point is not None:
+            axis.plot([point], [sweep.gains[0] - COMPRESSION_DB], marker="o", markersize=9, fillstyle="none",
+                      markeredgewidth=1.5, color=axis.lines[-1].get_color(), linestyle="none")
+    axis.plot([], [], marker="o", markersize=9, fillstyle="none", markeredgewidth=1.5, color="0.2",
+              linestyle="none", label="input P1dB")
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("transducer gain (dB)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, path)
+    return png(figure)
 
 
-def plot_layout(gds, png, root=ROOT):
-    done = subprocess.run([sys.executable, str(root / PLOT_SCRIPT), str(gds), str(png)], cwd=root,
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise MeasurementError(f"{PLOT_SCRIPT} failed: {(done.stderr or done.stdout).strip()}")
-    print(done.stdout, end="")
+def plot_layout(gds, root=ROOT):
+    with tempfile.TemporaryDirectory() as folder:
+        picture = Path(folder) / "layout.png"
+        done = subprocess.run([sys.executable, str(root / PLOT_SCRIPT), str(gds), str(picture)], cwd=root,
+                              capture_output=True, text=True)
+        if done.returncode or not picture.is_file():
+            raise MeasurementError(f"{PLOT_SCRIPT} failed: {(done.stderr or done.stdout).strip()}")
+        return picture.read_bytes()
 
 
-def write_touchstone(found, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for corner, network in found.items():
-        network.write_touchstone(filename=f"lna_{corner}", dir=str(folder))
-        print(f"wrote {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}/lna_{corner}.s2p")
+def touchstone(found):
+    """{file name: Touchstone text} of every corner."""
+    return {f"lna_{corner}.s2p": network.write_touchstone(filename=f"lna_{corner}", return_string=True)
+            for corner, network in found.items()}
 
 
 # ---------------------------------------------------------------- layout
@@ -678,6 +821,10 @@ def escaped(text):
     return re.sub(r"([|*`])", r"\\\1", text)
 
 
+def escaped_markdown(text):
+    return text.replace("|", "\\|")
+
+
 def bullet(text):
     first, *rest = corners.paragraph(text)
     return ["- " + first, *("  " + line if line else line for line in rest)]
@@ -707,6 +854,7 @@ class Datasheet:
         self.config = corners.read_config(CONFIGS[LNA], root=self.root)
         self.core_config = corners.read_config(CONFIGS[CORE], root=self.root)
         self.locked = [row["name"] for row in corners._load(self.root / LOCKED).get("spec", [])]
+        self.core_locked = [row["name"] for row in corners._load(self.root / CORE_LOCKED).get("spec", [])]
         self.corner_names = [corner["name"] for corner in self.config.corners]
         self.typical = corners.typical_corner(self.config)
         self.lna = read_run(self.root / RUNS / LNA, LNA, self.root)
@@ -714,20 +862,41 @@ class Datasheet:
         if not self.lna.spec_run:
             raise MeasurementError(f"the run in {RUNS}/{LNA} left its rows out (verdict {self.lna.verdict}); "
                                    f"run signoff run {CONFIGS[LNA]} whole")
+        self.lna_rows = self.matched(self.lna, self.config)
+        self.core_rows = self.matched(self.core, self.core_config)
         # The records name their own runs, so a fresh uncommitted record is no change of the tree.
-        self.origin = corners.provenance(self.root, generated=(PAGE, *PICTURES.values(), BUDGET, budget.PAGE,
-                                                               IIP3, LINEARITY))
+        self.origin = corners.provenance(self.root, generated=(PAGE, README, *PICTURES.values(), BUDGET,
+                                                               budget.PAGE, IIP3, LINEARITY, INTEGRATION,
+                                                               integration.PAGE))
         self.missing_records = []
+        self.outputs = {}
+        self.removed = []
         self.numbers = [0, 0]
+        self.places = {}
+
+    def matched(self, run, config):
+        """[(row, run)] of every row of the configuration, checked against the run's table.md."""
+        if not run.spec_run:
+            return [(row, run) for row in config.rows]
+        path = run.folder / "spec" / "table.md"
+        pairs = run_rows(config.rows, read_table(path), path)
+        for row, line in pairs:
+            run.statuses[row["name"]] = line.status
+        return [(row, run) for row, _ in pairs]
 
     def section(self, title):
         self.numbers = [self.numbers[0] + 1, 0]
+        self.places[title] = self.numbers[0]
         return corners.section(self.numbers[0], title)
 
     def subsection(self, title):
         self.numbers[1] += 1
         heading = f"{self.numbers[0]}.{self.numbers[1]} {title}"
         return [heading, "-" * len(heading), ""]
+
+    def output(self, path, data):
+        self.outputs[path] = data
+        return Path(path).name
 
     # ------------------------------------------------------------ rows
 
@@ -743,23 +912,25 @@ class Datasheet:
             return "extracted layout"
         return run.core
 
+    def readings(self, row, run):
+        """{corner: Reading} of a row, or None where the run gives it no value."""
+        if not run.spec_run or row["name"] not in run.values:
+            return None
+        return readings(row, run.values[row["name"]])
+
     def row_cells(self, row, run):
-        """Value and margin cells at every corner of the run's configuration."""
-        config = self.config if run is self.lna else self.core_config
+        """Value and margin cells at every corner where the row is stated."""
         stated = row_corners(row, self.corner_names, self.typical)
-        bench = corners.row_bench(row)
-        ran = run.spec_run and bench in config.benches
-        found = {}
-        if ran:
-            if row["name"] not in run.values:
-                raise MeasurementError(f"{run.folder}/spec/values.csv has no row {row['name']}")
-            found = readings(row, run.values[row["name"]])
+        found = self.readings(row, run)
+        if found is None:
+            # A row with no value reads as the run's own status, such as "not measured".
+            word = run.statuses.get(row["name"], NOT_RUN) if run.spec_run else NOT_RUN
         cells = []
         for corner in self.corner_names:
             if corner not in stated:
                 cells += ["", ""]
-            elif not ran:
-                cells += [NOT_RUN, ""]
+            elif found is None:
+                cells += [word, ""]
             elif corner not in found:
                 raise MeasurementError(f"row {row['name']} has no value at {corner} in {run.folder}")
             else:
@@ -767,21 +938,29 @@ class Datasheet:
                 cells += [number(reading.value), number(margin(row, reading.value), 3)]
         return cells
 
-    def rows_tables(self, rows, run):
-        definitions = [[row_label(row), escaped(row.get("about", "")), corners.limit_text(row), corners.stated_at(row)]
-                       for row in rows]
+    def rows_tables(self, entries):
+        definitions = [[row_label(row), escaped(row.get("about", "")), corners.limit_text(row),
+                        corners.stated_at(row)] for row, _ in entries]
         header = ["Row"]
         for corner in self.corner_names:
             header += [corner, "margin"]
         header.append("Source")
-        values = [[row_label(row), *self.row_cells(row, run), self.source(row, run)] for row in rows]
-        return (table(["Row", "Figure", "Limit", "Stated at"], definitions), table(header, values))
+        values = [[row_label(row), *self.row_cells(row, run), self.source(row, run)] for row, run in entries]
+        return table(["Row", "Figure", "Limit", "Stated at"], definitions), table(header, values)
+
+    def row_figures(self, run):
+        rows = self.lna_rows if run is self.lna else self.core_rows
+        return {row["figure"].lower() for row, _ in rows}
 
     def figure_table(self, run, entries, corner_names=None, label="Figure"):
+        """Figures that the benches print with no row, each required at every corner."""
         corner_names = corner_names or self.corner_names
+        used = self.row_figures(run)
         benches = {}
         rows = []
         for bench, name, text in entries:
+            if f"{bench}.{name}" in used:
+                continue
             if bench not in benches:
                 benches[bench] = bench_figures(run, bench, corner_names)
             cells = []
@@ -790,7 +969,7 @@ class Datasheet:
                     raise MeasurementError(f"{bench} at {corner} prints no {name}")
                 cells.append(number(benches[bench][corner][name]))
             rows.append([text, *cells, self.bench_source(bench, run)])
-        return table([label, *corner_names, "Source"], rows)
+        return table([label, *corner_names, "Source"], rows) if rows else []
 
     def bench_source(self, bench, run):
         return self.source({"figure": f"{bench}.x"}, run)
@@ -814,7 +993,8 @@ class Datasheet:
         lines += intro(
             f"This datasheet is generated by ``make datasheet`` (``python3 -m nookcoil.datasheet``, "
             f"nookcoil/datasheet.py) at commit {commit} on {date}.{tree} Every table names the run that its "
-            "figures come from, and marks each figure with its source. Section 1.3 lists the runs.")
+            "figures come from, and marks each figure with its source. The runs are listed under Runs and "
+            "sources in section 1.")
         return lines
 
     def description(self):
@@ -836,8 +1016,8 @@ class Datasheet:
         lines += table(["Block", "Contents"], [list(block) for block in BLOCKS])
         lines += self.subsection("Runs and sources")
         lines += intro("The table below lists the runs that the figures come from. A run folder holds no "
-                       "commit, so the commit given is the newest one whose files equal the inputs that the "
-                       "run recorded, built files aside.")
+                       "commit, so the commit given for a signoff run is the newest one whose files equal the "
+                       "inputs that the run recorded, built files aside. A record names its own commit.")
         lines += table(["Run", "Command", "Verdict", "Finished", "Sources"],
                        [self.run_line(self.lna), self.run_line(self.core), *self.record_lines()])
         for run in (self.lna, self.core):
@@ -858,13 +1038,29 @@ class Datasheet:
         return [f"{run.name} run", f"``signoff run {CONFIGS[run.name]}``", run.verdict, run.finished, sources]
 
     def record_lines(self):
+        lines = []
         path = self.root / BUDGET
-        if not path.is_file():
-            return [["budget run", "``make budget``", NOT_RUN, "", ""]]
-        note, _ = budget.read_data(path)
-        command, commit, changed, date, _ = budget.read_note(note)
-        sources = f"commit {commit}" + " with uncommitted changes" * changed
-        return [["budget run", f"``{command}``", "", date, sources]]
+        if path.is_file():
+            note, _ = budget.read_data(path)
+            command, commit, changed, date, _ = budget.read_note(note)
+            lines.append(["budget record", f"``make budget`` (``{command}``)", "", date,
+                          f"commit {commit}" + " with uncommitted changes" * changed])
+        else:
+            lines.append(["budget record", "``make budget``", NOT_RUN, "", ""])
+        path = self.root / IIP3
+        if path.is_file():
+            commit, date = record_origin(path.read_text(), path)
+            lines.append(["linearity record", "``make iip3``", "", date, f"commit {commit}"])
+        else:
+            lines.append(["linearity record", "``make iip3``", NOT_RUN, "", ""])
+        path = self.root / INTEGRATION
+        if path.is_file():
+            commit, changed, date, _ = integration.read_note(integration.read_data(path).note)
+            lines.append(["integration record", "``make integration``", "", date,
+                          f"commit {commit}" + " with uncommitted changes" * changed])
+        else:
+            lines.append(["integration record", "``make integration``", NOT_RUN, "", ""])
+        return lines
 
     def pins(self):
         lines = self.section("Pins")
@@ -876,7 +1072,7 @@ class Datasheet:
                        "coils.")
         lines += table(["Pin", "Kind", "Description"], [[port, *AMPLIFIER_PINS[port]] for port in ports])
         lines += intro("The coils are placed outside the drawn core, so the core has four more pins for them. "
-                       "Their places on the core's edges are given in section 11.")
+                       "Their places on the core's edges are given in the section Layout.")
         return lines
 
     def conditions(self):
@@ -900,33 +1096,45 @@ class Datasheet:
         lines += corners.corner_table(self.config, self.config.corners) + [""]
         return lines
 
+    def locked_rows(self):
+        """Locked rows of the lna run, then the core's locked rows that the lna run lacks."""
+        names = {row["name"] for row, _ in self.lna_rows}
+        chosen = [(row, run) for row, run in self.lna_rows if row["name"] in self.locked]
+        chosen += [(row, run) for row, run in self.core_rows if row["name"] in self.core_locked
+                   and row["name"] not in names]
+        return chosen
+
+    def own_rows(self):
+        return [(row, run) for row, run in self.lna_rows if row["name"] not in self.locked]
+
     def electrical(self):
         lines = self.section("Electrical characteristics")
-        rows = {row["name"]: row for row in self.config.rows}
-        locked = [rows[name] for name in self.locked]
-        definitions, values = self.rows_tables(locked, self.lna)
-        lines += intro("The rows of the specification are locked in signoff/lna.limits.toml. The table below "
-                       "defines them. A mismatch row holds every sample, and its value below is the worst one.")
+        definitions, values = self.rows_tables(self.locked_rows())
+        lines += intro(f"The rows of the specification are locked in {LOCKED} and {CORE_LOCKED}. The table "
+                       "below defines them. A mismatch row holds every sample, and its value below is the "
+                       "worst one.")
         lines += definitions
         lines += intro(f"The table below gives each row's value and its margin to the nearest limit at each "
-                       f"corner, from the lna run, in the row's unit. A negative margin is a miss, and \"{NOT_RUN}\" "
-                       "marks a row whose bench is not built. Where a row's lower limit of 0 only guards a "
-                       "figure that cannot be negative, the margin is taken to its upper limit.")
+                       f"corner, from the lna run, and from the {CORE} run for a row of {CORE_LOCKED} alone, "
+                       "in the row's unit. A negative margin is a miss. Where a row's lower limit of 0 only "
+                       "guards a figure that cannot be negative, the margin is taken to its upper limit.")
         lines += values
 
-        own = [row for row in self.config.rows if row["name"] not in self.locked and not self.placed(row)]
+        own = self.own_rows()
         if own:
-            definitions, values = self.rows_tables(own, self.lna)
+            definitions, values = self.rows_tables(own)
             lines += self.subsection("Own rows")
-            lines += intro("The project adds the rows below to lna.toml.")
+            lines += intro(f"The project adds the rows below in {CONFIGS[LNA]}.")
             lines += definitions
             lines += intro("The table below gives their values and margins, from the lna run.")
             lines += values
 
+        further = self.figure_table(self.lna, FURTHER)
         lines += self.subsection("Further figures")
-        lines += intro("The benches print the figures below beside the rows, with no limit. They come from the "
-                       "run folders of the lna run.")
-        lines += self.figure_table(self.lna, FURTHER)
+        if further:
+            lines += intro("The benches print the figures below beside the rows, with no limit. They come from "
+                           "the run folders of the lna run.")
+            lines += further
         coil_rows = [[text, number(self.coil_figure(name.format(coil))), f"{coil} coil"]
                      for coil in COILS for name, text in COIL_FIGURES]
         lines += intro(f"The table below gives the coils at 2.44 GHz and {self.typical}, from the coils bench of "
@@ -936,13 +1144,15 @@ class Datasheet:
 
         lines += self.subsection("S-parameters")
         found = networks(self.lna, self.corner_names)
-        plot_sparams(found, self.root / PICTURES["sparams"])
-        write_touchstone(found, self.root / TOUCHSTONE)
-        lines += intro(f"The figure below gives S11, S21 and S22 over 0.1 to 10 GHz at the four corners, from "
-                       f"the sparams runs of the lna run ({self.lna.core}). The band of 2.40 to 2.48 GHz is "
-                       f"shaded. The same S-parameters are written as Touchstone files to {TOUCHSTONE}/ by "
-                       "``make datasheet``, one for each corner.")
-        lines += [f".. image:: {Path(PICTURES['sparams']).name}", ""]
+        name = self.output(PICTURES["sparams"], plot_sparams(found, ZOOM_HZ))
+        for file, text in touchstone(found).items():
+            self.output(f"{TOUCHSTONE}/{file}", text)
+        lines += intro(f"The figure below gives S11, S21 and S22 at the four corners, from the sparams runs of "
+                       f"the lna run ({self.lna.core}). The upper row spans 0.1 to 10 GHz and the lower row "
+                       f"{ZOOM_HZ[0] / 1e9:.1f} to {ZOOM_HZ[1] / 1e9:.1f} GHz. The band of 2.40 to 2.48 GHz is "
+                       f"shaded between dashed lines. ``make datasheet`` also writes the S-parameters as "
+                       f"Touchstone files to {TOUCHSTONE}/, one for each corner.")
+        lines += [f".. image:: {name}", ""]
         return lines
 
     def coil_figure(self, name):
@@ -950,13 +1160,6 @@ class Datasheet:
         if figures is None or name not in figures:
             raise MeasurementError(f"the coils run at {self.typical} prints no {name}")
         return figures[name]
-
-    def placed(self, row):
-        bench = corners.row_bench(row)
-        return bool(row.get("samples")) or bench in ("startup", "loop", "package")
-
-    def own_rows(self, test):
-        return [row for row in self.config.rows if row["name"] not in self.locked and test(row)]
 
     def mismatch(self):
         lines = self.section("Mismatch spread")
@@ -966,7 +1169,9 @@ class Datasheet:
                        "a statistic holds that statistic over the samples.")
         body = []
         for row in rows:
-            found = readings(row, self.lna.values.get(row["name"], {})) if row["name"] in self.lna.values else {}
+            found = self.readings(row, self.lna)
+            if found is None:
+                raise MeasurementError(f"row {row['name']} has no samples in the lna run")
             for corner in row_corners(row, self.corner_names, self.typical):
                 if corner not in found:
                     raise MeasurementError(f"row {row['name']} has no samples at {corner} in the lna run")
@@ -1011,16 +1216,13 @@ class Datasheet:
             "The startup bench ramps vdd from 0 in 100 ns with en following it, reads the bias and core "
             "currents 2 us later, then takes en low for 5 us and high again. A second run ramps vdd in 1 ms "
             "with en tied to vdd. The loop bench steps vdd by 30 mV in 4 ns and reads the core current's "
-            "response through the gate-bias loop. The locked start-up row is in section 4.")
-        rows = self.own_rows(lambda row: corners.row_bench(row) in ("startup", "loop") and not row.get("samples"))
-        definitions, values = self.rows_tables(rows, self.lna)
-        lines += intro("The table below defines the project's own rows of these benches.")
-        lines += definitions
-        lines += intro("The table below gives their values and margins, from the lna run.")
-        lines += values
-        lines += intro("The table below gives the times and currents that the benches print with no limit, "
-                       "from the run folders of the lna run.")
-        lines += self.figure_table(self.lna, STARTUP_FIGURES)
+            "response through the gate-bias loop. The rows of both benches are in section "
+            f"{self.places['Electrical characteristics']}.")
+        figures = self.figure_table(self.lna, STARTUP_FIGURES)
+        if figures:
+            lines += intro("The table below gives the times and currents that the benches print with no limit, "
+                           "from the run folders of the lna run.")
+            lines += figures
         return lines
 
     def noise_budget(self):
@@ -1035,8 +1237,8 @@ class Datasheet:
             source = budget.read_note(note)[-1]
             lines += intro(
                 "The noise factor F is split into the share of F - 1 that each device group adds at 2.44 GHz, "
-                "with the source at 290 K. The table below gives the budget of the budget run (section 1.3), "
-                f"whose NF equals that of the lna run at every corner.")
+                "with the source at 290 K. The table below gives the budget of the budget record, whose NF "
+                "equals that of the lna run at every corner.")
             lines += budget.budget_table(budgets, source) + [""]
             lines += intro(
                 f"M1's gate resistance is not in the extraction. It is estimated at "
@@ -1047,13 +1249,13 @@ class Datasheet:
             lines += budget.estimate_table(budgets) + [""]
 
         curves = noise_curves(self.lna, self.corner_names)
-        plot_nf(curves, self.root / PICTURES["nf"])
+        name = self.output(PICTURES["nf"], plot_nf(curves))
         low = max(float(frequency[0]) for frequency, _ in curves.values())
         high = min(float(frequency[-1]) for frequency, _ in curves.values())
         lines += intro(f"The figure below gives NF over {low / 1e9:.2f} to {high / 1e9:.2f} GHz at the four "
                        f"corners, from the noise runs of the lna run ({self.lna.core}). The band of 2.40 to "
-                       "2.48 GHz is shaded.")
-        lines += [f".. image:: {Path(PICTURES['nf']).name}", ""]
+                       "2.48 GHz is shaded between dashed lines.")
+        lines += [f".. image:: {name}", ""]
         return lines
 
     def check_budget(self, budgets):
@@ -1071,18 +1273,21 @@ class Datasheet:
 
     def linearity(self):
         lines = self.section("Linearity")
-        lines += intro("The compression row of section 4 gives the gain at a -22 dBm tone against S21 at every "
-                       "corner.")
+        lines += intro(f"The compression row of section {self.places['Electrical characteristics']} gives the "
+                       "gain at a -22 dBm tone against S21 at every corner.")
 
         note, sweeps = read_linearity(self.root / LINEARITY)
         lines += self.subsection("Gain against input level")
         if not sweeps:
             # Removed, so that the curve of an earlier record is not left in doc/.
-            (self.root / PICTURES["gain"]).unlink(missing_ok=True)
+            self.removed.append(PICTURES["gain"])
             self.missing_records.append("The gain sweep and the input P1dB were not run (make iip3).")
             lines += intro(f"The gain sweep and the input 1 dB compression point were {NOT_RUN}. "
                            "``make iip3`` writes the sweep.")
         else:
+            lacking = [corner for corner in GAIN_CURVE_CORNERS if corner not in sweeps]
+            if lacking:
+                raise MeasurementError(f"{LINEARITY} holds no sweep at {', '.join(lacking)}; run make iip3 again")
             source = note_source(note, LINEARITY)
             rows = []
             for corner, sweep in sweeps.items():
@@ -1100,9 +1305,11 @@ class Datasheet:
                            "It is not read at a corner where a level failed.")
             lines += table(["Corner", "Levels (dBm)", "Gain at the lowest level (dB)", "Input P1dB (dBm)",
                             "Source"], rows)
-            plot_gain(sweeps, self.root / PICTURES["gain"])
-            lines += ["The figure below gives the gain against the input level from the same record.", "",
-                      f".. image:: {Path(PICTURES['gain']).name}", ""]
+            name = self.output(PICTURES["gain"], plot_gain({corner: sweeps[corner] for corner in GAIN_CURVE_CORNERS}))
+            lines += intro(f"The figure below gives the gain against the input level at "
+                           f"{corners.listing(GAIN_CURVE_CORNERS)} from the same record, with a circle at the "
+                           "input P1dB.")
+            lines += [f".. image:: {name}", ""]
 
         lines += self.subsection("IIP3")
         found = read_iip3(self.root / IIP3)
@@ -1111,78 +1318,72 @@ class Datasheet:
             lines += intro(f"The two-tone IIP3 on the transistors was {NOT_RUN}. ``make iip3`` records it.")
         else:
             header, rows = found
+            check_record_table(header, rows, IIP3, "model")
             lines += intro(f"The table below repeats the IIP3 table of the two-tone record in {IIP3}, where its "
-                           "runs and the source of each figure are given.")
+                           "runs and the source of each figure are given. The model's IIP3 stands beside the "
+                           "transistors' at each corner.")
             lines += table(header, rows)
 
         lines += self.subsection("Second harmonic")
         figures = {corner: folder_figures(self.lna.folder / "spec" / "tone" / corner) for corner in self.corner_names}
-        if all(figures[corner] and "hd2_dbc" in figures[corner] for corner in self.corner_names):
+        record = (self.root / IIP3).read_text() if (self.root / IIP3).is_file() else None
+        if all(figures[corner] and "hd2_dbc" in figures[corner] for corner in self.corner_names) \
+                and "tone.hd2_dbc" not in self.row_figures(self.lna):
             lines += intro("The table below gives the output's second harmonic against its fundamental at a "
                            "-22 dBm tone, from the tone runs of the lna run.")
             lines += table(["Figure", *self.corner_names, "Source"],
                            [["second harmonic (dBc)", *(number(figures[corner]["hd2_dbc"]) for corner in
                                                         self.corner_names), self.bench_source("tone", self.lna)]])
-        elif (self.root / IIP3).is_file() and find_table((self.root / IIP3).read_text(), "hd2"):
-            header, rows = find_table((self.root / IIP3).read_text(), "hd2")
-            lines += intro("The tone runs of the lna run print no second harmonic. The table below repeats the "
-                           f"second harmonic at a -22 dBm tone from {IIP3}, where its runs and the source of "
-                           "each figure are given.")
+        elif record is not None:
+            found = find_table(record, "hd2")
+            if found is None:
+                raise MeasurementError(f"{IIP3} holds no table with a corner and an HD2 column")
+            header, rows = found
+            check_record_table(header, rows, IIP3)
+            lines += intro("The table below repeats the second harmonic at a -22 dBm tone from "
+                           f"{IIP3}, where its runs and the source of each figure are given.")
             lines += table(header, rows)
         else:
-            self.missing_records.append("The second harmonic was not run.")
+            self.missing_records.append("The second harmonic was not run (make iip3).")
             lines += intro(f"The second harmonic was {NOT_RUN}, because the tone runs of the lna run print "
-                           f"no hd2_dbc and {IIP3} gives none.")
+                           f"no hd2_dbc and {IIP3} is absent.")
         return lines
 
     def integration(self):
         lines = self.section("Integration conditions")
         lines += intro(
-            "The benches hold vdd and vss ideal, while the load coil returns its RF current through vdd and "
-            "the source coil through vss. The package bench repeats the S-parameter run with vdd through a "
-            "bond wire of 1 nH and 0.5 ohm and only the core's own decoupling. It also takes a ground-return "
-            "inductance in series with the source coil (lret) and a pad capacitance at rf_in (cpad) as "
-            "parameters, at 0 in its rows.")
-        rows = self.own_rows(lambda row: corners.row_bench(row) == "package")
-        definitions, values = self.rows_tables(rows, self.lna)
-        lines += intro("The table below defines the package rows.")
-        lines += definitions
-        lines += intro("The table below gives their values and margins, from the lna run.")
-        lines += values
-        package = bench_figures(self.lna, "package", self.corner_names)
-        plain = bench_figures(self.lna, "sparams", self.corner_names)
-        shift = [number(package[corner]["s21_db"] - plain[corner]["s21_db"], 3) for corner in self.corner_names]
-        source = self.bench_source("package", self.lna)
-        lines += intro("The table below gives S22 with the bond wire and the change of S21 that the bond wire "
-                       "brings, from the package and sparams runs of the lna run.")
-        lines += table(["Figure", *self.corner_names, "Source"], [
-            ["S22 with the bond wire, greatest over 2.40 to 2.48 GHz (dB)",
-             *(number(package[corner]["s22_max_db"]) for corner in self.corner_names), source],
-            ["S21 with the bond wire less S21 (dB)", *shift, source]])
-        lines += intro(
-            "Ground return and pad capacitance were swept once with ``signoff sim signoff/lna.toml package "
-            "--at`` at commit 50cc32a (design note 12), on the extracted core at tt. The table below repeats "
-            "those figures, which this datasheet does not rerun. A ground return of 0.2 nH costs about 0.9 dB "
-            "of S21, so the source coil's return must be kept short.")
-        lines += table(["Condition at tt", "S21 (dB)", "S11 (dB)", "S22 (dB)", "K least", "Source"],
-                       [[*entry, "extracted"] for entry in PACKAGE_NOTE])
+            "The sign-off benches hold vdd and vss ideal, while the load coil returns its RF current through "
+            "vdd and the source coil through vss. The package bench repeats the S-parameter run with vdd "
+            "through a bond wire and only the core's own decoupling, with a ground-return inductance in "
+            "series with the source coil (lret) and a pad capacitance at rf_in (cpad). Its rows, with a "
+            "bond wire of 1 nH and 0.5 ohm and no return or pad, are in section "
+            f"{self.places['Electrical characteristics']}.")
+        path = self.root / INTEGRATION
+        if not path.is_file():
+            self.missing_records.append("The integration conditions were not run (make integration).")
+            lines += intro(f"The integration record was {NOT_RUN}. ``make integration`` writes it.")
+            return lines
+        record = integration.read_data(path)
+        lacking = [corner for corner in RECORD_CORNERS if corner not in record.corners]
+        if lacking:
+            raise MeasurementError(f"{INTEGRATION} lacks {', '.join(lacking)}; run make integration again")
+        commit, _, date, source = integration.read_note(record.note)
+        lines += intro(f"The integration record in {INTEGRATION} comes from ``make integration`` at commit "
+                       f"{commit} on {date}, which runs ``signoff sim {integration.CONFIG} package`` with "
+                       "``--at`` for each condition below. The table below gives the bench parameters of "
+                       "each condition.")
+        lines += integration.condition_table() + [""]
+        lines += intro("S21 is read at 2.44 GHz, S11 and S22 are the greatest over 2.40 to 2.48 GHz, and K "
+                       "and \\|delta\\| the least and greatest over 0.1 to 10 GHz. The table below gives them for "
+                       "each condition and corner.")
+        lines += integration.figure_table(record, source) + [""]
+        text = integration.shift_text(record)
+        if text:
+            lines += intro(text)
         return lines
 
     def model(self):
         lines = self.section("Model")
-        figures = [("model", "s21_db", "model S21 at 2.44 GHz (dB)"),
-                   ("model", "s21_error_db", "model S21 less transistor S21 (dB)"),
-                   ("model_tone", "iip3_dbm", "IIP3 of the model (dBm)")]
-        rows = []
-        for bench, name, text in figures:
-            cells = []
-            for corner in self.corner_names:
-                found = folder_figures(self.lna.folder / "spec" / bench / corner)
-                cells.append(number(found[name]) if found and name in found else NOT_RUN)
-            rows.append([text, *cells, "model"])
-        if all(cell == NOT_RUN for row in rows for cell in row[1:-1]):
-            self.missing_records.append("The Verilog-A model was not run, so no figure of this "
-                                        "datasheet is marked model.")
         lines += intro("model/lna.va is a continuous-time Verilog-A two-port (rf_in, rf_out, vss) that OpenVAF "
                        "compiles. Its input loop holds the gate coil, the DC block, the stage's input capacitance "
                        "and the source coil, its device current has a signed third-order term in phase (g3) and "
@@ -1190,10 +1391,28 @@ class Datasheet:
                        "bench model fits every linear parameter at its own corner from block runs of the "
                        "extracted core and the coil models, never from S21, and model_tone fits g3 and c3 to the "
                        "products of a short two-tone on the transistors (design notes 20 and 21).")
-        lines += intro("The model is compared with the transistors at every corner. The table "
-                       f"below gives its figures from the model runs of the lna run, or {NOT_RUN} where the run "
-                       "holds none.")
-        lines += table(["Figure", *self.corner_names, "Source"], rows)
+        lines += intro(f"The model's rows are in section {self.places['Electrical characteristics']}, and its "
+                       "IIP3 is given beside the transistors' in the section Linearity.")
+        used = self.row_figures(self.lna)
+        rows = []
+        for bench in MODEL_BENCHES:
+            if bench not in self.config.benches:
+                raise MeasurementError(f"{CONFIGS[LNA]} has no bench {bench}")
+            found = bench_figures(self.lna, bench, self.corner_names)
+            names = list(dict.fromkeys(name for corner in self.corner_names for name in found[corner]))
+            for name in names:
+                if f"{bench}.{name}" in used:
+                    continue
+                lacking = [corner for corner in self.corner_names if name not in found[corner]]
+                if lacking:
+                    raise MeasurementError(f"{bench} prints {name} at some corners but not at {', '.join(lacking)}")
+                rows.append([f"{bench}.{name}", *(number(found[corner][name]) for corner in self.corner_names),
+                             "model" if not name.startswith("transistor") else self.lna.core])
+        if rows:
+            lines += intro("The table below gives every other figure that the model benches print, from their "
+                           "runs in the lna run. A figure named transistor is the transistors' own, read by the "
+                           "same bench for the fit.")
+            lines += table(["Figure", *self.corner_names, "Source"], rows)
         return lines
 
     def layout(self):
@@ -1232,18 +1451,34 @@ class Datasheet:
                        [[port, edge(drawing, *drawing.pins[port]), f"{drawing.pins[port][0]:.2f}",
                          f"{drawing.pins[port][1]:.2f}", CORE_PINS[port]] for port in ports])
 
-        rows = self.core_config.rows
-        definitions, values = self.rows_tables(rows, self.core)
-        lines += intro(f"The core's own sign-off, {CONFIGS[CORE]}, repeats the binding rows on the extraction "
-                       "and adds the project's measures of LU.b and the wide-metal spaces. The table below "
-                       "defines its rows.")
-        lines += definitions
-        lines += intro(f"The table below gives their values and margins, from the {CORE} run.")
-        lines += values
+        lna_names = {row["name"]: run for row, run in self.lna_rows}
+        own = [(row, run) for row, run in self.core_rows if row["name"] not in self.core_locked
+               and row["name"] not in lna_names]
+        repeated = [row for row, _ in self.core_rows if row["name"] in lna_names]
+        if own:
+            definitions, values = self.rows_tables(own)
+            lines += intro(f"The core's own sign-off, {CONFIGS[CORE]}, adds the rows below to the extraction. "
+                           "The table below defines them.")
+            lines += definitions
+            lines += intro(f"The table below gives their values and margins, from the {CORE} run.")
+            lines += values
+        if repeated:
+            differing = [row["name"] for row in repeated if self.core.spec_run
+                         and self.readings(row, self.core) != self.readings(row, self.lna)]
+            text = (f"{CONFIGS[CORE]} repeats the rows {corners.listing(row['name'] for row in repeated)} of "
+                    "the amplifier on the extraction, so that a lost layout fails there.")
+            if not self.core.spec_run:
+                text += f" They were {NOT_RUN} in the {CORE} run."
+            elif differing:
+                text += (f" The {CORE} run gives {corners.listing(differing)} other values than the lna run, so "
+                         "the two runs simulated different netlists.")
+            else:
+                text += f" The {CORE} run gives each of them exactly the values of the lna run."
+            lines += intro(text)
 
-        plot_layout(self.root / GDS, self.root / PICTURES["layout"], self.root)
-        lines += intro(f"The figure below is a plot of {GDS}, drawn by doc/plot_layout.py.")
-        lines += [f".. image:: {Path(PICTURES['layout']).name}", ""]
+        name = self.output(PICTURES["layout"], plot_layout(self.root / GDS, self.root))
+        lines += intro(f"The figure below is a plot of {GDS}, drawn by {PLOT_SCRIPT}.")
+        lines += [f".. image:: {name}", ""]
         return lines
 
     def not_covered(self):
@@ -1252,36 +1487,73 @@ class Datasheet:
         items = [
             "This release holds no logic. The switched gain step of later work brings its own logic, with "
             "its own bench and checks.",
-            "M1's gate resistance is an estimate (section 7), because the extraction holds capacitance only "
-            "and the transistor model has no gate resistance. Wire resistance is not extracted.",
+            f"M1's gate resistance is an estimate (section {self.places['Noise budget']}), because the "
+            "extraction holds capacitance only and the transistor model has no gate resistance. Wire "
+            "resistance is not extracted.",
             "The coils are equivalent-circuit models with no drawn layout and no electromagnetic "
             "simulation.",
             "The Verilog-A model stands for the enabled amplifier at one corner's bias. It has no supply or "
             "enable pin, no reverse transmission and no noise, and its elements are fitted at 2.44 GHz.",
-            "Pads, ESD protection and the package are not part of the IP. Section 9 gives the bond wire, "
-            "ground return and pad capacitance that were simulated.",
+            "Pads, ESD protection and the package are not part of the IP. Section "
+            f"{self.places['Integration conditions']} gives the bond wire, ground return and pad capacitance "
+            "that were simulated.",
         ]
         items += self.missing_records
         for item in items:
             lines += bullet(item)
         return lines
 
-    def write(self):
+    # ------------------------------------------------------------ README
+
+    def results(self):
+        """The README's table of the locked rows, in Markdown."""
+        header = ["Row", "Limit", *self.corner_names, "Netlist"]
+        body = []
+        for row, run in self.locked_rows():
+            cells = self.row_cells(row, run)[0::2]
+            body.append([escaped_markdown(row.get("about") or row["name"]), corners.limit_text(row), *cells,
+                         self.source(row, run)])
+        lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        lines += ["| " + " | ".join(cells) + " |" for cells in body]
+        run = self.lna
+        sources = f"commit {run.commit}" if run.commit else "a tree that matches no commit of the last 200"
+        text = (f"The figures come from `signoff run {CONFIGS[LNA]}` (SIGNOFF {run.verdict}, {sources}, finished "
+                f"{run.finished}), and a row of {CORE_LOCKED} alone from `signoff run {CONFIGS[CORE]}`. A "
+                "mismatch row gives its worst sample.")
+        return [text, "", *lines]
+
+    def readme(self, text):
+        if text.count(RESULTS_BEGIN) != 1 or text.count(RESULTS_END) != 1:
+            raise MeasurementError(f"{README} does not hold the results markers exactly once each")
+        before, rest = text.split(RESULTS_BEGIN)
+        _, after = rest.split(RESULTS_END)
+        return before + RESULTS_BEGIN + "\n" + "\n".join(self.results()) + "\n" + RESULTS_END + after
+
+    # ------------------------------------------------------------ writing
+
+    def build(self):
         lines = self.header()
-        lines += self.description()
-        lines += self.pins()
-        lines += self.conditions()
-        lines += self.electrical()
-        lines += self.mismatch()
-        lines += self.startup()
-        lines += self.noise_budget()
-        lines += self.linearity()
-        lines += self.integration()
-        lines += self.model()
-        lines += self.layout()
-        lines += self.not_covered()
-        (self.root / PAGE).write_text("\n".join(lines).rstrip() + "\n")
-        print(f"wrote {PAGE}")
+        for part in (self.description, self.pins, self.conditions, self.electrical, self.mismatch, self.startup,
+                     self.noise_budget, self.linearity, self.integration, self.model, self.layout,
+                     self.not_covered):
+            lines += part()
+        self.output(PAGE, "\n".join(lines).rstrip() + "\n")
+        self.output(README, self.readme((self.root / README).read_text()))
+        return self.outputs
+
+    def write(self):
+        """Every page, curve and file is built first, so that a failure leaves the old ones in place."""
+        self.build()
+        for path in self.removed:
+            (self.root / path).unlink(missing_ok=True)
+        for path, data in self.outputs.items():
+            target = self.root / path
+            target.parent.mkdir(parents=True, exist_ok=True)
+            if isinstance(data, bytes):
+                target.write_bytes(data)
+            else:
+                target.write_text(data)
+            print(f"wrote {path}")
 
 
 # ---------------------------------------------------------------- command line

@@ -8,6 +8,7 @@ import random
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nookcoil import corners, datasheet
@@ -69,6 +70,97 @@ def test_places_are_split(where, expected):
 def test_unknown_place_fails():
     with pytest.raises(MeasurementError, match="place"):
         datasheet.split_where("tt at 85 C")
+
+
+# ---------------------------------------------------------------- table.md
+
+CONFIGURED = [
+    {"name": "s21", "figure": "sparams.s21_db", "min": 12, "about": "S21 at 2.44 GHz"},
+    {"name": "s21_mismatch", "figure": "sparams.s21_db", "min": 12, "about": "S21 at 2.44 GHz", "samples": 3},
+    {"name": "core_current_spread", "figure": "startup.core_current_ma", "max": 0.04,
+     "about": "core current sigma over mean, 16 mismatch samples"},
+    {"name": "nf", "figure": "noise.nf_max_db", "min": 0, "max": 4.0, "about": "NF over 2.40 to 2.48 GHz, from .noise"},
+    {"name": "delta", "figure": "sparams.delta_max", "min": 0, "max": 1,
+     "about": "|delta|, greatest over 0.1 to 10 GHz"},
+]
+
+
+def test_case_table_is_read():
+    lines = datasheet.read_table(CASE / "table.md")
+
+    assert [line.label for line in lines][-1] == "|delta|, greatest over 0.1 to 10 GHz"
+    assert lines[0].limits == {"min": 12.0, "max": None}
+    assert lines[3].limits == {"min": 0.0, "max": 4.0}
+    assert lines[2].limits == {"min": None, "max": 0.04}
+    assert lines[4].status == "not measured"
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("at least 12", {"min": 12.0, "max": None}),
+    ("at most -8", {"min": None, "max": -8.0}),
+    ("at least -1, at most 1", {"min": -1.0, "max": 1.0}),
+    ("no limit", {"min": None, "max": None}),
+])
+def test_limits_are_read(text, expected):
+    assert datasheet.parse_limit(text, "table.md") == expected
+
+
+@pytest.mark.parametrize("text", ["above 12", "at least twelve", "at most", ""])
+def test_garbled_limit_fails(text):
+    with pytest.raises(MeasurementError, match="limit"):
+        datasheet.parse_limit(text, "table.md")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| Row | Limit |", "| Name | Limit |", "header"),
+    ("| tt sample 2 | 14.609 |", "| tt sample 2 |", "cells"),
+    ("at least 0, at most 4", "between 0 and 4", "limit"),
+    ("| met |\n| \\|delta", "| met\n| \\|delta", "no table line"),
+])
+def test_garbled_table_fails(tmp_path, old, new, message):
+    path = copy(tmp_path, "table.md")
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasurementError, match=message):
+        datasheet.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.read_table(tmp_path / "table.md")
+
+
+def test_rows_take_their_lines_in_turn():
+    pairs = datasheet.run_rows(CONFIGURED, datasheet.read_table(CASE / "table.md"), "table.md")
+
+    assert [row["name"] for row, _ in pairs] == [row["name"] for row in CONFIGURED]
+    assert pairs[1][1].status == "met"
+    assert pairs[4][1].status == "not measured"
+
+
+def test_rows_in_another_order_match_alike():
+    shuffled = CONFIGURED[::-1]
+    pairs = datasheet.run_rows(shuffled, datasheet.read_table(CASE / "table.md"), "table.md")
+    assert {row["name"]: line.limits for row, line in pairs}["nf"] == {"min": 0.0, "max": 4.0}
+
+
+def test_row_that_the_run_lacks_fails():
+    extra = {"name": "s22", "figure": "sparams.s22_max_db", "max": -8, "about": "S22 over 2.40 to 2.48 GHz"}
+    with pytest.raises(MeasurementError, match="no row s22"):
+        datasheet.run_rows([*CONFIGURED, extra], datasheet.read_table(CASE / "table.md"), "table.md")
+
+
+def test_row_that_the_configuration_lacks_fails():
+    with pytest.raises(MeasurementError, match="configuration lacks"):
+        datasheet.run_rows(CONFIGURED[:-1], datasheet.read_table(CASE / "table.md"), "table.md")
+
+
+@pytest.mark.parametrize("change", [{"min": 13}, {"max": 20}, {"min": None}])
+def test_row_with_another_limit_fails(change):
+    rows = [dict(CONFIGURED[0], **change), *CONFIGURED[1:]]
+    rows[0] = {key: value for key, value in rows[0].items() if value is not None}
+    with pytest.raises(MeasurementError, match="not that of the configuration"):
+        datasheet.run_rows(rows, datasheet.read_table(CASE / "table.md"), "table.md")
 
 
 # ---------------------------------------------------------------- margins
@@ -281,3 +373,116 @@ def test_report_of_another_design_fails(tmp_path):
 def test_missing_runs_fail(tmp_path):
     with pytest.raises(MeasurementError, match="no signoff run in build/signoff/lna"):
         datasheet.Datasheet(tmp_path)
+
+
+# ---------------------------------------------------------------- records of other targets
+
+RECORD_HEADER = ["Corner", "Pin (dBm)", "IIP3 extracted (dBm)", "IIP3 model (dBm)"]
+RECORD_ROWS = [["tt", "-40", "3.69", "2.91"], ["ss_hot", "-40", "2.19", "1.80"],
+               ["ss_cold", "-40", "1.02", "0.77"], ["ff_cold", "-40", "-0.11", "-0.90"]]
+
+
+@pytest.mark.parametrize("rows", [RECORD_ROWS, RECORD_ROWS[::-1]])
+def test_record_table_with_every_corner_and_the_model_passes(rows):
+    datasheet.check_record_table(RECORD_HEADER, rows, "iip3.rst", "model")
+
+
+def test_record_table_lacking_a_corner_fails():
+    with pytest.raises(MeasurementError, match="lacks ss_cold"):
+        datasheet.check_record_table(RECORD_HEADER, [RECORD_ROWS[0], RECORD_ROWS[1], RECORD_ROWS[3]], "iip3.rst")
+
+
+def test_record_table_without_the_model_figure_fails():
+    rows = [*RECORD_ROWS[:2], ["ss_cold", "-40", "1.02", "not run"], RECORD_ROWS[3]]
+    with pytest.raises(MeasurementError, match="not run in its IIP3 model"):
+        datasheet.check_record_table(RECORD_HEADER, rows, "iip3.rst", "model")
+    with pytest.raises(MeasurementError, match="no model column"):
+        datasheet.check_record_table(RECORD_HEADER[:3], [row[:3] for row in RECORD_ROWS], "iip3.rst", "model")
+
+
+def test_record_origin_is_read_across_lines():
+    text = "This page is generated by make iip3. It comes from the runs of commit\n79f2a75 on 2026-12-24, listed"
+    assert datasheet.record_origin(text, "iip3.rst") == ("79f2a75", "2026-12-24")
+    with pytest.raises(MeasurementError, match="names no commit"):
+        datasheet.record_origin("It comes from the runs of today.", "iip3.rst")
+
+
+def test_command_bench_folder_gives_its_figures():
+    figures = datasheet.folder_figures(corners.ROOT / "tests" / "cases" / "corners" / "spec" / "model" / "tt")
+    assert figures["s21_db"] == 14.7731
+    assert datasheet.folder_figures(CASE / "absent") is None
+
+
+# ---------------------------------------------------------------- curves
+
+def test_curves_are_png():
+    frequency = np.linspace(2.2e9, 2.7e9, 51)
+    curves = {"tt": (frequency, 1.8 + 0.1 * (frequency / 1e9 - 2.44) ** 2),
+              "ss_hot": (frequency, 2.4 + 0.1 * (frequency / 1e9 - 2.44) ** 2)}
+    data = datasheet.plot_nf(curves)
+
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    sweeps = {"tt": datasheet.Sweep(np.array([-40.0, -20.0, -10.0]), np.array([15.0, 14.8, 13.5]), [])}
+    assert datasheet.plot_gain(sweeps)[:4] == b"\x89PNG"
+
+
+# ---------------------------------------------------------------- writing
+
+def bare_sheet(root):
+    sheet = object.__new__(datasheet.Datasheet)
+    sheet.root, sheet.outputs, sheet.removed = Path(root), {}, []
+    return sheet
+
+
+def test_failure_leaves_every_file_as_it_was(tmp_path, monkeypatch):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "datasheet.rst").write_text("old page\n")
+    (tmp_path / "doc" / "datasheet_gain.png").write_bytes(b"old curve")
+    sheet = bare_sheet(tmp_path)
+
+    def build():
+        sheet.output("doc/datasheet_sparams.png", b"new curve")
+        sheet.removed.append("doc/datasheet_gain.png")
+        raise MeasurementError("the noise run at ss_cold is missing")
+
+    monkeypatch.setattr(sheet, "build", build)
+    with pytest.raises(MeasurementError, match="ss_cold"):
+        sheet.write()
+    assert (tmp_path / "doc" / "datasheet.rst").read_text() == "old page\n"
+    assert (tmp_path / "doc" / "datasheet_gain.png").read_bytes() == b"old curve"
+    assert not (tmp_path / "doc" / "datasheet_sparams.png").exists()
+
+
+def test_write_puts_every_output_in_place(tmp_path, monkeypatch):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "datasheet_gain.png").write_bytes(b"old curve")
+    sheet = bare_sheet(tmp_path)
+
+    def build():
+        sheet.output("doc/datasheet.rst", "new page\n")
+        sheet.output("build/datasheet/lna_tt.s2p", "! touchstone\n")
+        sheet.removed.append("doc/datasheet_gain.png")
+
+    monkeypatch.setattr(sheet, "build", build)
+    sheet.write()
+    assert (tmp_path / "doc" / "datasheet.rst").read_text() == "new page\n"
+    assert (tmp_path / "build" / "datasheet" / "lna_tt.s2p").is_file()
+    assert not (tmp_path / "doc" / "datasheet_gain.png").exists()
+
+
+def test_readme_table_goes_between_its_markers(tmp_path, monkeypatch):
+    sheet = bare_sheet(tmp_path)
+    monkeypatch.setattr(sheet, "results", lambda: ["| Row | tt |", "|---|---|", "| S21 | 14.83 |"])
+    text = f"# title\n\n{datasheet.RESULTS_BEGIN}\n| Row | tt |\n| S21 | 9.1 |\n{datasheet.RESULTS_END}\n\n## next\n"
+    again = sheet.readme(text)
+
+    assert "| S21 | 14.83 |" in again and "9.1" not in again
+    assert again.startswith("# title\n") and again.endswith("\n\n## next\n")
+    assert sheet.readme(again) == again
+
+
+@pytest.mark.parametrize("text", ["# title\n", f"{datasheet.RESULTS_BEGIN}\n{datasheet.RESULTS_BEGIN}\n"
+                                               f"{datasheet.RESULTS_END}\n"])
+def test_readme_without_its_markers_fails(tmp_path, text):
+    with pytest.raises(MeasurementError, match="markers"):
+        bare_sheet(tmp_path).readme(text)
