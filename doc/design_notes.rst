@@ -646,3 +646,33 @@ the higher orders, and the in-phase g3 that the fit returns at -38 dBm is
 positive, an expansion, as the tone bench's +0.018 dB at -22 dBm also shows.
 The fit levels stay at -38 and -32 dBm, where every corner passes the slope
 check, and the IIP3 at ss_cold is read as a figure of that level only.
+
+36 Records of the drawn core
+============================
+
+``make datasheet`` stopped on the first command bench that it read (model,
+model_tone and rules), because the reader of run folders asked for a run.log and
+a command bench leaves its figures in command.log. A run folder is now read from
+whichever of the two it holds, and one holding both or neither fails. The
+datasheet builds every table, curve and Touchstone file in memory first and
+writes them only when all have been built, so that a run it cannot read leaves
+the old pages in place.
+
+``make corners`` and ``make crossings`` passed ``--schematic`` to every
+``signoff sim``, so their pages held the schematic with its estimated wire loads
+after the core had been drawn. They now run without it, and each run must print
+a netlist line that names no cell with a layout key (lna_core) among its
+schematics. crossings/lna_crossings.toml includes signoff/lna.toml and with it
+the [[cell]] entry of lna_core, and both records check that the key is there
+before they start.
+
+37 A bond wire of zero
+======================
+
+The ground-return and pad figures of note 12 were typed into the datasheet's
+code. ``make integration`` now runs them as a record at four corners. A
+condition with no bond wire first set rbond to 0, which ngspice replaces by
+1e-12 ohm with a warning. In a scratch deck of 1 V across 1 kohm the current
+then read 0.977 mA rather than 1 mA, so the solution is spoilt. A condition with
+no bond wire takes rbond = 1 mohm and lbond = 0 instead, which gave 0.999999 mA
+in the same deck.
