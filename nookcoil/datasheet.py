@@ -1520,7 +1520,7 @@ class Datasheet:
         text = (f"The figures come from `signoff run {CONFIGS[LNA]}` (SIGNOFF {run.verdict}, {sources}, finished "
                 f"{run.finished}), and a row of {CORE_LOCKED} alone from `signoff run {CONFIGS[CORE]}`. A "
                 "mismatch row gives its worst sample.")
-        return [text, "", *lines]
+        return [*corners.paragraph(text), *lines]
 
     def readme(self, text):
         if text.count(RESULTS_BEGIN) != 1 or text.count(RESULTS_END) != 1:

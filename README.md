@@ -62,7 +62,9 @@ mismatch, start-up, the noise budget, linearity, integration conditions, the
 model and the layout.
 
 <!-- results table, written by make datasheet from the runs it names -->
-The figures come from `signoff run signoff/lna.toml` (PASS, commit 5a13da4, finished 2026-12-24 16:33 UTC), and a row of signoff/lna_core.limits.toml alone from `signoff run signoff/lna_core.toml`. A mismatch row gives its worst sample.
+The figures come from `signoff run signoff/lna.toml` (SIGNOFF PASS, commit d150fee,
+finished 2026-12-24 16:33 UTC), and a row of signoff/lna_core.limits.toml alone from
+`signoff run signoff/lna_core.toml`. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
