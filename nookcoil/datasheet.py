@@ -1305,7 +1305,8 @@ class Datasheet:
                            "It is not read at a corner where a level failed.")
             lines += table(["Corner", "Levels (dBm)", "Gain at the lowest level (dB)", "Input P1dB (dBm)",
                             "Source"], rows)
-            name = self.output(PICTURES["gain"], plot_gain({corner: sweeps[corner] for corner in GAIN_CURVE_CORNERS}))
+            shown = {corner: sweeps[corner] for corner in GAIN_CURVE_CORNERS}
+            name = self.output(PICTURES["gain"], plot_gain(shown))
             lines += intro(f"The figure below gives the gain against the input level at "
                            f"{corners.listing(GAIN_CURVE_CORNERS)} from the same record, with a circle at the "
                            "input P1dB.")

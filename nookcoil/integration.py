@@ -324,7 +324,8 @@ def shift_text(record):
     if REFERENCE not in record.conditions:
         return ""
     parts = []
-    for condition, words in (("bond wire", "the bond wire"), ("0.2 nH return, no bond wire", "0.2 nH of return alone")):
+    named = {"bond wire": "the bond wire", "0.2 nH return, no bond wire": "0.2 nH of return alone"}
+    for condition, words in named.items():
         if condition not in record.conditions:
             continue
         moved = shifts(record, condition, "s21_db")
