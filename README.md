@@ -56,10 +56,9 @@ It is written by `make datasheet`, which names the runs it reads. Rows marked
 extracted ran on the Magic extraction of the drawn core (capacitance only) with
 the coil models, and extracted layout marks the same netlist in the core's own
 run. Rows marked schematic ran on the coil models alone, and rows marked model
-on the Verilog-A model of the amplifier. The datasheet,
-doc/datasheet.rst, gives everything else: the project's own rows, margins,
-mismatch, start-up, the noise budget, linearity, integration conditions, the
-model and the layout.
+on the Verilog-A model of the amplifier. The datasheet, doc/datasheet.rst, gives
+everything else: the project's own rows, margins, mismatch, start-up, the noise
+budget, linearity, integration conditions, the model and the layout.
 
 <!-- results table, written by make datasheet from the runs it names -->
 The figures come from `signoff run signoff/lna.toml` (SIGNOFF PASS, commit d150fee,
