@@ -4,19 +4,13 @@
 .subckt bias_gate iin gate vcas en vdd vss
 
 * replica stack
-* MC and MB are 1:8 of M2 and M1, so node x sits at M1's drain voltage. MB is four
-* single-finger units, so that its threshold and length errors average against
-* M1's eight units. At 1:16 the replica pair set 4.2 % of the core current's sigma.
+* MC and MB are 1:8 of M2 and M1, so node x sits at M1's drain voltage. Each is one
+* unit of four 6 um fingers, drawn as M1's and M2's units are and placed in the middle
+* column between them, so that stress and well proximity fall alike on both sides.
 XMC iin vcas x vss sg13_lv_nmos w=24u l=0.13u ng=4
 + as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XMB1 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMB2 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMB3 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMB4 x gb vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB x gb vss vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * level-shifted diode
 * MS passes about a seventeenth of iin to the diode MT with its gate at x, which holds iin

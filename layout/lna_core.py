@@ -113,6 +113,49 @@ def via(drawing, x, y, bottom, top, columns=1, rows=1):
             drawing.box(metal, x - px, y - py, x + px, y + py)
 
 
+# Via arrays of more than 3 by 3 need 0.29 um between cuts in one direction (V1.b1, Vn.b1)
+ARRAY_SPACE = 0.29
+GRID = 0.005
+
+
+def _count(length, size, space):
+    if length < size:
+        return 0
+    return int((length - size) / (size + space) + 1e-6) + 1
+
+
+def _snap(value):
+    return round(value / GRID) * GRID
+
+
+def stack(drawing, x1, y1, x2, y2, bottom, top):
+    # Draws the box on every metal from bottom to top and fills it with cuts at each level.
+    low, high = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[low:high + 1]:
+        drawing.box(metal, x1, y1, x2, y2)
+    for level in range(low, high):
+        cut = CUTS[level]
+        size, space, below, above = CUT[cut]
+        margin = max(below, above)
+        width, height = x2 - x1 - 2 * margin, y2 - y1 - 2 * margin
+        columns, rows = _count(width, size, space), _count(height, size, space)
+        xspace = yspace = space
+        if cut.startswith("Via") and columns > 3 and rows > 3:
+            wide_columns, wide_rows = _count(width, size, ARRAY_SPACE), _count(height, size, ARRAY_SPACE)
+            if wide_columns * rows >= columns * wide_rows:
+                columns, xspace = wide_columns, ARRAY_SPACE
+            else:
+                rows, yspace = wide_rows, ARRAY_SPACE
+        if not columns or not rows:
+            fail(f"no {cut} fits in the box ({x1}, {y1}) to ({x2}, {y2})")
+        left = _snap((x1 + x2) / 2 - (columns * (size + xspace) - xspace) / 2)
+        low_y = _snap((y1 + y2) / 2 - (rows * (size + yspace) - yspace) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = left + i * (size + xspace), low_y + j * (size + yspace)
+                drawing.box(cut, cx, cy, cx + size, cy + size)
+
+
 def contacts(drawing, x1, y1, x2, y2):
     # Cont array inside a box, at least 0.07 in from its edges
     size, space = 0.16, 0.18
@@ -216,6 +259,9 @@ class _ReferenceFrame:
     def via(self, x, y, bottom, top, columns=1, rows=1):
         via(self.drawing, self.x + x, self.y + y, bottom, top, columns, rows)
 
+    def stack(self, x1, y1, x2, y2, bottom, top):
+        stack(self.drawing, *self.shift((x1, y1, x2, y2)), bottom, top)
+
     def mos(self, kind, w, l, ng, x, y):
         device = mos(self.drawing, kind, w, l, ng, self.x + x, self.y + y)
         for key in ("gate", "source", "drain", "box"):
@@ -299,13 +345,8 @@ def draw_reference(drawing, x, y):
     box("Metal1", pmos_x, 1.37, row_end, plate_top)
     box("Metal2", pmos_x, 1.37, row_end, plate_top)
     supply_x1, supply_x2 = 5.6, row_end - 2.0
-    box("Metal3", supply_x1, 1.37, supply_x2, plate_top)
-    position = pmos_x + 0.6
-    while position < row_end - 0.5:
-        link(position, 2.01, "Metal1", "Metal2", 2, 2)
-        if supply_x1 + 0.4 < position < supply_x2 - 0.4:
-            link(position, 2.01, "Metal2", "Metal3", 2, 2)
-        position += 1.8
+    frame.stack(pmos_x, 1.37, row_end, plate_top, "Metal1", "Metal2")
+    frame.stack(supply_x1, 1.37, supply_x2, plate_top, "Metal2", "Metal3")
 
     # shared gate bar (vp) and drains
     gate_y = pmos_y + 10.32
@@ -341,10 +382,7 @@ def draw_reference(drawing, x, y):
     frame.tie(ground_column[0], tie_low, width - 1.1, tie_low + 0.5)
     box("Metal1", ground_column[0] + 0.02, tie_low + 0.02, width - 0.8, tie_top)
     box("Metal2", vn_riser[1] + 0.45, tie_low + 0.07, width - 1.5, tie_top - 0.07)
-    position = vn_riser[1] + 0.9
-    while position < width - 1.8:
-        link(position, tie_low + 0.5, "Metal1", "Metal2", 2, 2)
-        position += 3.0
+    frame.stack(vn_riser[1] + 0.45, tie_low + 0.07, width - 1.5, tie_top - 0.07, "Metal1", "Metal2")
 
     # ------------------------------------------------------------ nmos pair
     pair = []
@@ -471,6 +509,7 @@ def draw_reference(drawing, x, y):
         "vdd":  (8.3, 0, 11.3, 1.0),
         "vss":  (4.1, 0, 5.1, 0.9),
     }
+    ports["supply"] = (supply_x1, 1.37, supply_x2, plate_top)
     return {name: ("Metal3", frame.shift(port)) for name, port in ports.items()}
 
 
@@ -597,13 +636,14 @@ def draw_gate_bias(drawing, x, y):
 
 
 def draw_input(drawing, x, y):
-    # Two rows of cascode columns: M1 units and MB units below, M2 units and MC units above,
-    # so that every replica unit has the same fingers and neighbours as the devices it copies.
-    pattern = "DBUUUUBBUUUUBD"
+    # Two rows of cascode columns: M1 units below and M2 units above, with the replica
+    # units MB and MC in the middle column. Every unit has four 6 um fingers, so the
+    # replica has the same diffusion, ends and neighbours as the devices it copies.
+    pattern = "DUUUUBUUUUD"
     gap = 1.0
     row_a, row_b = y + 5.0, y + 15.5
     left = x + 3.0
-    width = {"D": 0.81, "B": 0.81, "U": 2.34}
+    width = {"D": 0.81, "B": 2.34, "U": 2.34}
     columns = []
     position = left
     for kind in pattern:
@@ -615,56 +655,65 @@ def draw_input(drawing, x, y):
 
     lower, upper = [], []
     for kind, left_edge in columns:
-        if kind == "U":
-            lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a))
-            upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b))
-        else:
+        if kind == "D":
             lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
             upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
+        else:
+            lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a))
+            upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b))
+    first = columns[1][1]
+    replica_left = columns[pattern.index("B")][1]
+    replica_right = replica_left + width["B"]
 
-    # buses
-    source_bus = drawing.box("Metal2", columns[1][1], y + 2.4, right - 0.81, row_a - 0.5)
-    gate_bus = drawing.box("Metal2", columns[1][1], y + 12.0, right - 0.81, y + 13.0)
-    bias_bus = drawing.box("Metal2", columns[1][1], y + 13.6, right - 0.81, y + 14.0)
-    iin_bus = drawing.box("Metal2", columns[1][1], y + 22.5, right - 0.81, y + 22.9)
-    drain_bus = drawing.box("Metal3", columns[1][1], y + 23.5, right - 0.81, y + 25.5)
-    replica_link = drawing.box("Metal4", columns[1][1], y + 9.6, right - 0.81, y + 10.0)
-    cascode_link = drawing.box("Metal4", columns[2][1], y + 10.8, columns[-3][1] + 2.34, y + 11.6)
-    cascode_gate = drawing.box("Metal1", upper[1]["gate"][0], upper[1]["gate"][1],
-                               upper[-2]["gate"][2], upper[1]["gate"][3])
+    # ------------------------------------------------------------ floor plan
+    gate_low, gate_high     = y + 11.9, y + 13.4     # gate bus, Metal2 to Metal5
+    strip_low, strip_high   = y + 11.6, y + 13.7     # gate strip, TopMetal1
+    plate_low, plate_high   = y - 3.7, row_a - 0.5   # source plate, Metal2 to TopMetal2
+    return_low, return_high = y - 5.7, y - 4.3       # replica source return, Metal2 to Metal5
+    pad_low                 = y + 2.4                # source pads under row A
 
-    for (kind, _), a, b in zip(columns, lower, upper):
-        middle = _middle(a["box"])
+    gate_bus = drawing.box("Metal2", left, gate_low, right, gate_high)
+    bias_bus = drawing.box("Metal2", first, y + 13.8, replica_right, y + 14.2)
+    iin_bus = drawing.box("Metal2", first, y + 22.5, replica_right, y + 22.9)
+    drain_bus = drawing.box("Metal3", first, y + 23.5, right - 0.81, y + 25.5)
+    replica_link = drawing.box("Metal4", first, y + 9.6, replica_right, y + 10.0)
+    cascode_link = drawing.box("Metal4", first, y + 10.8, columns[-2][1] + width["U"], y + 11.6)
+    drawing.box("Metal1", upper[1]["gate"][0], upper[1]["gate"][1], upper[-2]["gate"][2], upper[1]["gate"][3])
+
+    middles = []
+    for (kind, left_edge), a, b in zip(columns, lower, upper):
         if kind == "D":
             continue
+        middle = left_edge + width[kind] / 2
+        middles.append(middle)
 
-        # sources of row A
-        if kind == "U":
-            for vx in _pitch(a["source"][0] + 0.2, a["source"][2] - 0.2, 0.41):
-                drawing.box("Via1", vx - 0.095, a["source"][1] + 0.055, vx + 0.095, a["source"][1] + 0.245)
-        else:
-            drawing.box("Metal1", middle - 0.2, ring_box[1], middle + 0.2, a["source"][3])
+        # source pads of row A, on the source plate or on the replica's own return
+        pad = (left_edge - 0.3, pad_low, left_edge + width[kind] + 0.3, row_a - 0.55)
+        stack(drawing, *pad, "Metal1", "Metal2")
+        if kind == "B":
+            drawing.box("Metal2", pad[0], return_low, pad[2], pad[3])
 
         # gates of row A to the gate bus or the replica bias bus
-        stub = a["gate"][0] + 0.05
+        gate = a["gate"]
         if kind == "U":
-            drawing.box("Metal1", stub, a["gate"][1], stub + 0.4, gate_bus[3] - 0.05)
-            via(drawing, stub + 0.2, (gate_bus[1] + gate_bus[3]) / 2, "Metal1", "Metal2")
+            drawing.box("Metal1", left_edge - 0.2, gate[1], left_edge + width[kind] + 0.2, gate_high)
+            stack(drawing, left_edge - 0.2, gate_low, left_edge + width[kind] + 0.2, gate_high, "Metal1", "Metal2")
         else:
-            drawing.box("Metal1", stub, a["gate"][1], stub + 0.4, bias_bus[3])
+            stub = gate[0] + 0.05
+            drawing.box("Metal1", stub, gate[1], stub + 0.4, bias_bus[3])
             via(drawing, stub + 0.2, (bias_bus[1] + bias_bus[3]) / 2, "Metal1", "Metal2")
 
         # column: drain of row A up to the source of row B
         drawing.box("Metal3", middle - 0.3, a["drain"][1], middle + 0.3, b["source"][3])
-        via(drawing, middle, (a["drain"][1] + a["drain"][3]) / 2, "Metal2", "Metal3", 1, 2)
-        via(drawing, middle, (b["source"][1] + b["source"][3]) / 2, "Metal1", "Metal3")
+        stack(drawing, *a["drain"], "Metal2", "Metal3")
+        stack(drawing, *b["source"], "Metal1", "Metal3")
         link = replica_link if kind == "B" else cascode_link
         via(drawing, middle, (link[1] + link[3]) / 2, "Metal3", "Metal4")
 
         # drains of row B
         top = drain_bus[3] if kind == "U" else iin_bus[3]
         drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, top)
-        via(drawing, middle, (b["drain"][1] + b["drain"][3]) / 2, "Metal2", "Metal3", 1, 2)
+        stack(drawing, *b["drain"], "Metal2", "Metal3")
         if kind == "B":
             via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
 
@@ -678,15 +727,26 @@ def draw_input(drawing, x, y):
             drawing.box("Metal2", pad - 0.2, unit["drain"][1], _middle(unit["drain"]), unit["drain"][3])
             via(drawing, pad, (unit["drain"][1] + unit["drain"][3]) / 2, "Metal1", "Metal2", 1, 3)
 
-    # gate-source trim capacitor beside the array
+    # gate: Metal3 islands between the columns, then full strips up to TopMetal2
+    edges = [left] + [m for middle in middles for m in (middle - 0.6, middle + 0.6)] + [right]
+    for island_left, island_right in zip(edges[0::2], edges[1::2]):
+        stack(drawing, island_left, gate_low, island_right, gate_high, "Metal2", "Metal4")
+    stack(drawing, left, gate_low, right, gate_high, "Metal4", "Metal5")
+    stack(drawing, left, strip_low, right, strip_high, "Metal5", "TopMetal1")
+
+    # gate-source trim capacitor beside the array, its top plate on the gate strip
     cap_x, cap_y = x - 13.5, y + 8.0
     drawing.pcell("cmim", {"w": "11u", "l": "11u"}, cap_x, cap_y)
-    drawing.box("Metal2", x - 1.0, gate_bus[1], gate_bus[0], gate_bus[3])
-    via(drawing, x - 0.5, (gate_bus[1] + gate_bus[3]) / 2, "Metal2", "TopMetal1")
-    drawing.box("TopMetal1", cap_x + 10.0, gate_bus[1] - 0.45, x - 0.5, gate_bus[3] + 0.45)
-    drawing.box("Metal2", x - 8.0, source_bus[1], source_bus[0], source_bus[3])
-    via(drawing, x - 7.0, (source_bus[1] + source_bus[3]) / 2, "Metal2", "Metal5", 2, 2)
-    drawing.box("Metal5", x - 8.0, source_bus[1], x - 6.0, cap_y)
+    stack(drawing, cap_x + 0.5, strip_low, right, strip_high, "TopMetal1", "TopMetal2")
+    drawing.box("Metal2", x - 8.0, pad_low, left, plate_high)
+    via(drawing, x - 7.0, (pad_low + plate_high) / 2, "Metal2", "Metal5", 2, 2)
+    drawing.box("Metal5", x - 8.0, pad_low, x - 6.0, cap_y)
+
+    # source plate in two halves beside the replica's return, joined on TopMetal1
+    stack(drawing, left, plate_low, replica_left - 0.6, plate_high, "Metal2", "TopMetal1")
+    stack(drawing, replica_right + 0.6, plate_low, right, plate_high, "Metal2", "TopMetal1")
+    stack(drawing, left, plate_low, right, plate_high, "TopMetal1", "TopMetal2")
+    replica_source = (replica_left - 0.3, return_low, replica_right + 0.3, return_high)
 
     # exits: bias nets to the west under Cgs, the cascode gate to the east
     bias_exit = drawing.box("Metal2", x - 12.2, bias_bus[1], bias_bus[0], bias_bus[3])
@@ -695,25 +755,19 @@ def draw_input(drawing, x, y):
     last = upper[-2]["gate"]
     drawing.box("Metal1", last[0], last[1], last[2] + 0.6, last[3])
     via(drawing, last[2] + 0.4, (last[1] + last[3]) / 2, "Metal1", "Metal2")
-    cascode_exit = drawing.box("Metal2", last[2] + 0.2, last[1] - 0.07, ring_box[2] + 2.2, last[3] + 0.07)
+    cascode_exit = drawing.box("Metal2", last[2] + 0.2, last[1] - 0.07, ring_box[2] + 6.2, last[3] + 0.07)
 
     return {
-        "gate": ("Metal2", gate_bus),
-        "source": ("Metal2", source_bus),
+        "gate": ("TopMetal2", (cap_x + 0.5, strip_low, right, strip_high)),
+        "source": ("TopMetal2", (left, plate_low, right, plate_high)),
+        "replica_source": ("Metal2", replica_source),
         "drain": ("Metal3", drain_bus),
         "vcas": ("Metal2", cascode_exit),
         "x": ("Metal4", replica_exit),
         "gb": ("Metal2", bias_exit),
         "iin": ("Metal2", iin_exit),
-        "vss": ("Metal1", (ring_box[0], ring_box[3] - 0.8, ring_box[2], ring_box[3])),
+        "vss": ("Metal1", ring_box),
     }
-
-
-def _pitch(start, stop, step):
-    count = max(1, int((stop - start) / step + 1e-6) + 1)
-    span = (count - 1) * step
-    first = (start + stop - span) / 2
-    return [first + i * step for i in range(count)]
 
 
 def capacitor(drawing, side, x, y):
@@ -752,47 +806,46 @@ def place_block(drawing, function, name, x, y, mirror=False):
 def draw_core(drawing):
     # input devices with Cgs
     rf = draw_input(drawing, 82.0, 6.0)
-    gate_bus, source_bus, drain_bus = rf["gate"][1], rf["source"][1], rf["drain"][1]
+    gate_strip, source_plate, drain_bus = rf["gate"][1], rf["source"][1], rf["drain"][1]
+    ring_box = rf["vss"][1]
 
     # input DC block Cin: rf_in on its top plate, lg_in on its bottom plate
     cin = capacitor(drawing, 52, 3.0, 3.0)
-    drawing.box("TopMetal1", 0.0, 26.0, cin["top"][0] + 1.0, 30.0)
-    via(drawing, 2.0, 28.0, "TopMetal1", "TopMetal2")
-    pin(drawing, "rf_in", 0.0, 26.0, 4.0, 30.0)
-    drawing.box("Metal5", cin["bottom"][2] - 1.0, 3.0, 59.0, 5.0)
-    via(drawing, 58.0, 4.0, "Metal5", "TopMetal2")
-    pin(drawing, "lg_in", 57.0, 0.0, 59.0, 5.0)
+    drawing.box("TopMetal1", 0.0, 25.5, cin["top"][0] + 1.0, 30.0)
+    stack(drawing, 0.0, 25.5, 4.5, 30.0, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_in", 0.0, 25.5, 4.5, 30.0)
+    drawing.box("Metal5", cin["bottom"][2] - 1.0, 0.3, 61.3, 5.3)
+    stack(drawing, 57.0, 0.3, 61.3, 5.3, "Metal5", "TopMetal2")
+    pin(drawing, "lg_in", 57.0, 0.0, 61.3, 5.3)
 
-    # isolation resistor, its gate end beside the gate bus
+    # gate: TopMetal2 from the pin over Cgs to the array, and the isolation resistor
+    gate_low, gate_high = gate_strip[1] - 0.8, gate_strip[3] + 1.1
+    drawing.box("TopMetal2", 63.5, gate_low, gate_strip[2], gate_high)
     drawing.pcell("rppd", {"w": "1u", "l": "46u"}, 61.0, 20.0)
-    drawing.box("Metal2", 61.0, gate_bus[1], gate_bus[0], gate_bus[3])
-    drawing.box("Metal2", 61.3, gate_bus[1], 61.7, 19.92)
-    via(drawing, 61.5, 19.72, "Metal1", "Metal2")
-    via(drawing, 64.0, (gate_bus[1] + gate_bus[3]) / 2, "Metal2", "TopMetal2")
-    pin(drawing, "gate", 63.0, 0.0, 65.0, gate_bus[3] + 0.5)
+    via(drawing, 61.5, 19.72, "Metal1", "TopMetal2")
+    drawing.box("TopMetal2", 60.5, 18.72, 63.5, 20.72)
+    pin(drawing, "gate", 63.5, 0.0, 67.5, gate_high)
 
-    # source plate over the source bus
-    for sx in range(88, 120, 4):
-        via(drawing, sx, (source_bus[1] + source_bus[3]) / 2, "Metal2", "TopMetal2")
-    pin(drawing, "source", 86.0, 0.0, 120.0, source_bus[3] - 0.05)
+    # source pin over the source plate
+    pin(drawing, "source", source_plate[0], 0.0, source_plate[2] + 1.3, source_plate[3])
 
     # drain strip on TopMetal1 over the drain bus, on to Cs, Ctune and the pin
-    for dx in range(88, 122, 4):
-        via(drawing, dx, (drain_bus[1] + drain_bus[3]) / 2, "Metal3", "TopMetal1")
     middle = (drain_bus[1] + drain_bus[3]) / 2
-    drawing.box("TopMetal1", 87.0, middle - 0.95, 163.0, middle + 0.95)
+    stack(drawing, *drain_bus, "Metal3", "Metal5")
+    stack(drawing, drain_bus[0], middle - 0.95, drain_bus[2], middle + 0.95, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", drain_bus[0], middle - 0.95, 163.0, middle + 0.95)
     cs = capacitor(drawing, 20, 130.0, 12.0)
     ctune = capacitor(drawing, 4, 153.5, 27.5)
-    via(drawing, 161.5, middle, "TopMetal1", "TopMetal2")
-    pin(drawing, "drain", 160.0, middle - 2.0, 163.0, middle + 2.0)
+    stack(drawing, 157.0, 27.0, 163.0, 32.6, "TopMetal1", "TopMetal2")
+    pin(drawing, "drain", 157.0, 27.0, 163.0, 32.6)
 
     # output match: Cs bottom plate and Cp top plate are rf_out
     cp = capacitor(drawing, 8, 152.0, 3.0)
-    drawing.box("Metal5", 140.0, 8.0, 142.0, cs["bottom"][1] + 0.5)
-    via(drawing, 141.0, 9.0, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", 140.05, 8.05, 163.0, 9.95)
-    via(drawing, 161.5, 9.0, "TopMetal1", "TopMetal2")
-    pin(drawing, "rf_out", 160.0, 7.0, 163.0, 11.0)
+    drawing.box("Metal5", 136.5, 6.5, 146.0, cs["bottom"][1] + 0.5)
+    stack(drawing, 136.5, 6.5, 146.0, 10.2, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", 136.5, 6.5, 163.0, 10.2)
+    stack(drawing, 146.0, 6.5, 163.0, 10.2, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_out", 146.0, 6.5, 163.0, 10.2)
 
     # bias blocks, mirrored so that their ports face the input devices and the
     # isolation resistor
@@ -810,8 +863,8 @@ def draw_core(drawing):
     via(drawing, 69.0, 15.8, "Metal3", "Metal4")
     drawing.box("Metal3", 68.8, 15.6, 69.2, x_port[3])
     drawing.box("Metal3", 68.8, x_port[1], x_port[2], x_port[3])
-    via(drawing, 70.0, 19.8, "Metal2", "Metal3")
-    drawing.box("Metal3", 69.8, 19.6, 70.2, gb_port[3])
+    via(drawing, 70.0, 20.0, "Metal2", "Metal3")
+    drawing.box("Metal3", 69.8, 19.8, 70.2, gb_port[3])
     drawing.box("Metal3", 69.8, gb_port[1], gb_port[2], gb_port[3])
 
     # reference current to the replica stack and the level shifter
@@ -845,40 +898,43 @@ def draw_core(drawing):
     via(drawing, 125.5, 34.5, "Metal3", "TopMetal1")
     drawing.box("TopMetal1", 124.55, 33.55, 126.45, cv["top"][1] + 1.0)
 
-    # vss: guard ring, CV, CF, Cp, both bias blocks and the pin
-    ring_top = rf["vss"][1]
-    for gx in (90, 98, 106, 114, 122):
-        via(drawing, gx, (ring_top[1] + ring_top[3]) / 2, "Metal1", "Metal4")
-    drawing.box("Metal4", 84.0, ring_top[1] + 0.05, 123.0, ring_top[3] - 0.05)
-    drawing.box("Metal4", 100.0, ring_top[1] + 0.05, 102.0, 35.9)
-    via(drawing, 101.0, 35.7, "Metal4", "Metal5")
+    # vss: three branches that meet only at the pin. The guard ring, Cp and the pin
+    # take the east stack. The replica's sources, both bias blocks, CV and CF take the
+    # west stack, so that no bias current flows in the ring's path and the replica's
+    # source stays at the pin's level.
     vss_port, vss_ref = gate_bias["vss"][1], reference["vss"][1]
     drawing.box("Metal3", vss_port[0], vss_port[3] - 0.1, vss_port[2], 72.3)
     via(drawing, (vss_port[0] + vss_port[2]) / 2, 72.0, "Metal3", "Metal4")
     drawing.box("Metal4", 48.0, 71.7, vss_ref[2], 72.3)
     via(drawing, 48.3, 72.0, "Metal4", "Metal5")
-    via(drawing, 97.7, 72.0, "Metal4", "Metal5")
+    stack(drawing, cv["bottom"][0], 71.7, vss_ref[2], 72.3, "Metal4", "Metal5")
     via(drawing, (vss_ref[0] + vss_ref[2]) / 2, 72.0, "Metal3", "Metal4")
     drawing.box("Metal3", vss_ref[0], 71.7, vss_ref[2], vss_ref[1] + 0.1)
-    ring_bottom = (ring_top[0], 7.0, ring_top[2], 7.8)
-    drawing.box("Metal1", ring_bottom[2] - 0.5, 7.0, 127.5, 7.8)
-    drawing.box("Metal1", 125.5, 3.0, 127.5, 7.8)
-    via(drawing, 126.5, 4.0, "Metal1", "TopMetal2")
-    drawing.box("Metal5", 126.2, 3.0, cp["bottom"][0] + 0.6, 5.0)
-    pin(drawing, "vss", 124.5, 0.0, 128.5, 5.0)
+    drawing.box("Metal1", ring_box[2] - 0.8, 0.3, 134.3, ring_box[1] + 0.8)
+    stack(drawing, 129.0, 0.3, 134.3, 6.3, "Metal1", "TopMetal2")
+    drawing.box("Metal5", 134.3, 3.0, cp["bottom"][0] + 0.6, 5.0)
+    replica_source = rf["replica_source"][1]
+    stack(drawing, replica_source[0], replica_source[1], 122.4, replica_source[3], "Metal2", "Metal5")
+    for metal in METALS[1:5]:
+        drawing.box(metal, 122.3, replica_source[1], 122.8, replica_source[3])
+    stack(drawing, 122.7, 0.3, 127.2, 6.3, "Metal2", "TopMetal2")
+    drawing.box("Metal5", 120.3, 0.3, 122.9, cv["bottom"][1] + 1.0)
+    pin(drawing, "vss", 122.5, 0.0, 134.5, 6.5)
 
     # vdd: both bias blocks, Ctune and the pin beside the drain pin
     vdd_port, vdd_ref = gate_bias["vdd"][1], reference["vdd"][1]
+    supply = reference["supply"][1]
     drawing.box("Metal3", vdd_port[0], vdd_port[3] - 0.1, vdd_port[2], 76.3)
     via(drawing, (vdd_port[0] + vdd_port[2]) / 2, 76.0, "Metal3", "Metal4")
     drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, 155.8, 76.3)
-    via(drawing, (vdd_ref[0] + vdd_ref[2]) / 2, 76.0, "Metal3", "Metal4", 3, 1)
-    drawing.box("Metal3", vdd_ref[0], 75.7, vdd_ref[2], vdd_ref[1] + 0.1)
+    stack(drawing, vdd_ref[0], 75.7, vdd_ref[2], supply[1] - 0.2, "Metal3", "Metal4")
+    drawing.box("Metal4", vdd_ref[0], 75.7, vdd_ref[2], supply[3])
+    stack(drawing, *supply, "Metal3", "Metal4")
     drawing.box("Metal4", 155.2, ctune["bottom"][3] - 0.5, 155.8, 76.3)
     via(drawing, 155.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
-    drawing.box("Metal4", 155.2, 37.7, 161.5, 38.3)
-    via(drawing, 161.0, 38.0, "Metal4", "TopMetal2")
-    pin(drawing, "vdd", 159.5, 36.5, 163.0, 40.0)
+    drawing.box("Metal4", 155.2, 37.7, 157.0, 38.3)
+    stack(drawing, 156.7, 34.8, 163.0, 41.0, "Metal4", "TopMetal2")
+    pin(drawing, "vdd", 156.7, 34.8, 163.0, 41.0)
 
     # en: both bias blocks and the pin
     en_port, en_ref = gate_bias["en"][1], reference["en"][1]

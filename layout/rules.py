@@ -24,6 +24,9 @@ from nookcoil.errors import MeasurementError  # noqa: E402
 #   metal_wide_space_violations       Mn.e         Metal2 to Metal5
 #   metal_10um_space_violations       M1.f, Mn.f   Metal1 to Metal5
 #   topmetal2_wide_space_violations   TM2.bR       TopMetal2
+#   short_landings                    own          Via1 to TopVia2 on the pin nets
+#   stack_ohm_PIN                     own          Via1 to TopVia2 below each pin
+#   replica_finger_mismatches         own          extracted netlist
 
 # ---------------------------------------------------------------- layers
 ACTIV   = (1, 0)
@@ -39,6 +42,7 @@ METALS = {
     "Metal5":    ((67, 0),  "M5"),
     "TopMetal2": ((134, 0), "TM2"),
 }
+TOPMETAL1 = (126, 0)
 
 # ---------------------------------------------------------------- rules
 TIE_REACH_UM = 20.0
@@ -310,6 +314,258 @@ def wide_spaces(cell, rule):
     return violations
 
 
+
+# ---------------------------------------------------------------- via stacks
+
+@dataclass(frozen=True)
+class CutLevel:
+    name: str
+    layer: tuple
+    below: str
+    above: str
+    size: float
+    space: float
+    array_space: float
+    enclosure_below: float
+    enclosure_above: float
+    ohm: float
+
+
+# Per-cut resistances are the kit's extraction values. Enclosures are the endcap values
+# on every side, as the layout script draws them. Arrays over 3 by 3 need the wider
+# space in one direction (V1.b1, Vn.b1).
+CUT_LEVELS = (
+    CutLevel("TopVia2", (133, 0), "TopMetal1", "TopMetal2", 0.90, 1.06, 1.06, 0.50, 0.50, 1.1),
+    CutLevel("TopVia1", (125, 0), "Metal5",    "TopMetal1", 0.42, 0.42, 0.42, 0.10, 0.42, 2.2),
+    CutLevel("Via4",    (66, 0),  "Metal4",    "Metal5",    0.19, 0.22, 0.29, 0.05, 0.05, 9.0),
+    CutLevel("Via3",    (49, 0),  "Metal3",    "Metal4",    0.19, 0.22, 0.29, 0.05, 0.05, 9.0),
+    CutLevel("Via2",    (29, 0),  "Metal2",    "Metal3",    0.19, 0.22, 0.29, 0.05, 0.05, 9.0),
+    CutLevel("Via1",    (19, 0),  "Metal1",    "Metal2",    0.19, 0.22, 0.29, 0.05, 0.05, 9.0),
+)
+ARRAY_LIMIT = 3
+PIN_TEXT    = (134, 25)
+STACK_PINS  = ("rf_in", "lg_in", "gate", "source", "vss", "vdd", "drain", "rf_out")
+
+
+def metal_layer(name):
+    return TOPMETAL1 if name == "TopMetal1" else METALS[name][0]
+
+
+@dataclass
+class Landing:
+    level: str
+    net: str
+    box: db.DBox
+    holds: int
+    fits: int
+
+    def __str__(self):
+        return (f"short {self.level} landing on {self.net} at ({self.box.left:.3f}, {self.box.bottom:.3f})"
+                f" to ({self.box.right:.3f}, {self.box.top:.3f}) um: {self.holds} of {self.fits} cuts")
+
+
+def pin_points(cell):
+    """Label positions on TopMetal2's text purpose, by lower-case name."""
+    index = cell.layout().find_layer(*PIN_TEXT)
+    points = {}
+    if index is None:
+        return points
+    for shape in cell.shapes(index).each(db.Shapes.STexts):
+        text = shape.text
+        points[text.string.lower()] = db.Point(text.x, text.y)
+    return points
+
+
+def pin_net(cell, name, metals, cuts):
+    """Metal and cut regions of the net that a pin's label marks, joined through cuts only."""
+    points = pin_points(cell)
+    if name not in points:
+        raise MeasurementError(f"pin {name} has no label on TopMetal2 (134/25) in {cell.name}")
+    probe = db.Region(db.Box(points[name], points[name]).enlarged(1, 1))
+    net = {layer: db.Region() for layer in metals}
+    net["TopMetal2"] = metals["TopMetal2"].interacting(probe)
+    if net["TopMetal2"].is_empty():
+        raise MeasurementError(f"the label of pin {name} lies on no TopMetal2")
+
+    sizes = None
+    while sizes != [net[layer].count() for layer in metals]:
+        sizes = [net[layer].count() for layer in metals]
+        for level in CUT_LEVELS:
+            joined = cuts[level.name].interacting(net[level.below]) + cuts[level.name].interacting(net[level.above])
+            net[level.below] = metals[level.below].interacting(joined)
+            net[level.above] = metals[level.above].interacting(joined) + net[level.above]
+            net[level.above] = net[level.above].merged()
+    for level in CUT_LEVELS:
+        net[level.name] = cuts[level.name].interacting(net[level.below]).interacting(net[level.above])
+    return net
+
+
+def fit_count(length, size, space):
+    return max(0, int((length - size) / (size + space) + 1 + 1e-6))
+
+
+def fits_in_box(width, height, level):
+    columns = fit_count(width, level.size, level.space)
+    rows = fit_count(height, level.size, level.space)
+    if min(columns, rows) <= ARRAY_LIMIT:
+        return columns * rows
+    wide_columns = fit_count(width, level.size, level.array_space)
+    wide_rows = fit_count(height, level.size, level.array_space)
+    return max(columns * ARRAY_LIMIT, rows * ARRAY_LIMIT, wide_columns * rows, columns * wide_rows)
+
+
+def fits_in_polygon(polygon, level, dbu):
+    """Cuts that fit in a landing's inner area, at the plain pitch where it is no box."""
+    box = polygon.bbox()
+    if polygon.is_box():
+        return fits_in_box(box.width() * dbu, box.height() * dbu, level)
+    area = db.Region(polygon)
+    size = round(level.size / dbu)
+    pitch = round((level.size + level.space) / dbu)
+    count = 0
+    for x in range(box.left, box.right - size + 1, pitch):
+        for y in range(box.bottom, box.top - size + 1, pitch):
+            if (db.Region(db.Box(x, y, x + size, y + size)) - area).is_empty():
+                count += 1
+    return count
+
+
+def landings(name, net, dbu):
+    """Landings of a net that could hold two or more cuts and hold under half of them."""
+    short = []
+    for level in CUT_LEVELS:
+        cuts = net[level.name]
+        if cuts.is_empty():
+            continue
+        overlap = (net[level.below] & net[level.above]).merged()
+        inner = (net[level.below].sized(-round(level.enclosure_below / dbu))
+                 & net[level.above].sized(-round(level.enclosure_above / dbu))).merged()
+        for piece in overlap.interacting(cuts).each():
+            area = db.Region(piece)
+            holds = cuts.interacting(area).count()
+            fits = sum(fits_in_polygon(polygon, level, dbu) for polygon in (inner & area).each())
+            if fits >= 2 and 2 * holds < fits:
+                short.append(Landing(level.name, name, piece.bbox().to_dtype(dbu), holds, fits))
+    return short
+
+
+def stack_ohm(name, net, metals, cuts):
+    """Cut resistance from a pin down to Metal1, each level's cuts in parallel.
+
+    The walk follows only the cuts below the metal reached from the pin, so a branch that
+    joins the net through a lower level elsewhere is left out.
+    """
+    upper = net["TopMetal2"]
+    total = 0.0
+    for level in CUT_LEVELS:
+        below = cuts[level.name].interacting(upper)
+        lower = net[level.below].interacting(below)
+        count = below.interacting(lower).count()
+        if count == 0:
+            break
+        total += level.ohm / count
+        upper = lower
+    return total
+
+
+def measure_vias(cell, pins=STACK_PINS):
+    """Short landings on the pin nets, and each pin's stack resistance in ohm."""
+    dbu = cell.layout().dbu
+    metals = {name: region(cell, metal_layer(name)) for name in list(METALS) + ["TopMetal1"]}
+    cuts = {level.name: region(cell, level.layer) for level in CUT_LEVELS}
+    short, stacks = [], {}
+    for name in pins:
+        net = pin_net(cell, name, metals, cuts)
+        short += landings(name, net, dbu)
+        stacks[name] = stack_ohm(name, net, metals, cuts)
+    return short, stacks
+
+
+# ---------------------------------------------------------------- replica fingers
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FINGER_KEYS = ("w", "l", "as", "ad", "ps", "pd")
+
+# replica: (gate net, a net on its source or drain), then the same for the device it copies
+REPLICAS = {
+    "M_B": (("xbias_gb", "xbias_x"), ("gate", None)),
+    "MC":  (("vcas", "xbias_x"), ("vcas", "xinput_mid")),
+}
+
+
+def spice_number(word):
+    match = word.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if match.endswith(suffix):
+            head, scale = match[:-len(suffix)], SUFFIXES[suffix]
+            break
+    else:
+        head, scale = match, 1.0
+    try:
+        return float(head) * scale
+    except ValueError:
+        raise MeasurementError(f"{word} is no SPICE number") from None
+
+
+def netlist_cards(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"netlist {path} missing")
+    cards, card = [], ""
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+"):
+            card += " " + line[1:]
+            continue
+        cards.append(card)
+        card = line
+    cards.append(card)
+    return [card for card in cards if card.strip() and not card.lstrip().startswith("*")]
+
+
+def mos_fingers(path):
+    """Every nmos and pmos instance: its four nets and its size, lower case."""
+    fingers = []
+    for card in netlist_cards(path):
+        words = card.lower().split()
+        models = [word for word in words[1:] if "=" not in word and word.startswith("sg13_")]
+        if not words[0].startswith(("x", "m")) or not models or not models[0].endswith("mos"):
+            continue
+        nets = words[1:5]
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        missing = [key for key in FINGER_KEYS if key not in values]
+        if missing:
+            raise MeasurementError(f"{words[0]} in {path} lacks {', '.join(missing)}")
+        fingers.append((nets, {key: spice_number(values[key]) for key in FINGER_KEYS}))
+    return fingers
+
+
+def finger_key(size):
+    # source and drain sides may come out of the extraction either way round
+    def rounded(value):
+        return float(f"{value:.4g}")
+    sides = sorted(((rounded(size["as"]), rounded(size["ps"])), (rounded(size["ad"]), rounded(size["pd"]))))
+    return rounded(size["w"]), rounded(size["l"]), tuple(sides)
+
+
+def select(fingers, gate, channel):
+    return [size for nets, size in fingers
+            if nets[1] == gate and (channel is None or channel in (nets[0], nets[2]))]
+
+
+def replica_mismatches(path):
+    """Replica fingers whose w, l, as, ad, ps or pd no finger of the copied device has."""
+    fingers = mos_fingers(path)
+    count = 0
+    for name, ((gate, channel), (copied_gate, copied_channel)) in REPLICAS.items():
+        replica = select(fingers, gate, channel)
+        copied = select(fingers, copied_gate, copied_channel)
+        if not replica or not copied:
+            raise MeasurementError(f"{path} holds no finger of replica {name} or of the device it copies")
+        keys = {finger_key(size) for size in copied}
+        count += sum(finger_key(size) not in keys for size in replica)
+    return count
+
+
 # ---------------------------------------------------------------- command
 
 def measure(cell):
@@ -324,6 +580,8 @@ def main(arguments=None):
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", nargs="?", help="cell to measure (default: the single top cell)")
     parser.add_argument("--netlist", help="netlist of the same cell, whose ports the pin labels must match")
+    parser.add_argument("--vias", action="store_true", help="short landings and stack resistance of the pin nets")
+    parser.add_argument("--replica", action="store_true", help="replica fingers unlike the input devices' (needs --netlist)")
     options = parser.parse_args(arguments)
 
     # The layout is kept referenced, because its cell is void once it is collected.
@@ -332,6 +590,16 @@ def main(arguments=None):
         if options.netlist:
             check_pins(cell, options.netlist)
         figures = measure(cell)
+        values = {name: len(violations) for name, violations in figures.items()}
+        if options.vias:
+            short, stacks = measure_vias(cell)
+            figures["short_landings"] = short
+            values["short_landings"] = len(short)
+            values.update({f"stack_ohm_{name}": f"{ohm:.4f}" for name, ohm in stacks.items()})
+        if options.replica:
+            if not options.netlist:
+                raise MeasurementError("--replica needs --netlist")
+            values["replica_finger_mismatches"] = replica_mismatches(options.netlist)
     except MeasurementError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
@@ -339,8 +607,8 @@ def main(arguments=None):
     for violations in figures.values():
         for violation in violations:
             print(violation)
-    for name, violations in figures.items():
-        print(f"{name} = {len(violations)}")
+    for name, value in values.items():
+        print(f"{name} = {value}")
     return 0
 
 
