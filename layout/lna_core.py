@@ -684,7 +684,7 @@ def draw_input(drawing, x, y):
     for (kind, left_edge), a, b in zip(columns, lower, upper):
         if kind == "D":
             continue
-        middle = left_edge + width[kind] / 2
+        middle = _middle(a["box"])
         middles.append(middle)
 
         # source pads of row A, on the source plate or on the replica's own return

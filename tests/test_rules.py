@@ -63,7 +63,7 @@ def run_script(*arguments, cwd=ROOT):
     for line in result.stdout.splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
-            result.figures[name] = int(value)
+            result.figures[name] = float(value) if "." in value else int(value)
     return result
 
 
@@ -405,3 +405,208 @@ def test_pins_that_differ_from_the_netlist_fail(tmp_path, labels, text, words):
 def test_missing_netlist_fails(tmp_path):
     path = labelled(["rf_in"]).write(tmp_path / "core.gds")
     failure(run_script(path, "--netlist", tmp_path / "absent.spice"), "missing")
+
+
+# ---------------------------------------------------------------- via landings and stacks
+
+LEVELS = {level.name: level for level in rules.CUT_LEVELS}
+
+
+def pin_label(drawing, name, x, y):
+    drawing.cell.shapes(drawing.layout.layer(*rules.PIN_TEXT)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    return drawing
+
+
+def layer_of(name):
+    return rules.metal_layer(name)
+
+
+def riser(drawing, x, y, name="gate"):
+    """A pin on TopMetal2 with one cut a level down to Metal1, in pads too small to hold two."""
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        drawing.box(layer_of(metal), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    for metal in ("TopMetal1", "TopMetal2"):
+        drawing.box(layer_of(metal), x - 0.95, y - 0.95, x + 0.95, y + 0.95)
+    for level in rules.CUT_LEVELS:
+        half = level.size / 2
+        drawing.box(level.layer, x - half, y - half, x + half, y + half)
+    return pin_label(drawing, name, x, y)
+
+
+def cut_row(drawing, level, count, x, y, pitch=None):
+    pitch = pitch or 2 * level.size + level.space
+    for index in range(count):
+        left = x + index * pitch
+        drawing.box(level.layer, left, y, left + level.size, y + level.size)
+    return drawing
+
+
+def plate_stack(counts, name="core"):
+    """A 10 um plate on every metal under a labelled pin, with counts[level] cuts at each level."""
+    drawing = pin_label(Drawing(name), "gate", 5, 5)
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        drawing.box(layer_of(metal), 0, 0, 10, 10)
+    for name, count in counts.items():
+        cut_row(drawing, LEVELS[name], count, 0.5, 4.5)
+    return drawing
+
+
+def stacks(drawing, pins=("gate",)):
+    return rules.measure_vias(drawing.cell, pins)
+
+
+def test_single_cut_stack_is_the_kit_sum():
+    _, ohm = stacks(plate_stack({name: 1 for name in LEVELS}))
+    assert ohm["gate"] == pytest.approx(1.1 + 2.2 + 4 * 9.0)
+
+
+def test_cuts_of_a_level_are_in_parallel():
+    counts = {"TopVia2": 2, "TopVia1": 1, "Via4": 1, "Via3": 1, "Via2": 1, "Via1": 4}
+    _, ohm = stacks(plate_stack(counts))
+    assert ohm["gate"] == pytest.approx(0.55 + 2.2 + 3 * 9.0 + 2.25)
+
+
+def test_stack_stops_where_the_cuts_end():
+    _, ohm = stacks(plate_stack({"TopVia2": 1, "TopVia1": 2}))
+    assert ohm["gate"] == pytest.approx(1.1 + 1.1)
+
+
+def test_cuts_of_another_net_do_not_count():
+    drawing = plate_stack({"TopVia2": 1})
+    drawing.box(layer_of("TopMetal1"), 20, 0, 30, 10).box(layer_of("TopMetal2"), 20, 0, 30, 10)
+    cut_row(drawing, LEVELS["TopVia2"], 3, 21, 4.5)
+    _, ohm = stacks(drawing)
+    assert ohm["gate"] == pytest.approx(1.1)
+
+
+def landing(count, name="gate"):
+    """A 3 um Metal1 and Metal2 overlap that holds count Via1 cuts, reached from a riser."""
+    drawing = riser(Drawing(), 20, 1.5, name)
+    drawing.box(layer_of("Metal1"), 0, 0, 3, 3).box(layer_of("Metal2"), 0, 0, 3, 3)
+    drawing.box(layer_of("Metal2"), 3, 1.3, 20, 1.7)
+    level = LEVELS["Via1"]
+    placed = 0
+    for row in range(7):
+        for column in range(6):
+            if placed < count:
+                left, bottom = 0.05 + column * 0.48, 0.05 + row * 0.41
+                drawing.box(level.layer, left, bottom, left + level.size, bottom + level.size)
+                placed += 1
+    return drawing
+
+
+def test_fits_in_a_box_take_the_array_space():
+    # 2.9 um inside: 7 cuts a side at 0.41 um, 6 at 0.48 um, so 6 by 7 beats 3 by 7
+    assert rules.fits_in_box(2.9, 2.9, LEVELS["Via1"]) == 42
+    assert rules.fits_in_box(2.9, 0.5, LEVELS["Via1"]) == 7
+    assert rules.fits_in_box(0.5, 2.9, LEVELS["Via1"]) == 7
+    assert rules.fits_in_box(0.18, 2.9, LEVELS["Via1"]) == 0
+    assert rules.fits_in_box(4.0, 4.0, LEVELS["TopVia2"]) == 4
+
+
+@pytest.mark.parametrize("count, short", [(1, 1), (20, 1), (21, 0), (42, 0)])
+def test_landing_under_half_full_is_short(count, short):
+    found, _ = stacks(landing(count))
+    assert len(found) == short
+    if short:
+        assert (found[0].level, found[0].net, found[0].holds, found[0].fits) == ("Via1", "gate", count, 42)
+
+
+def test_landing_that_holds_one_cut_is_not_judged():
+    found, _ = stacks(riser(Drawing(), 0, 0))
+    assert found == []
+
+
+def test_landing_off_the_pin_nets_is_not_judged():
+    drawing = landing(1).box(layer_of("TopMetal2"), 40, 0, 42, 2)
+    pin_label(drawing, "vss", 41, 1)
+    found, _ = stacks(drawing, pins=("vss",))
+    assert found == []
+
+
+def test_pin_without_label_fails():
+    with pytest.raises(MeasurementError, match="pin vss has no label"):
+        stacks(landing(1), pins=("gate", "vss"))
+
+
+def test_label_off_topmetal2_fails():
+    drawing = pin_label(landing(1), "vss", 50, 50)
+    with pytest.raises(MeasurementError, match="lies on no TopMetal2"):
+        stacks(drawing, pins=("vss",))
+
+
+# ---------------------------------------------------------------- replica fingers
+
+FINGERS = """* extracted core
+.subckt lna_core gate source drain vss
+X1 source gate mid vss sg13_lv_nmos ad=2.04p pd=12.68u as=1.14p ps=6.38u w=6u l=0.13u
+X2 mid gate source vss sg13_lv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=0.13u
+X3 drain vcas xinput_mid vss sg13_lv_nmos ad=1.14p pd=6.38u as=2.04p ps=12.68u w=6u l=0.13u
+X4 xinput_mid vcas drain vss sg13_lv_nmos ad=1.14p pd=6.38u
++ as=1.14p ps=6.38u w=6u l=0.13u
+X5 vss xbias_gb xbias_x vss sg13_lv_nmos {mb1}
+X6 xbias_x xbias_gb vss vss sg13_lv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=0.13u
+X7 iref vcas xbias_x vss sg13_lv_nmos {mc1}
+X8 xbias_gb xbias_gb vss vss sg13_lv_nmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=0.13u
+.ends lna_core
+"""
+SAME_END = "ad=1.14p pd=6.38u as=2.04p ps=12.68u w=6u l=0.13u"
+
+
+def finger_netlist(tmp_path, mb1=SAME_END, mc1=SAME_END):
+    path = tmp_path / "lna_core.spice"
+    path.write_text(FINGERS.format(mb1=mb1, mc1=mc1))
+    return path
+
+
+def test_replica_drawn_as_the_units_matches(tmp_path):
+    assert rules.replica_mismatches(finger_netlist(tmp_path)) == 0
+
+
+@pytest.mark.parametrize("mb1, mc1, count", [
+    ("ad=2.04p pd=12.68u as=2.04p ps=12.68u w=6u l=0.13u", SAME_END, 1),
+    (SAME_END, "ad=2.04p pd=12.68u as=2.04p ps=12.68u w=6u l=0.13u", 1),
+    ("ad=1.14p pd=6.38u as=2.04p ps=12.7u w=6u l=0.13u", SAME_END, 1),
+    ("ad=1.14p pd=6.38u as=2.04p ps=12.68u w=6u l=0.15u", "ad=1.14p pd=6.38u as=2.04p ps=12.68u w=3u l=0.13u", 2),
+    ("as=1.14p ps=6.38u ad=2.04p pd=12.68u w=6u l=0.13u", SAME_END, 0),
+])
+def test_replica_fingers_that_differ_count(tmp_path, mb1, mc1, count):
+    assert rules.replica_mismatches(finger_netlist(tmp_path, mb1, mc1)) == count
+
+
+def test_replica_missing_fails(tmp_path):
+    path = tmp_path / "lna_core.spice"
+    path.write_text(FINGERS.replace("xbias_x", "other").format(mb1=SAME_END, mc1=SAME_END))
+    with pytest.raises(MeasurementError, match="no finger of replica"):
+        rules.replica_mismatches(path)
+
+
+@pytest.mark.parametrize("mb1, words", [
+    ("ad=1.14p pd=6.38u as=2.04q ps=12.68u w=6u l=0.13u", "no SPICE number"),
+    ("ad=1.14p pd=6.38u ps=12.68u w=6u l=0.13u", "lacks as"),
+])
+def test_replica_garbled_fails(tmp_path, mb1, words):
+    with pytest.raises(MeasurementError, match=words):
+        rules.replica_mismatches(finger_netlist(tmp_path, mb1))
+
+
+def test_command_prints_stacks_and_replica(tmp_path):
+    drawing = plate_stack({name: 1 for name in LEVELS}, "lna_core")
+    pins = [name for name in rules.STACK_PINS if name != "gate"]
+    for index, name in enumerate(pins):
+        riser(drawing, 20 + 3 * index, 20, name)
+    path = drawing.write(tmp_path / "core.gds")
+    spice = finger_netlist(tmp_path)
+    spice.write_text(spice.read_text().replace(".subckt lna_core gate source drain vss",
+                                               ".subckt lna_core " + " ".join(rules.STACK_PINS)))
+    result = run_script(path, "--vias", "--replica", "--netlist", spice)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["stack_ohm_gate"] == pytest.approx(39.3)
+    assert result.figures["stack_ohm_vss"] == pytest.approx(39.3)
+    assert result.figures["replica_finger_mismatches"] == 0
+    assert result.figures["short_landings"] >= 1
+
+
+def test_command_replica_without_netlist_fails(tmp_path):
+    path = lines("Metal1", 0.31, 0.2, 1.1, 0.2).write(tmp_path / "core.gds")
+    failure(run_script(path, "--replica"), "--replica needs --netlist")
