@@ -289,6 +289,11 @@ def _middle(box):
     return (box[0] + box[2]) / 2
 
 
+def _widened(box, middle, half=0.3):
+    # a drain strap at least as wide as its Metal3 column
+    return (min(box[0], middle - half), box[1], max(box[2], middle + half), box[3])
+
+
 def _shorted(frame, device, bottom):
     # dummy with gate, source and drain under one Metal1 plate
     activ = device["activ"]
@@ -705,7 +710,7 @@ def draw_input(drawing, x, y):
 
         # column: drain of row A up to the source of row B
         drawing.box("Metal3", middle - 0.3, a["drain"][1], middle + 0.3, b["source"][3])
-        stack(drawing, *a["drain"], "Metal2", "Metal3")
+        stack(drawing, *_widened(a["drain"], middle), "Metal2", "Metal3")
         stack(drawing, *b["source"], "Metal1", "Metal3")
         link = replica_link if kind == "B" else cascode_link
         via(drawing, middle, (link[1] + link[3]) / 2, "Metal3", "Metal4")
@@ -713,7 +718,7 @@ def draw_input(drawing, x, y):
         # drains of row B
         top = drain_bus[3] if kind == "U" else iin_bus[3]
         drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, top)
-        stack(drawing, *b["drain"], "Metal2", "Metal3")
+        stack(drawing, *_widened(b["drain"], middle), "Metal2", "Metal3")
         if kind == "B":
             via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
 
