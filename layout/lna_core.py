@@ -164,10 +164,11 @@ def contacts(drawing, x1, y1, x2, y2):
     _array(drawing, "Cont", (x1 + x2) / 2, (y1 + y2) / 2, size, space, columns, rows)
 
 
-def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
+def mos(drawing, kind, w, l, ng, x, y, strap=2.0, gate_rows=1):
     # Places the kit's PCell with its Activ corner at (x, y) and returns the terminals:
     # gate on a Metal1 bar just above the fingers, sources on a Metal1 bar just below,
     # drains on a Metal2 strap across the fingers at mid-height. Bulk ties are the caller's.
+    # With two gate rows the poly bar is contacted along its whole length in two rows.
     params = {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}
     cell, trans = drawing.pcell(kind, params, x, y)
     polys = [b for b in drawing.shapes_of(cell, trans, "GatPoly")]
@@ -179,13 +180,19 @@ def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
     # gate bar over the finger ends
     gx1 = min(p[0] for p in polys) - 0.1
     gx2 = max(p[2] for p in polys) + 0.1
-    drawing.box("GatPoly", gx1, top + 0.10, gx2, top + 0.48)
-    for p in polys:
-        count = max(1, int((p[2] - p[0] - 0.14 + 0.18) / 0.34 + 1e-6))
-        _array(drawing, "Cont", (p[0] + p[2]) / 2, top + 0.32, 0.16, 0.18, count, 1)
     middle = (gx1 + gx2) / 2
     half = max((gx2 - gx1) / 2, 0.2)
-    gate = drawing.box("Metal1", middle - half, top + 0.19, middle + half, top + 0.45)
+    if gate_rows == 1:
+        drawing.box("GatPoly", gx1, top + 0.10, gx2, top + 0.48)
+        for p in polys:
+            count = max(1, int((p[2] - p[0] - 0.14 + 0.18) / 0.34 + 1e-6))
+            _array(drawing, "Cont", (p[0] + p[2]) / 2, top + 0.32, 0.16, 0.18, count, 1)
+        gate = drawing.box("Metal1", middle - half, top + 0.19, middle + half, top + 0.45)
+    else:
+        drawing.box("GatPoly", gx1, top + 0.10, gx2, top + 0.82)
+        count = max(1, int((gx2 - gx1 - 0.14 + 0.18) / 0.34 + 1e-6))
+        _array(drawing, "Cont", middle, top + 0.49, 0.16, 0.18, count, 2)
+        gate = drawing.box("Metal1", middle - half, top + 0.19, middle + half, top + 0.79)
 
     # sources down to a Metal1 bar
     sources = strips[0::2]
@@ -210,7 +217,7 @@ def mos(drawing, kind, w, l, ng, x, y, strap=2.0):
     drain = drawing.box("Metal2", dx1, middle - height / 2, dx2, middle + height / 2)
 
     bbox = cell.bbox().transformed(trans)
-    outline = (bbox.left / UM, min(bbox.bottom / UM, y - 0.85), bbox.right / UM, max(bbox.top / UM, top + 0.48))
+    outline = (bbox.left / UM, min(bbox.bottom / UM, y - 0.85), bbox.right / UM, max(bbox.top / UM, gate[3] + 0.03))
     return {"gate": gate, "source": source, "drain": drain, "box": outline,
             "sources": sources, "drains": drains}
 
@@ -664,8 +671,8 @@ def draw_input(drawing, x, y):
             lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
             upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
         else:
-            lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a))
-            upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b))
+            lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a, gate_rows=2))
+            upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b, gate_rows=2))
     first = columns[1][1]
     replica_left = columns[pattern.index("B")][1]
     replica_right = replica_left + width["B"]
@@ -679,11 +686,20 @@ def draw_input(drawing, x, y):
 
     gate_bus = drawing.box("Metal2", left, gate_low, right, gate_high)
     bias_bus = drawing.box("Metal2", first, y + 13.8, replica_right, y + 14.2)
-    iin_bus = drawing.box("Metal2", first, y + 22.5, replica_right, y + 22.9)
-    drain_bus = drawing.box("Metal3", first, y + 23.5, right - 0.81, y + 25.5)
+    iin_bus = drawing.box("Metal2", first, y + 22.75, replica_right, y + 23.15)
+    drain_bus = drawing.box("Metal3", first, y + 23.6, right - 0.81, y + 25.6)
     replica_link = drawing.box("Metal4", first, y + 9.6, replica_right, y + 10.0)
     cascode_link = drawing.box("Metal4", first, y + 10.8, columns[-2][1] + width["U"], y + 11.6)
-    drawing.box("Metal1", upper[1]["gate"][0], upper[1]["gate"][1], upper[-2]["gate"][2], upper[1]["gate"][3])
+
+    # cascode gate: Metal1 bar over the gates of row B, a Metal2 bus on it, and a
+    # riser east of the array up to CV's top plate. Every unit is fed along the bus,
+    # because a bar fed at one end set tens of ohms in series with CV.
+    cascode_low, cascode_high = upper[1]["gate"][1], y + 22.35
+    riser = (right - 0.38, cascode_low, right + 4.72, y + 26.9)
+    drawing.box("Metal1", upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high)
+    stack(drawing, upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high, "Metal1", "Metal2")
+    drawing.box("Metal2", upper[-2]["gate"][2], cascode_low, riser[2], cascode_high)
+    stack(drawing, *riser, "Metal2", "Metal5")
 
     middles = []
     for (kind, left_edge), a, b in zip(columns, lower, upper):
@@ -743,12 +759,11 @@ def draw_input(drawing, x, y):
     cap_x, cap_y = x - 13.5, y + 8.0
     drawing.pcell("cmim", {"w": "11u", "l": "11u"}, cap_x, cap_y)
     stack(drawing, cap_x + 0.5, strip_low, right, strip_high, "TopMetal1", "TopMetal2")
-    drawing.box("Metal2", x - 8.0, pad_low, left, plate_high)
-    via(drawing, x - 7.0, (pad_low + plate_high) / 2, "Metal2", "Metal5", 2, 2)
-    drawing.box("Metal5", x - 8.0, pad_low, x - 6.0, cap_y)
 
-    # source plate in two halves beside the replica's return, joined on TopMetal1
-    stack(drawing, left, plate_low, replica_left - 0.6, plate_high, "Metal2", "TopMetal1")
+    # source plate in two halves beside the replica's return, joined on TopMetal1.
+    # The west half runs on under Cgs, whose bottom plate it meets on Metal5.
+    stack(drawing, cap_x + 0.1, plate_low, replica_left - 0.6, plate_high, "Metal2", "TopMetal1")
+    drawing.box("Metal5", cap_x + 0.1, plate_high - 0.5, cap_x + 11.6, cap_y)
     stack(drawing, replica_right + 0.6, plate_low, right, plate_high, "Metal2", "TopMetal1")
     stack(drawing, left, plate_low, right, plate_high, "TopMetal1", "TopMetal2")
     replica_source = (replica_left - 0.3, return_low, replica_right + 0.3, return_high)
@@ -757,17 +772,13 @@ def draw_input(drawing, x, y):
     bias_exit = drawing.box("Metal2", x - 12.2, bias_bus[1], bias_bus[0], bias_bus[3])
     replica_exit = drawing.box("Metal4", x - 13.2, replica_link[1], replica_link[0], replica_link[3])
     iin_exit = drawing.box("Metal2", x - 14.2, iin_bus[1], iin_bus[0], iin_bus[3])
-    last = upper[-2]["gate"]
-    drawing.box("Metal1", last[0], last[1], last[2] + 0.6, last[3])
-    via(drawing, last[2] + 0.4, (last[1] + last[3]) / 2, "Metal1", "Metal2")
-    cascode_exit = drawing.box("Metal2", last[2] + 0.2, last[1] - 0.07, ring_box[2] + 6.2, last[3] + 0.07)
 
     return {
         "gate": ("TopMetal2", (cap_x + 0.5, strip_low, right, strip_high)),
         "source": ("TopMetal2", (left, plate_low, right, plate_high)),
         "replica_source": ("Metal2", replica_source),
         "drain": ("Metal3", drain_bus),
-        "vcas": ("Metal2", cascode_exit),
+        "vcas": ("Metal5", riser),
         "x": ("Metal4", replica_exit),
         "gb": ("Metal2", bias_exit),
         "iin": ("Metal2", iin_exit),
@@ -816,12 +827,12 @@ def draw_core(drawing):
 
     # input DC block Cin: rf_in on its top plate, lg_in on its bottom plate
     cin = capacitor(drawing, 52, 3.0, 3.0)
-    drawing.box("TopMetal1", 0.0, 25.5, cin["top"][0] + 1.0, 30.0)
-    stack(drawing, 0.0, 25.5, 4.5, 30.0, "TopMetal1", "TopMetal2")
-    pin(drawing, "rf_in", 0.0, 25.5, 4.5, 30.0)
-    drawing.box("Metal5", cin["bottom"][2] - 1.0, 0.3, 61.3, 5.3)
-    stack(drawing, 57.0, 0.3, 61.3, 5.3, "Metal5", "TopMetal2")
-    pin(drawing, "lg_in", 57.0, 0.0, 61.3, 5.3)
+    drawing.box("TopMetal1", 0.0, 20.0, cin["top"][0] + 1.0, 36.0)
+    stack(drawing, 0.0, 20.0, 4.5, 36.0, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_in", 0.0, 20.0, 4.5, 36.0)
+    drawing.box("Metal5", cin["bottom"][2] - 1.0, 0.3, 61.3, 12.0)
+    stack(drawing, 57.0, 0.3, 61.3, 12.0, "Metal5", "TopMetal2")
+    pin(drawing, "lg_in", 57.0, 0.0, 61.3, 12.0)
 
     # gate: TopMetal2 from the pin over Cgs to the array, and the isolation resistor
     gate_low, gate_high = gate_strip[1] - 0.8, gate_strip[3] + 1.1
@@ -874,8 +885,9 @@ def draw_core(drawing):
 
     # reference current to the replica stack and the level shifter
     iin_port, iout_port = gate_bias["iin"][1], reference["iout"][1]
-    via(drawing, 68.0, 28.7, "Metal2", "Metal3")
-    drawing.box("Metal3", 67.8, 28.5, 68.2, 78.2)
+    iin_exit = rf["iin"][1]
+    via(drawing, 68.0, (iin_exit[1] + iin_exit[3]) / 2, "Metal2", "Metal3")
+    drawing.box("Metal3", 67.8, iin_exit[1] - 0.05, 68.2, 78.2)
     drawing.box("Metal3", 67.8, 64.8, iin_port[2], 65.2)
     drawing.box("Metal3", iin_port[0], iin_port[3] - 0.1, iin_port[2], 65.2)
     drawing.box("Metal3", iout_port[0], 77.8, 68.2, 78.2)
@@ -897,11 +909,10 @@ def draw_core(drawing):
     drawing.box("Metal4", vx - 0.2, vy - 0.3, 96.2, vy + 0.3)
     via(drawing, 96.0, vy, "Metal4", "TopMetal1")
     drawing.box("TopMetal1", 95.05, vy - 0.95, cv["top"][0] + 1.0, vy + 0.95)
-    cascode = rf["vcas"][1]
-    via(drawing, 125.5, (cascode[1] + cascode[3]) / 2, "Metal2", "Metal3")
-    drawing.box("Metal3", 125.3, cascode[1], 125.7, 34.6)
-    via(drawing, 125.5, 34.5, "Metal3", "TopMetal1")
-    drawing.box("TopMetal1", 124.55, 33.55, 126.45, cv["top"][1] + 1.0)
+    riser = rf["vcas"][1]
+    drawing.box("Metal5", riser[0], riser[3], riser[2], 34.9)
+    stack(drawing, riser[0], 33.25, riser[2], 34.9, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", riser[0], 33.25, riser[2], cv["top"][1] + 1.0)
 
     # vss: three branches that meet only at the pin. The guard ring, Cp and the pin
     # take the east stack. The replica's sources, both bias blocks, CV and CF take the
@@ -923,7 +934,7 @@ def draw_core(drawing):
     for metal in METALS[1:5]:
         drawing.box(metal, 122.3, replica_source[1], 122.8, replica_source[3])
     stack(drawing, 122.7, 0.3, 127.2, 6.3, "Metal2", "TopMetal2")
-    drawing.box("Metal5", 120.3, 0.3, 122.9, cv["bottom"][1] + 1.0)
+    drawing.box("Metal5", 123.0, 0.3, 126.0, cv["bottom"][1] + 1.0)
     pin(drawing, "vss", 122.5, 0.0, 134.5, 6.5)
 
     # vdd: both bias blocks, Ctune and the pin beside the drain pin
