@@ -5,7 +5,7 @@
 
 * input device
 * M1 at 192 um gives gm near 35 mS at 3.2 mA (gm/Id about 11) within 0.24 pF of Cgg.
-* It is eight units of four 6 um fingers, placed between the replica units of
+* It is eight units of four 6 um fingers, four on each side of the replica unit of
 * bias_gate. The kit draws one length error for each instance whatever its
 * fingers, and a single 32-finger M1 alone set 2.7 % of the core current's sigma.
 XM1A mid gate source vss sg13_lv_nmos w=24u l=0.13u ng=4

@@ -383,14 +383,14 @@ time and draws every wire itself (``make gds``). It is 163 um by 106 um, and
 cap_cmim capacitors take about two fifths of the area.
 
 The input devices sit in two rows of cascode columns inside one substrate guard
-ring. The lower row holds the eight M1 units with the four MB units between
-them (MB, four M1, two MB, four M1, MB), the upper row the eight M2 units and
-the four MC units in the same places, so every replica unit has the same
-fingers, orientation and neighbours as the devices it copies. A dummy column
-ends each row. Each column joins the drain of its lower device to the source of
-its upper one, and a Metal4 link joins the columns' middle nodes (note 15). Cgs
-is beside the array, and R_iso runs up its west side, so that its gate end is
-next to the gate bus. The gate-bias block, mirrored, sits above the array with
+ring. The lower row holds the eight M1 units with the replica MB in the middle
+column (four M1, MB, four M1), the upper row the eight M2 units with MC in the
+same place, so the replica units have the same fingers, orientation and
+neighbours as the devices they copy (note 26). A dummy column ends each row.
+Each column joins the drain of its lower device to the source of its upper one,
+and a Metal4 link joins the columns' middle nodes (note 15). Cgs is beside the
+array, and R_iso runs up its west side, so that its gate end is next to the
+gate plate. The gate-bias block, mirrored, sits above the array with
 its ports towards R_iso and the replica nets, and the reference, also mirrored,
 lies across the top. In the reference, MP1, MP2 and MP3 are interdigitated in
 one row of units (D P3 P1 P3 P2 P3 P3 P3 P2 P3 P1 P3 D), MN1 and MN2 are single
@@ -412,35 +412,35 @@ at the origin.
      - Coil or use
    * - lg_in
      - south
-     - 57 to 59, 0 to 5
+     - 57 to 61.3, 0 to 12
      - gate coil, far end; bottom plate of Cin
    * - gate
      - south
-     - 63 to 65, 0 to 19.5
-     - gate coil, near end; 4 um from lg_in
+     - 63.5 to 67.5, 0 to 20.8
+     - gate coil, near end; 2.2 um from lg_in, plate on over Cgs to the array
    * - source
      - south
-     - 86 to 120, 0 to 10.45
-     - source coil, plate over the source bus
+     - 85 to 118.98, 0 to 10.5
+     - source coil, plate over the source plate
    * - vss
      - south
-     - 124.5 to 128.5, 0 to 5
+     - 122.5 to 134.5, 0 to 6.5
      - source coil return, ground
    * - drain
      - east
-     - 160 to 163, 28.5 to 32.5
+     - 157 to 163, 27 to 32.6
      - load coil, drain end
    * - vdd
      - east
-     - 159.5 to 163, 36.5 to 40
+     - 156.7 to 163, 34.8 to 41
      - load coil, supply end; supply
    * - rf_in
      - west
-     - 0 to 4, 26 to 30
+     - 0 to 4.5, 20 to 36
      - antenna side, top plate of Cin
    * - rf_out
      - east
-     - 160 to 163, 7 to 11
+     - 146 to 163, 6.5 to 10.2
      - output, 50 ohm
    * - en
      - east
@@ -646,3 +646,213 @@ the higher orders, and the in-phase g3 that the fit returns at -38 dBm is
 positive, an expansion, as the tone bench's +0.018 dB at -22 dBm also shows.
 The fit levels stay at -38 and -32 dBm, where every corner passes the slope
 check, and the IIP3 at ss_cold is read as a figure of that level only.
+
+24 Via resistance on the RF and supply paths
+============================================
+
+The sign-off extraction holds capacitance only, so no bench saw the resistance
+of a cut. The first drawing of the core joined the metal levels of every pin
+with a single cut a level, which is 9 ohm on Via1 to Via4, 2.2 ohm on TopVia1
+and 1.1 ohm on TopVia2. A one-cut stack from Metal1 to TopMetal2 is therefore
+39.3 ohm, and on the gate it sat in series with the 50 ohm source.
+
+Every current-carrying connection between levels on the eight pin nets is now
+a via array that fills its landing, drawn by the ``stack`` primitive of
+layout/lna_core.py. Arrays larger than 3 by 3 take 0.29 um between cuts in one
+direction (V1.b1, Vn.b1). The landings were widened where the drawing allowed,
+as follows.
+
+* The gate runs on a TopMetal2 plate from its pin over Cgs to the array. Below
+  it a TopMetal1 strip, Metal5 and Metal4 strips and Metal3 islands between the
+  cascode columns reach a 1.5 um Metal2 gate bus, and each M1 unit joins the bus
+  through a Metal1 stub as wide as the unit.
+* The source pads of the M1 units reach a source plate on Metal2 to TopMetal1
+  that fills the space under row A and continues under Cgs to its bottom plate.
+* The drain bus carries arrays along its whole length up to the TopMetal1 drain
+  strip, and the Metal3 columns widen over each drain strap.
+* rf_in, lg_in, drain, rf_out, vss and vdd carry filled stacks under pins of
+  4.5 to 17 um, and the supply plate and the substrate tie of the reference are
+  filled.
+
+The vss pin now has three branches that meet only on its TopMetal2. The guard
+ring and Cp take the east stack. The sources of MB take a return of their own
+on Metal2 to Metal5, and the two bias blocks, CV and CF take a Metal5 strap,
+both to the west stack. No bias current then flows in the ring's path, where it
+had raised the replica's source about 21 mV above M1's.
+
+The rules bench prints two measures of the drawn GDS (layout/rules.py). A
+landing is the overlap of two metal levels of one net that holds cuts, and it
+is short when it could hold two or more cuts at the kit's pitch and holds fewer
+than half of them. A pin's stack is the sum over the levels below it of the
+per-cut value divided by the cuts that the walk down from the pin finds at that
+level, with the metal taken as ideal. Own rows of lna_core.toml hold the short
+landings at 0 and each stack within its budget. The table below gives both
+measures on the GDS of commit 17961df and of commit 3e7bf25 (``signoff sim
+signoff/lna_core.toml rules``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure
+     - 17961df
+     - 3e7bf25
+     - Row
+   * - stack of rf_in (ohm)
+     - 1.10
+     - 0.069
+     - 0.5
+   * - stack of lg_in (ohm)
+     - 3.30
+     - 0.134
+     - 0.5
+   * - stack of gate (ohm)
+     - 31.30
+     - 0.287
+     - 0.5
+   * - stack of source (ohm)
+     - 4.01
+     - 0.074
+     - 0.1
+   * - stack of vss (ohm)
+     - 39.30
+     - 0.236
+     - 0.5
+   * - stack of vdd (ohm)
+     - 14.67
+     - 0.273
+     - 0.5
+   * - stack of drain (ohm)
+     - 4.02
+     - 0.491
+     - 1
+   * - stack of rf_out (ohm)
+     - 3.30
+     - 0.211
+     - 1
+   * - short landings
+     - 13
+     - 0
+     - 0
+
+The fault thin_gate_stack draws the gate's path from its plate to the gate bus
+with one cut a level again. DRC and LVS pass in the patched copy, and the gate
+stack reads 15.2 ohm, because the isolation resistor's own stack joins the
+plate in parallel.
+
+25 Resistance left after the via arrays
+=======================================
+
+A scratch copy of signoff/lna.toml with ``parasitics = "rc"`` for lna_core was
+run beside the sign-off configuration. The noise bench fails its group check on
+that netlist, because the extraction splits each net into pieces named
+NET__label..., so NF was read from each run's noise.raw with
+``nookcoil.noise.read_noise`` and ``nookcoil.noise.figures``. The per-device
+summary of the same file gave each extracted resistor's share of F - 1, grouped
+by net, and the resistance from a pin to its devices was solved from the
+extracted resistor network. Two paths left after the arrays were found that
+way and mended.
+
+* The cascode gate was one Metal1 bar over the 32 gates of row B, fed at its
+  east end through one-cut stacks to CV. Its extracted resistors held 0.061 of
+  F - 1 at ss_hot, the largest share of any net, against CV's 26 ohm. The bar
+  now carries a Metal2 bus filled with Via1 along its length, and a filled
+  riser east of the array takes it to CV's top plate. The share fell to 0.005.
+* Cgs met the source plate through a 2 by 2 stack, 7.5 ohm in series with the
+  trim capacitor. The source plate now runs on under Cgs and meets its bottom
+  plate on Metal5, and the path reads 0.16 ohm.
+
+The gate's poly bars of the input units now carry two rows of contacts along
+their whole length, ten a unit against four, because the kit's extraction
+gives each poly contact 15 ohm. From the gate pin to M1's gates the extracted
+network then reads 0.76 ohm.
+
+The table below gives the sign-off figures on the capacitance-only extraction
+(``signoff sim signoff/lna.toml sparams --samples 0 -j 2`` and the same for
+noise) beside those of the scratch copy (``signoff sim
+build/scratch/lna_rc.toml sparams --samples 0 -j 2`` and noise), both on the
+extracted core of commit 3e7bf25. Each pair is written as C-only / RC. NF is
+the greatest over 2.40 to 2.48 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 (dB)
+     - 14.30 / 14.10
+     - 12.87 / 12.66
+     - 13.53 / 13.31
+     - 15.90 / 15.69
+   * - S11 (dB)
+     - -14.89 / -14.82
+     - -15.26 / -15.18
+     - -11.36 / -11.34
+     - -13.37 / -13.31
+   * - S22 (dB)
+     - -14.95 / -14.55
+     - -12.52 / -12.23
+     - -11.28 / -11.17
+     - -21.06 / -20.25
+   * - NF (dB)
+     - 1.88 / 1.95
+     - 2.45 / 2.54
+     - 1.43 / 1.51
+     - 1.29 / 1.36
+   * - core current (mA)
+     - 3.196 / 3.170
+     - 3.237 / 3.208
+     - 1.866 / 1.850
+     - 3.007 / 2.982
+
+S21 differs by 0.20 to 0.22 dB and NF by 0.07 to 0.09 dB between the two
+extractions at every corner. Of the S21 difference, the core current that is
+0.8 % lower with resistance accounts for about 0.05 dB, and the series
+resistance left in the input loop (gate, lg_in, rf_in and source, about 1.2 ohm
+together) for most of the rest.
+
+26 The replica drawn as M1's units
+==================================
+
+MB and MC were first drawn as isolated single 6 um fingers, while M1 and M2 are
+units of four fingers with shared inner diffusion. The kit's models leave out
+the stress and well-proximity effects of that difference. MB and MC are now one
+unit each of four 6 um fingers, drawn by the same call as the M1 and M2 units
+and placed in the middle column of each row (D, four units, replica, four
+units, D), so that the replica has the same diffusion ends, orientation and
+neighbours and sits at the centroid of the eight units. bias_gate.spice holds
+MB as one instance of 24 um in four fingers, as MC was already.
+
+The rules bench reads the extracted netlist and counts the fingers of MB and
+MC whose w, l, as, ad, ps or pd no finger of M1 or M2 has. The count was 8 on
+the core of commit 17961df and is 0 at commit 3e7bf25 (own row
+replica_fingers). The extraction keeps every finger as an instance, so the
+simulated mismatch still draws the replica's four fingers apart.
+``signoff sim signoff/lna.toml startup --corner tt --samples 16 -j 2`` at commit
+3e7bf25 gave a core current of 3.00 to 3.35 mA and core_current_spread of
+0.0302 against its row of 0.04. The table below gives the bias and core
+currents of the startup bench at each corner on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Current (mA)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - core
+     - 3.196
+     - 3.237
+     - 1.866
+     - 3.007
+   * - bias
+     - 0.531
+     - 0.544
+     - 0.311
+     - 0.497
