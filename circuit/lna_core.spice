@@ -6,12 +6,14 @@
 .include bias_gate.spice
 .include lna_load.spice
 .include lna_match.spice
+.include lna_decap.spice
 
 .subckt lna_core rf_in lg_in gate source drain rf_out en vdd vss
 
 * input DC block
-* 4 pF keeps Cin's share of the input resonance small and R_iso (Cin + Cgs) near 54 ns
-Xcin rf_in lg_in cap_cmim w=52u l=52u
+* 2.6 pF in series with Cgs puts the input loop at 2.44 GHz with the gate strip's load,
+* and R_iso (Cin + Cgs) stays near 40 ns
+Xcin rf_in lg_in cap_cmim w=42u l=42u
 
 * signal path
 Xinput gate source drain vcas vss lna_input
@@ -21,4 +23,7 @@ Xmatch drain rf_out vss lna_match
 * bias
 Xref  iref en vdd vss bias_ref
 Xbias iref gate vcas en vdd vss bias_gate
+
+* supply decoupling
+Xdecap vdd vss lna_decap
 .ends lna_core

@@ -5,6 +5,6 @@
 
 * series and shunt capacitors
 * present about 220 ohm at the drain, short of the tank's own loss, to cap the drain swing
-Xcs drain rf_out cap_cmim w=20u l=20u
+Xcs drain rf_out cap_cmim w=19u l=19u
 Xcp rf_out vss cap_cmim w=8u l=8u
 .ends lna_match

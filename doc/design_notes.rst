@@ -886,3 +886,101 @@ condition with no bond wire first set rbond to 0, which ngspice replaces by
 then read 0.977 mA rather than 1 mA, so the solution is spoilt. A condition with
 no bond wire takes rbond = 1 mohm and lbond = 0 instead, which gave 0.999999 mA
 in the same deck.
+
+29 Supply decoupling for the bond wire
+======================================
+
+The load coil returns its current to vdd, so the tank sees whatever impedance
+vdd has. With the 1 nH, 0.5 ohm bond wire and only the core's own capacitance on
+vdd, the bond wire adds about j15 ohm in series with the load coil, which tunes
+the output low. The package bench then gave S22 of -8.57, -7.88, -6.58 and -9.73
+dB at tt, ss_hot, ss_cold and ff_cold, against -15.6, -12.8, -11.0 and -21.6 dB
+with the ideal supply (extracted core of commit 17961df with the coil models,
+``signoff sim`` of the package bench at each corner, with lbond and rbond set to
+zero for the ideal figures). The S22 rows of the sparams and package benches,
+at most -8 dB, therefore need on-chip decoupling.
+
+The decoupling was sized on the same extracted core with an ideal capacitor
+and resistor added from vdd to vss in a scratch copy of the package bench. A
+capacitor alone resonates with the bond wire, and the vdd node stays low only
+when that resonance lies well under the band. The table below gives the figures
+at ss_cold, where S22 was worst, with 1 ohm of damping unless stated.
+
+=============  ========  ========  ========
+Decoupling     S21 (dB)  S22 (dB)  K, least
+=============  ========  ========  ========
+none           14.20     -6.58     3.41
+10 pF          13.02     -19.90    4.53
+20 pF          13.68     -13.70    4.33
+20 pF, 2 ohm   13.50     -14.12    4.48
+30 pF          13.79     -12.73    4.27
+=============  ========  ========  ========
+
+Below about 15 pF the vdd node is a few ohms of capacitive reactance at 2.44
+GHz, which detunes the tank upward and costs over 1 dB of S21 at ss_hot (12.44
+dB with 10 pF). 20 pF puts the resonance with the bond wire near 1.1 GHz and
+leaves S21 within 0.5 dB of the ideal supply at tt, ss_hot and ss_cold. The
+series resistance damps that resonance, and 1 ohm gives it a Q near 5 for about
+0.15 dB of S21 against 2 ohm.
+
+The block lna_decap is twelve units of a 33.3 um cap_cmim (1.7 pF) over its own
+rppd of 16.5 um by 0.5 um (about 12 ohm with its heads), so the units together
+make 20 pF behind 1 ohm, with every damping resistor in its own unit. It is
+drawn above the other blocks, 148.5 um by 130.5 um, which takes the core from
+163 um by 106 um to 163 um by 238 um. Its top plates are vdd under TopMetal2
+strips, two on each plate because TopMetal2 wider than 30 um needs slits, and
+one of them runs down the core's east side to the vdd pin. Each row of units
+sits on a vss rail of Metal1 to Metal4, the rails are joined between the
+columns, and a TopMetal2 strap of its own takes them to the vss pin, so that the
+supply current of the tank returns to vss beside the other branches rather than
+through them. The decoupling's rows are the S22 rows on the sparams and package
+benches, and the package rows on S21, S11 and K hold it to the rest.
+
+On the extracted core with the decoupling (``signoff sim signoff/lna.toml
+sparams package --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, at the commit
+that adds the block) the package bench gave the figures below.
+
+=======  ========  ========  ========  ========
+Corner   S21 (dB)  S11 (dB)  S22 (dB)  K, least
+=======  ========  ========  ========  ========
+tt       13.92     -18.13    -16.26    3.83
+ss_hot   12.60     -19.03    -14.26    5.03
+ss_cold  13.35     -12.88    -18.61    4.08
+ff_cold  15.31     -14.17    -12.92    2.90
+=======  ========  ========  ========  ========
+
+The bond wire with the decoupling takes 0.37 to 0.63 dB from S21 against the
+ideal supply, more than the 0.3 dB that it added without it, because the vdd
+node is now about 2 ohm and -j6 ohm in series with the tank. The lowest figure,
+12.60 dB at ss_hot, keeps 0.6 dB above the 12 dB row.
+
+
+30 Input and output retuned after the via arrays
+================================================
+
+The filled stacks and the TopMetal2 gate strip of note 24 added capacitance on
+the gate, the source and the drain (gate to M1's drain 17.7 fF against 4.6 fF,
+source to vss 39.6 fF against 17.0 fF in the extraction). The input loop then
+resonated near 2.37 GHz and the output near 2.34 GHz at tt, so S11 at tt rose
+from -19.6 to -14.9 dB and S21 at ss_hot fell from 13.39 to 12.87 dB
+(``signoff sim signoff/lna.toml sparams`` at each corner on the core of note 24).
+Cin went from 52 um to 42 um (4.0 to 2.6 pF), which moves the loop back to 2.43
+GHz, and Cs from 20 um to 19 um, which moves the output to 2.40 GHz. The table
+below gives the sparams bench on the extracted core before and after, at the
+commit that adds the decoupling of note 29.
+
+=======  ================  ================  ================
+Corner   S21 (dB)          S11 (dB)          S22 (dB)
+=======  ================  ================  ================
+tt       14.30 to 14.39    -14.89 to -18.09  -14.95 to -17.01
+ss_hot   12.87 to 12.98    -15.26 to -18.93  -12.52 to -13.69
+ss_cold  13.53 to 13.79    -11.36 to -12.96  -11.28 to -14.50
+ff_cold  15.90 to 15.94    -13.37 to -14.70  -21.06 to -17.25
+=======  ================  ================  ================
+
+With both networks centred S21 at tt peaks at 14.44 dB, against 14.83 dB before
+the via arrays, so most of the loss is not detuning. The largest changes in the
+extraction are the gate's coupling to M1's drain, which adds to Cgd, and the
+source's capacitance to vss. Both come from stacks that the resistance budget
+needs, and no run split the loss between them. S21 keeps 0.98 dB over the row
+at ss_hot.

@@ -818,6 +818,69 @@ def place_block(drawing, function, name, x, y, mirror=False):
     return placed
 
 
+# ---------------------------------------------------------------- decoupling
+DECAP_SIDE = 33.3
+DECAP_RESISTOR = {"w": "16.5u", "l": "0.5u"}
+DECAP_PITCH = (38.0, 40.5)
+DECAP_GRID = (4, 3)
+DECAP_STRIP = 13.6
+DECAP_ORIGIN = (4.5, 108.0)
+
+
+def draw_decap(drawing, x, y):
+    # Units of cmim over their damping rppd, each row on a vss rail. The top plates
+    # are vdd under TopMetal2 strips.
+    columns, rows = DECAP_GRID
+    pitch_x, pitch_y = DECAP_PITCH
+    width = columns * pitch_x - (pitch_x - DECAP_SIDE - 1.2)
+    strips = []
+    for row in range(rows):
+        uy = y + row * pitch_y
+
+        # vss rail under the row
+        stack(drawing, x, uy, x + width, uy + 2.0, "Metal1", "Metal4")
+
+        for column in range(columns):
+            ux = x + column * pitch_x
+
+            # damping resistor: lower head on the rail, upper head up to the plate
+            rx = ux + (DECAP_SIDE + 1.2 - 16.5) / 2
+            drawing.pcell("rppd", DECAP_RESISTOR, rx, uy + 2.6)
+            drawing.box("Metal1", rx + 0.02, uy + 1.9, rx + 16.48, uy + 2.47)
+            drawing.box("Metal1", rx + 0.02, uy + 3.23, rx + 16.48, uy + 4.9)
+            stack(drawing, rx + 0.02, uy + 3.5, rx + 16.48, uy + 4.9, "Metal1", "Metal5")
+
+            # capacitor, its bottom plate reaching down to the resistor's landing
+            plate = capacitor(drawing, DECAP_SIDE, ux + 0.6, uy + 5.6)
+            drawing.box("Metal5", rx, uy + 3.5, rx + 16.5, plate["bottom"][1] + 0.5)
+
+            # TopMetal2 wider than 30 um needs slits, so each plate is covered by two strips
+            top = plate["top"]
+            for strip in ((top[0], top[0] + DECAP_STRIP), (top[2] - DECAP_STRIP, top[2])):
+                stack(drawing, strip[0], top[1], strip[1], top[3], "TopMetal1", "TopMetal2")
+                strips.append(strip)
+
+    # rails joined at both ends and between the columns
+    gap = pitch_x - DECAP_SIDE - 1.2
+    lefts = [x] + [x + column * pitch_x - gap + 0.5 for column in range(1, columns)] + [x + width - 2.0]
+    for left in lefts:
+        for row in range(rows - 1):
+            low = y + row * pitch_y + 2.0
+            # cuts kept clear of the rails' arrays, which would otherwise join them into one
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                drawing.box(metal, left, low, left + 2.0, low + pitch_y - 2.0)
+            stack(drawing, left, low + 0.6, left + 2.0, low + pitch_y - 2.6, "Metal2", "Metal4")
+
+    # vdd strips up each column, joined above the top row
+    height = (rows - 1) * pitch_y + 5.6 + DECAP_SIDE + 0.6
+    for strip in sorted(set(strips)):
+        drawing.box("TopMetal2", strip[0], y + 5.0, strip[1], y + height)
+    drawing.box("TopMetal2", x, y + height, x + width, y + height + 10.0)
+    return {"vdd": ("TopMetal2", (x, y + height, x + width, y + height + 10.0)),
+            "vss": ("Metal4", (x, y, x + width, y + 2.0)),
+            "strips": ("TopMetal2", sorted(set(strips)))}
+
+
 # ---------------------------------------------------------------- top
 def draw_core(drawing):
     # input devices with Cgs
@@ -826,7 +889,7 @@ def draw_core(drawing):
     ring_box = rf["vss"][1]
 
     # input DC block Cin: rf_in on its top plate, lg_in on its bottom plate
-    cin = capacitor(drawing, 52, 3.0, 3.0)
+    cin = capacitor(drawing, 42, 3.0, 3.0)
     drawing.box("TopMetal1", 0.0, 20.0, cin["top"][0] + 1.0, 36.0)
     stack(drawing, 0.0, 20.0, 4.5, 36.0, "TopMetal1", "TopMetal2")
     pin(drawing, "rf_in", 0.0, 20.0, 4.5, 36.0)
@@ -850,7 +913,7 @@ def draw_core(drawing):
     stack(drawing, *drain_bus, "Metal3", "Metal5")
     stack(drawing, drain_bus[0], middle - 0.95, drain_bus[2], middle + 0.95, "Metal5", "TopMetal1")
     drawing.box("TopMetal1", drain_bus[0], middle - 0.95, 163.0, middle + 0.95)
-    cs = capacitor(drawing, 20, 130.0, 12.0)
+    cs = capacitor(drawing, 19, 130.0, 12.0)
     ctune = capacitor(drawing, 4, 153.5, 27.5)
     stack(drawing, 157.0, 27.0, 163.0, 32.6, "TopMetal1", "TopMetal2")
     pin(drawing, "drain", 157.0, 27.0, 163.0, 32.6)
@@ -962,6 +1025,17 @@ def draw_core(drawing):
     via(drawing, 150.0, 74.0, "Metal4", "TopMetal2")
     drawing.box("TopMetal2", 149.0, 73.0, 163.0, 75.0)
     pin(drawing, "en", 159.5, 72.5, 163.0, 75.5)
+
+    # supply decoupling above the core, on straps of its own to the vss and vdd pins
+    decap = draw_decap(drawing, DECAP_ORIGIN[0], DECAP_ORIGIN[1])
+    rail = decap["vss"][1]
+    for metal in METALS[:4]:
+        drawing.box(metal, 124.5, rail[1] - 1.0, 133.0, rail[3])
+    stack(drawing, 124.5, rail[1] - 1.0, 133.0, rail[3], "Metal4", "TopMetal2")
+    drawing.box("TopMetal2", 124.5, 6.5, 133.0, rail[3])
+    strip = decap["strips"][1][-1]
+    drawing.box("TopMetal2", strip[0], 35.5, 146.0, DECAP_ORIGIN[1] + 5.5)
+    drawing.box("TopMetal2", strip[0], 35.5, 163.0, 41.0)
 
 
 BLOCKS = {
