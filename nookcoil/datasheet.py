@@ -102,9 +102,10 @@ bias_ref -----> bias_gate -------+        |
 BLOCKS = [
     ("lna_input", "input device M1 in eight units, cascode M2, gate-source cap_cmim"),
     ("bias_ref", "beta-multiplier reference with rppd, start-up and enable gating"),
-    ("bias_gate", "1:8 replica of M1 and M2, RC filter, isolation resistor R_iso, cascode gate"),
+    ("bias_gate", "1:8 replica of M1 and M2, each one unit drawn as theirs, RC filter, isolation resistor R_iso, cascode gate"),
     ("lna_load", "tank capacitor of the tuned load"),
     ("lna_match", "series and shunt cap_cmim of the output L-section"),
+    ("lna_decap", "20 pF of cap_cmim from vdd to vss in twelve units, each damped by its own rppd"),
     ("coil_gate, coil_source, coil_load", "lumped stacked-spiral models, outside the drawn core"),
 ]
 
@@ -1007,7 +1008,8 @@ class Datasheet:
             "isolation resistor R_iso and also biases the cascode gate vcas. The enable pin en is a CMOS "
             "input. With en low every branch is off and both the RF gate and vcas are pulled to vss. The "
             "start-up circuit senses the reference's own state, so it acts at power-up, on a slow supply ramp "
-            "and on every rise of en.")
+            "and on every rise of en. The load coil returns to vdd, so 20 pF of damped decoupling in the core "
+            "keeps the tank's return low at 2.44 GHz when the supply comes through a bond wire.")
         lines += self.subsection("Block diagram")
         lines += ["The diagram below shows the signal path and the bias.", "", "::", ""]
         lines += ["    " + line if line else "" for line in BLOCK_DIAGRAM.strip("\n").splitlines()] + [""]

@@ -37,11 +37,12 @@ lists the blocks and their ports.
 |---|---|---|
 | lna_input | gate source drain vcas vss | input device M1 in eight units, cascode M2, gate-source cap_cmim |
 | bias_ref | iout en vdd vss | beta-multiplier reference with rppd, start-up, enable gating |
-| bias_gate | iin gate vcas en vdd vss | 1:8 replica of M1 in four units under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
+| bias_gate | iin gate vcas en vdd vss | 1:8 replica of M1, one unit drawn as M1's, under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
 | lna_load | drain vdd vss | tank capacitor of the tuned load |
 | lna_match | drain rf_out vss | series and shunt cap_cmim of the output L-section |
+| lna_decap | vdd vss | 20 pF of supply decoupling in twelve cap_cmim units, each damped by its own rppd |
 | coil_gate, coil_source, coil_load | a b sub | stacked-spiral equivalent circuits (coil_stack is the shared four-layer netlist) |
-| lna_core | rf_in lg_in gate source drain rf_out en vdd vss | the five blocks and the input DC block Cin, drawn by layout/lna_core.py |
+| lna_core | rf_in lg_in gate source drain rf_out en vdd vss | the six blocks and the input DC block Cin, drawn by layout/lna_core.py |
 | lna | rf_in rf_out en vdd vss | lna_core and the three coils |
 
 The enable pin en is a CMOS input at vdd level. With en low every branch is off
