@@ -984,3 +984,36 @@ extraction are the gate's coupling to M1's drain, which adds to Cgd, and the
 source's capacitance to vss. Both come from stacks that the resistance budget
 needs, and no run split the loss between them. S21 keeps 0.98 dB over the row
 at ss_hot.
+
+31 Resistance record of the retuned core
+========================================
+
+The core with the decoupling of note 29 and the retune of note 30 was extracted
+once more with resistance as well as capacitance, in a scratch copy of
+signoff/lna.toml under build/ with parasitics = "rc" for lna_core, and the
+sparams, noise and package benches were run on it at the four corners (``signoff
+sim build/scratch/lna_rc.toml sparams noise package --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0``, commit cb93df8). The capacitance-only
+figures come from the same benches on signoff/lna.toml at the same commit. The
+table below gives both, capacitance only first.
+
+=======  ==============  ==============  ================  ================
+Corner   S21 (dB)        NF (dB)         S11 (dB)          S22 (dB)
+=======  ==============  ==============  ================  ================
+tt       14.39 / 14.18   1.89 / 1.98     -18.09 / -18.03  -17.01 / -16.55
+ss_hot   12.98 / 12.76   2.46 / 2.55     -18.92 / -18.86  -13.69 / -13.37
+ss_cold  13.78 / 13.56   1.44 / 1.52     -12.96 / -12.99  -14.50 / -14.32
+ff_cold  15.94 / 15.73   1.32 / 1.39     -14.70 / -14.67  -17.25 / -17.65
+=======  ==============  ==============  ================  ================
+
+S21 falls by 0.21 to 0.22 dB and NF rises by 0.07 to 0.09 dB, inside the 0.3 dB
+that the resistance may cost. The noise budget of the resistive extraction puts
+its wire and via resistors in a group of their own (wiring), which holds 0.020
+to 0.031 of F - 1, the gate and lg_in wires the most; the bench's check on what
+falls in other stays as it was, at 5 % of F - 1.
+
+With the bond wire the package bench loses more, 0.36 to 0.45 dB (S21 of 13.53,
+12.24, 12.92 and 14.86 dB against 13.92, 12.60, 13.35 and 15.31 dB), because
+the rails and straps of the decoupling add to its 1 ohm of damping in series
+with the tank's return. The lowest figure, 12.24 dB at ss_hot, keeps above the
+12 dB row.

@@ -319,6 +319,19 @@ class Resistor:
         return device.kind == self.kind and set(self.nets) <= set(device.nets)
 
 
+@dataclass(frozen=True)
+class Wiring:
+    """Wire and via resistors of an extraction with resistance, which Magic names rw<n>.
+
+    An extraction of capacitance alone has none, so the group may stay empty.
+    """
+    optional = True
+
+    def matches(self, device):
+        name = device_path(device.name).rsplit(".", 1)[-1]
+        return device.model is None and re.fullmatch(r"rw\d+", name) is not None
+
+
 # The core is extracted flat and renumbered, so its devices are found by the
 # schematic names of their nets. The coils stay outside it and keep their paths.
 DEFAULT_GROUPS = {
@@ -328,6 +341,7 @@ DEFAULT_GROUPS = {
     "m1":           Transistor("nmos", gate="gate", channel="source"),
     "m2":           Transistor("nmos", gate="vcas", channel="drain"),
     "iso_resistor": Resistor("rppd", nets=("filt", "gate")),
+    "wiring":       Wiring(),
 }
 
 
@@ -361,7 +375,8 @@ def assign(paths, groups, devices=None):
         else:
             result[path] = max(by_path)[1] if by_path else OTHER_GROUP
 
-    empty = [group for group in groups if group not in result.values()]
+    empty = [group for group, spec in groups.items()
+             if group not in result.values() and not getattr(spec, "optional", False)]
     if empty:
         raise MeasurementError(f"noise group {', '.join(empty)} finds no device")
     return result

@@ -99,7 +99,7 @@ MEMBERS = {
     "budget_flat": {"m1": "xlna.xcore.m7", "m2": "xlna.xcore.m4", "iso_resistor": "xlna.xcore.r3"},
 }
 COILS = {"gate_coil": "xlna.xlg", "source_coil": "xlna.xls", "load_coil": "xlna.xld"}
-BENCH_GROUPS = ["gate_coil", "source_coil", "load_coil", "m1", "m2", "iso_resistor", "other"]
+BENCH_GROUPS = ["gate_coil", "source_coil", "load_coil", "m1", "m2", "iso_resistor", "wiring", "other"]
 
 
 def read_budget(folder):
@@ -133,6 +133,8 @@ def test_flat_core_gives_the_hierarchical_budget(simulate):
 
     assert list(flat) == list(hierarchical)
     assert flat == pytest.approx(hierarchical, rel=1e-9)
+    # neither deck has wire resistors, so wiring alone stays at zero
+    assert hierarchical.pop("nf_share_wiring") == 0
     assert min(hierarchical.values()) > 0
 
 
@@ -142,21 +144,37 @@ def test_pieces_of_a_net_join_its_group(simulate):
 
     for group, path in MEMBERS["budget_flat"].items():
         assert members_of(members, group) == {path}
-    # the 1 mohm wire pieces fall in other and add almost nothing
+    assert members_of(members, "wiring") == {f"xlna.xcore.rw{number}" for number in range(1, 8)}
+
+    # the 1 mohm wire pieces add almost nothing, and only to wiring
     flat = budget_figures(simulate("budget_flat"))
     pieces = noise.bench_figures(run, devices)
     assert list(pieces) == list(flat)
+    assert flat["nf_share_wiring"] == 0
+    assert 0 < pieces["nf_share_wiring"] < 1e-3 * pieces["nf_share_sum"]
     assert pieces == pytest.approx(flat, rel=1e-3, abs=1e-4)
-    assert pieces["nf_share_other"] > flat["nf_share_other"]
+    assert pieces["nf_share_other"] == pytest.approx(flat["nf_share_other"], rel=1e-3)
+
+
+def test_wiring_takes_only_wire_resistors():
+    wire = noise.Device("xlna.xcore.rw12", ("gate", "gate__3"))
+    modelled = noise.Device("xlna.xcore.rw13", ("gate", "gate__3"), "res_rppd")
+    plate = noise.Device("xlna.xcore.x187.r1", ("rf_in", "1"))
+
+    assert noise.Wiring().matches(wire)
+    assert not noise.Wiring().matches(modelled)
+    assert not noise.Wiring().matches(plate)
 
 
 def test_net_groups_match_path_groups(simulate):
     run, devices = read_budget(simulate("budget_hier"))
+    # the deck has no wire resistors, so the path groups leave wiring out
     by_path = {group: (MEMBERS["budget_hier"][group],) if group in MEMBERS["budget_hier"] else spec
-               for group, spec in noise.DEFAULT_GROUPS.items()}
+               for group, spec in noise.DEFAULT_GROUPS.items() if group != "wiring"}
 
     shares = noise.budget(run, devices=devices)
     assert list(shares) == BENCH_GROUPS
+    assert shares.pop("wiring") == 0
     assert shares == pytest.approx(noise.budget(run, groups=by_path), rel=1e-12)
     assert sum(shares.values()) == pytest.approx(noise.value_at(run.frequency, run.factor(), 2.44e9) - 1,
                                                  rel=1e-12)
