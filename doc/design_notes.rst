@@ -952,7 +952,10 @@ ff_cold  15.31     -14.17    -12.92    2.90
 The bond wire with the decoupling takes 0.37 to 0.63 dB from S21 against the
 ideal supply, more than the 0.3 dB that it added without it, because the vdd
 node is now about 2 ohm and -j6 ohm in series with the tank. The lowest figure,
-12.60 dB at ss_hot, keeps 0.6 dB above the 12 dB row.
+12.60 dB at ss_hot, keeps 0.6 dB above the 12 dB row. The integration record
+(doc/integration.rst) adds ground return to the bond wire, and 0.2 nH of it at
+ss_hot takes S21 to 11.90 dB, under the row, where 0.1 nH leaves 12.24 dB. The
+ground return of the source coil must therefore stay at or under 0.1 nH.
 
 
 30 Input and output retuned after the via arrays
