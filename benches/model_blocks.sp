@@ -16,7 +16,7 @@ Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
 * ---------------------------------------------------------------- whole amplifier
-* reference for the comparison only, between 50 ohm ports
+* reference for the comparison only, between 50 ohm ports, driven at port 1
 Va a_s1 0 dc 0 ac 1
 Ra1 a_s1 a_p1 50
 Xa_core a_p1 a_lg a_gate a_source a_drain a_p2 en vdd 0 lna_core
@@ -24,6 +24,15 @@ Xa_lg a_gate a_lg 0 coil_gate
 Xa_ls a_source 0 0 coil_source
 Xa_ld a_drain vdd 0 coil_load
 Ra2 a_p2 0 50
+
+* the same, driven at port 2
+Vb b_s2 0 dc 0 ac 1
+Rb2 b_s2 b_p2 50
+Xb_core b_p1 b_lg b_gate b_source b_drain b_p2 en vdd 0 lna_core
+Xb_lg b_gate b_lg 0 coil_gate
+Xb_ls b_source 0 0 coil_source
+Xb_ld b_drain vdd 0 coil_load
+Rb1 b_p1 0 50
 
 * ---------------------------------------------------------------- stage
 * source grounded, gate driven through a fixture capacitor, drain held at vdd
@@ -45,12 +54,14 @@ Rc_out c_out 0 50
 
 * ---------------------------------------------------------------- output network
 * load coil in place, gate at AC ground, 1 A injected at the drain, then at rf_out
+* The gate's current through Vo_hold gives the stage's reverse y12.
 Io_inject 0 o_drain dc 0 ac 1
 Xo_core o_in o_lg o_gate 0 o_drain o_out en vdd 0 lna_core
 Xo_ld o_drain vdd 0 coil_load
 Ro_in o_in 0 50
 Ro_lg o_lg 0 1g
-Co_gate o_gate 0 1u
+Co_gate o_gate o_hold 1u
+Vo_hold o_hold 0 dc 0
 Ro_out o_out 0 50
 
 Ir_inject 0 r_out dc 0 ac 1
@@ -75,6 +86,6 @@ Xl_coil l_a l_b 0 coil_source
 set num_threads=1
 op
 ac lin 9 2.40G 2.48G
-write blocks.raw v(a_p1) v(a_p2) i(vs_gate) i(vs_drain) i(vc_lg) v(o_drain) v(o_out) v(r_drain) v(r_out) i(vg_a) i(vg_b) i(vl_a) i(vl_b)
+write blocks.raw v(a_p1) v(a_p2) v(b_p2) i(vo_hold) i(vs_gate) i(vs_drain) i(vc_lg) v(o_drain) v(o_out) v(r_drain) v(r_out) i(vg_a) i(vg_b) i(vl_a) i(vl_b)
 .endc
 .end

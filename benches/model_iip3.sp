@@ -16,7 +16,7 @@ R1 s1 p1 50
 N1 p1 p2 0 lna_fit
 R2 p2 0 50
 
-.option method=gear reltol=1e-6
+.option method=gear reltol=1e-4
 .control
 pre_osdi lna.osdi
 set num_threads=1

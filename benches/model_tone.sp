@@ -2,7 +2,7 @@ model tone bench of nookcoil-lna
 * ----------------------------------------------------------------------------
 * model_tone.sp  short two-tone on the compiled model
 * ----------------------------------------------------------------------------
-* nookcoil.modelbench writes model_card.spice with the fitted g3 and c3,
+* nookcoil.modelbench writes model_card.spice with the fitted nonlinear terms,
 * compiles lna.osdi into the run folder and sets pin before it runs this deck.
 .include model_card.spice
 
@@ -16,11 +16,11 @@ R1 s2 p1 50
 N1 p1 p2 0 lna_fit
 R2 p2 0 50
 
-.option method=gear reltol=1e-6
+.option method=gear reltol=1e-4
 .control
 pre_osdi lna.osdi
 set num_threads=1
-tran 2p 160n 0 2p
+tran 5p 160n 0 5p
 write model_twotone.raw v(p2)
 .endc
 .end

@@ -28,7 +28,7 @@ Xls source 0 0 coil_source
 Xld drain vdd 0 coil_load
 R2 p2 0 50
 
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(p2)

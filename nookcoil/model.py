@@ -13,6 +13,10 @@ CENTRE_HZ = 2.44e9
 FIT_BAND_HZ = (2.40e9, 2.48e9)
 PORT_OHM = 50.0
 
+# The bias feed R_iso is the gate's only DC path. At RF it holds about 1 % of
+# the stage's input admittance, so the model takes its drawn value.
+R_FEED_OHM = 12e3
+
 # A local fit over the band must leave at most this share of the fitted
 # susceptance, so that a tank that is not a parallel RLC fails the fit.
 RESIDUAL_LIMIT = 0.02
@@ -108,11 +112,12 @@ def output_network(frequency, y, load_ohm=PORT_OHM):
             "c_series": c_series, "g_shunt": g_shunt, "c_shunt": c_shunt}, residual
 
 
-def stage(frequency, y11, y21, point=CENTRE_HZ):
-    """(r_gs, c_gs, gm, phase in degrees) of the stage with its drain shorted."""
-    r_gs, c_gs = series_rc(frequency, 1 / np.asarray(y11), point)
+def stage(frequency, y11, y21, point=CENTRE_HZ, r_feed=R_FEED_OHM):
+    """(r_gs, c_gs, y21) of the stage with its drain shorted, the bias feed taken off y11."""
+    r_gs, c_gs = series_rc(frequency, 1 / (np.asarray(y11) - 1 / r_feed), point)
     transfer = value_at(frequency, y21, point)
-    return r_gs, c_gs, _positive("gm", abs(transfer)), math.degrees(np.angle(transfer))
+    _positive("in-phase gm", transfer.real)
+    return r_gs, c_gs, transfer
 
 
 # ---------------------------------------------------------------- whole fit
@@ -122,27 +127,56 @@ def linear_parameters(blocks):
 
     blocks holds complex sweeps over frequency: gate_coil and source_coil
     (series impedance of each coil), dc_block (impedance of the input DC block),
-    stage_y11 and stage_y21, and the output network's z11, z12, z21, z22.
+    stage_y11, stage_y21 and stage_y12, and the output network's z11, z12,
+    z21, z22.
     """
     frequency = blocks["frequency"]
     r_gate_coil, l_gate = series_rl(frequency, blocks["gate_coil"])
     r_source, l_source = series_rl(frequency, blocks["source_coil"])
     r_block, c_block = series_rc(frequency, blocks["dc_block"])
-    r_gs, c_gs, gm, gm_phase = stage(frequency, blocks["stage_y11"], blocks["stage_y21"])
+    r_gs, c_gs, y21 = stage(frequency, blocks["stage_y11"], blocks["stage_y21"])
     y = y_from_z(blocks["z11"], blocks["z12"], blocks["z21"], blocks["z22"])
     output, residual = output_network(frequency, y)
+    y12 = value_at(frequency, blocks["stage_y12"], CENTRE_HZ)
     parameters = {"r_gate": r_gate_coil + r_block + r_gs, "l_gate": l_gate, "c_block": c_block,
-                  "c_gs": c_gs, "r_source": r_source, "l_source": l_source, "gm": gm, **output}
-    figures = {"gm_ms": gm * 1e3, "gm_phase_deg": gm_phase, "c_gs_ff": c_gs * 1e15,
+                  "c_gs": c_gs, "r_feed": R_FEED_OHM, "r_source": r_source, "l_source": l_source,
+                  "f_centre": CENTRE_HZ, "gm": y21.real, "gm_q": y21.imag,
+                  "g_reverse": y12.real, "c_reverse": y12.imag / (2 * math.pi * CENTRE_HZ), **output}
+    figures = {"gm_ms": abs(y21) * 1e3, "gm_phase_deg": math.degrees(np.angle(y21)), "c_gs_ff": c_gs * 1e15,
                "r_gate_ohm": parameters["r_gate"], "l_gate_nh": l_gate * 1e9,
                "l_source_nh": l_source * 1e9, "r_tank_ohm": output["r_tank"],
                "tank_misfit": residual}
     return parameters, figures
 
 
-def model_card(name, parameters, g3=0.0, c3=0.0):
-    """The .model line of the compiled Verilog-A module."""
-    values = {**parameters, "g3": g3, "c3": c3}
+def input_impedance(s11, port_ohm=PORT_OHM):
+    return port_ohm * (1 + s11) / (1 - s11)
+
+
+def corrected_input(parameters, model_s11, transistor_s11, point=CENTRE_HZ):
+    """Parameters whose gate loop takes up the input impedance that the model misses at point.
+
+    r_gate and l_gate sit in series outside the source coil's feedback, so a
+    change in them moves the model's input impedance by exactly that change.
+    """
+    missed = input_impedance(transistor_s11) - input_impedance(model_s11)
+    corrected = dict(parameters)
+    corrected["r_gate"] = _not_negative("corrected gate loss", parameters["r_gate"] + missed.real)
+    corrected["l_gate"] = _positive("corrected gate inductance",
+                                    parameters["l_gate"] + missed.imag / (2 * math.pi * point))
+    return corrected, missed
+
+
+def model_card(name, parameters, **nonlinear):
+    """The .model line of the compiled Verilog-A module.
+
+    nonlinear may hold g3, q3, i_limit and v_limit; those left out keep the
+    module's defaults, a linear device with its bounds far away.
+    """
+    unknown = set(nonlinear) - {"g3", "q3", "i_limit", "v_limit"}
+    if unknown:
+        raise MeasurementError(f"unknown model parameters {sorted(unknown)}")
+    values = {**parameters, **nonlinear}
     return f".model {name} lna " + " ".join(f"{key}={value:.6e}" for key, value in values.items())
 
 
@@ -151,7 +185,7 @@ def model_card(name, parameters, g3=0.0, c3=0.0):
 TONES_HZ = (2.44e9, 2.45e9)
 WINDOW_S = 100e-9
 
-SLOPE_RANGE = (2.5, 3.5)
+SLOPE_RANGE = (2.7, 3.3)
 
 
 def products(tones=TONES_HZ):
@@ -176,34 +210,33 @@ def intercept_dbm(pin_dbm, fundamental_dbm, im3_dbm):
 PRODUCT_MISFIT = 0.1
 
 
-def solve_third_order(target, baseline, trial_g3, trial_c3, g3_step, c3_step):
-    """(g3, c3, misfit) whose output products match target.
+def solve_third_order(target, baseline, trial_g3, trial_q3, g3_step, q3_step):
+    """(g3, q3, misfit) whose output products match target.
 
     Each argument maps the two third-order products to complex outputs:
-    target from the transistors, baseline from a model run with g3 = c3 = 0
-    (the transient's own residue at those frequencies), trial_g3 from a run
-    with g3 = g3_step, trial_c3 from one with c3 = c3_step. Over the baseline
-    the products are linear in g3 and c3 while both are weak, so a
-    least-squares fit over the real and imaginary parts of both products
-    gives the two signed coefficients.
+    target from the transistors, baseline from a model run with g3 = q3 = 0,
+    trial_g3 from a run with g3 = g3_step, trial_q3 from one with
+    q3 = q3_step. Over the baseline the products are linear in g3 and q3
+    while both are weak, so a least-squares fit over the real and imaginary
+    parts of both products gives the two signed coefficients.
     """
     wanted = sorted(target)
-    if len(wanted) != 2 or any(frequency not in run for run in (baseline, trial_g3, trial_c3) for frequency in wanted):
+    if len(wanted) != 2 or any(frequency not in run for run in (baseline, trial_g3, trial_q3) for frequency in wanted):
         raise MeasurementError("the runs must hold both third-order products")
-    basis = np.array([[trial_g3[frequency] - baseline[frequency], trial_c3[frequency] - baseline[frequency]]
+    basis = np.array([[trial_g3[frequency] - baseline[frequency], trial_q3[frequency] - baseline[frequency]]
                       for frequency in wanted])
     goal = np.array([target[frequency] - baseline[frequency] for frequency in wanted])
     real_basis = np.vstack([basis.real, basis.imag])
     real_goal = np.concatenate([goal.real, goal.imag])
-    (g3, c3), *_ = np.linalg.lstsq(real_basis, real_goal, rcond=None)
-    misfit = float(np.linalg.norm(real_basis @ [g3, c3] - real_goal) / np.linalg.norm(real_goal))
+    (g3, q3), *_ = np.linalg.lstsq(real_basis, real_goal, rcond=None)
+    misfit = float(np.linalg.norm(real_basis @ [g3, q3] - real_goal) / np.linalg.norm(real_goal))
     if not math.isfinite(misfit) or misfit > PRODUCT_MISFIT:
         raise MeasurementError(f"the model's products miss the transistors' by {misfit:.2f} of their size")
-    return float(g3) * g3_step, float(c3) * c3_step, misfit
+    return float(g3) * g3_step, float(q3) * q3_step, misfit
 
 
 def im3_slope(low, high):
-    """dB of IM3 per dB of input between two (pin_dbm, im3_dbm) levels; fails outside 2.5 to 3.5."""
+    """dB of IM3 per dB of input between two (pin_dbm, im3_dbm) levels; fails outside SLOPE_RANGE."""
     if high[0] == low[0]:
         raise MeasurementError("the two levels are the same")
     slope = (high[1] - low[1]) / (high[0] - low[0])

@@ -10,36 +10,55 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from nookcoil import linearity, model
 from nookcoil.band import value_at
 from nookcoil.errors import MeasurementError
 from nookcoil.post import print_figures
 from nookcoil.raw import read_raw
-from nookcoil.tone import fundamental
+from nookcoil.tone import fundamental, transducer_gain_db
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 PORTS_DECK = ROOT / "benches" / "model_ports.sp"
 TWOTONE_DECK = ROOT / "benches" / "model_twotone.sp"
 TONE_DECK = ROOT / "benches" / "model_tone.sp"
+COMPRESSION_DECK = ROOT / "benches" / "model_compression.sp"
+GAIN_DECK = ROOT / "benches" / "model_gain.sp"
 IIP3_DECK = ROOT / "benches" / "model_iip3.sp"
 TONE_RUNS = ROOT / "build" / "signoff" / "lna.sim.model_tone" / "spec" / "model_tone"
 RECORD = ROOT / "build" / "model" / "iip3.csv"
+MODEL_SOURCE = ROOT / "model" / "lna.va"
 
-# two-tone levels in dBm per tone, both in the slope-3 region at every corner
+# Log lines of a run that did not solve. A failed operating point falls back
+# to a transient one that ngspice reports only as a note, so it is caught too.
+LOG_FAULTS = re.compile(r"(?im)^.*(?:^\s*error\b|fatal|singular matrix|stepping failed|"
+                        r"transient op started|timestep too small).*$")
+
+# two-tone levels in dBm per tone for the IM3 fit
 LEVELS_DBM = (-38, -32)
 
-# The model is a pure cubic, so its products follow slope 3 far above the
-# transistors' levels. Its runs are made at -20 dBm to keep the products some
-# 60 dB above the transient's numerical floor.
-MODEL_LEVEL_DBM = -20
+# Every two-tone, fit and record, runs at this step. The decks use reltol
+# 1e-4, so the step stays even and leaves no residue at the product frequencies.
+TIME_STEP_S = 5e-12
 
-# trial coefficients, near the fitted ones so that the trials stay weak
+# trial coefficients of the IM3 fit, A/V^3
 G3_STEP = 0.01
-C3_STEP = 1e-12
+Q3_STEP = 0.01
 FREQUENCIES = (*model.TONES_HZ, *model.products())
-MODEL_SOURCE = ROOT / "model" / "lna.va"
+
+# single-tone levels of the compression fit, dBm, each held for SEGMENT_PERIODS
+SWEEP_DBM = (-30, -20, -16, -13, -10, -7, -5)
+SWEEP_HZ = 2.44e9
+SEGMENT_PERIODS = 40
+WINDOW_PERIODS = 24
+GAIN_LEVEL_DBM = -10
+
+# starting bounds of the compression fit and their ranges
+I_LIMIT_A = (3e-3, 1e-4, 0.1)
+V_LIMIT_V = (1.0, 0.05, 10.0)
+FIT_EVALUATIONS = 40
 
 
 # ---------------------------------------------------------------- runs
@@ -70,6 +89,11 @@ def placed(template, paths):
     return re.sub(r"(?m)^\.include circuit/(\S+)", lambda match: f'.include "{ROOT / "circuit" / match[1]}"', text)
 
 
+def log_faults(text):
+    """Lines of an ngspice log that show a failed solution."""
+    return [match.group(0).strip() for match in LOG_FAULTS.finditer(text)]
+
+
 def run_ngspice(deck_text, folder, name):
     """Run one deck in folder; its log goes to name.log, never to stdout."""
     deck = folder / f"{name}.sp"
@@ -78,9 +102,10 @@ def run_ngspice(deck_text, folder, name):
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|fatal", text):
-        raise MeasurementError(f"ngspice failed on {deck}; see {log}")
+    faults = log_faults(log.read_text(errors="replace"))
+    if done.returncode != 0 or faults:
+        shown = f" ({faults[0]})" if faults else ""
+        raise MeasurementError(f"ngspice failed on {deck}{shown}; see {log}")
 
 
 def compile_model(folder):
@@ -91,7 +116,17 @@ def compile_model(folder):
     return target
 
 
-# ---------------------------------------------------------------- block sweeps
+def with_step(text, step=TIME_STEP_S):
+    """The deck with the step of every tran line set to step."""
+    picoseconds = f"{step * 1e12:.6g}p"
+    text, count = re.subn(r"(?m)^tran \S+ (\S+) (\S+) \S+$",
+                          lambda match: f"tran {picoseconds} {match[1]} {match[2]} {picoseconds}", text)
+    if count == 0:
+        raise MeasurementError("deck lacks a 'tran STEP STOP START STEP' line")
+    return text
+
+
+# ---------------------------------------------------------------- linear fit
 
 def read_blocks(path):
     raw = read_raw(path)
@@ -109,8 +144,10 @@ def read_blocks(path):
         "frequency": frequency,
         "s21": 2 * v("a_p2"),
         "s11": 2 * v("a_p1") - 1,
+        "s22": 2 * v("b_p2") - 1,
         "stage_y11": -i("vs_gate"),
         "stage_y21": -i("vs_drain"),
+        "stage_y12": -i("vo_hold") / v("o_drain"),
         "dc_block": 1 / i("vc_lg"),
         "z11": v("o_drain"), "z21": v("o_out"),
         "z12": v("r_drain"), "z22": v("r_out"),
@@ -120,24 +157,123 @@ def read_blocks(path):
 
 
 def fit_linear(paths):
+    """Parameters from the block runs, the gate loop then set to the amplifier's input impedance."""
     folder = paths["dir"]
     run_ngspice(placed(BLOCKS_DECK, paths), folder, "blocks")
     blocks = read_blocks(folder / "blocks.raw")
     parameters, figures = model.linear_parameters(blocks)
-    transistors = {name: value_at(blocks["frequency"], blocks[name], model.CENTRE_HZ) for name in ("s11", "s21")}
-    return parameters, figures, transistors, blocks
+    first = simulate_model(folder, parameters)
+    if not np.allclose(first["frequency"], blocks["frequency"]):
+        raise MeasurementError("the model's sweep and the block runs differ in frequency")
+    parameters, missed = model.corrected_input(parameters, value_at(first["frequency"], first["s11"], model.CENTRE_HZ),
+                                               value_at(blocks["frequency"], blocks["s11"], model.CENTRE_HZ))
+    figures.update(input_missed_r_ohm=missed.real, input_missed_x_ohm=missed.imag,
+                   block_s11_difference=greatest_difference(blocks["frequency"], first["s11"], blocks["s11"]))
+    return parameters, figures, blocks
 
 
-def simulate_model(paths, parameters, g3=0.0):
-    """S11 and S21 at the centre frequency of the compiled model between 50 ohm ports."""
-    folder = paths["dir"]
+def read_ports(path):
+    raw = read_raw(path)
+    return {"frequency": raw.real("frequency"), "s11": 2 * raw.vector("v(p1)") - 1,
+            "s21": 2 * raw.vector("v(p2)"), "s22": 2 * raw.vector("v(q2)") - 1}
+
+
+def simulate_model(folder, parameters, **nonlinear):
+    """S11, S21 and S22 of the compiled model between 50 ohm ports over the band."""
     compile_model(folder)
-    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, g3) + "\n")
+    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
     run_ngspice(PORTS_DECK.read_text(), folder, "ports")
-    raw = read_raw(folder / "ports.raw")
-    frequency = raw.real("frequency")
-    return {"s11": value_at(frequency, 2 * raw.vector("v(p1)") - 1, model.CENTRE_HZ),
-            "s21": value_at(frequency, 2 * raw.vector("v(p2)"), model.CENTRE_HZ)}
+    return read_ports(folder / "ports.raw")
+
+
+def greatest_difference(frequency, fitted, reference, band=model.FIT_BAND_HZ):
+    """Greatest |fitted - reference| over the band, both sampled at the same frequencies."""
+    frequency = np.asarray(frequency, dtype=float).real
+    fitted, reference = np.asarray(fitted), np.asarray(reference)
+    if fitted.shape != frequency.shape or reference.shape != frequency.shape:
+        raise MeasurementError("the sweeps differ in length")
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(fitted[inside] - reference[inside])):
+        raise MeasurementError("the sweeps hold too few finite points in the band")
+    return float(np.max(np.abs(fitted[inside] - reference[inside])))
+
+
+def bench_linear():
+    paths = environment()
+    parameters, figures, blocks = fit_linear(paths)
+    fitted = simulate_model(paths["dir"], parameters)
+    frequency = blocks["frequency"]
+
+    def at_centre(values):
+        return value_at(frequency, values, model.CENTRE_HZ)
+
+    s21, transistor_s21 = db(at_centre(fitted["s21"])), db(at_centre(blocks["s21"]))
+    print_figures({"s21_db": s21, "s21_error_db": s21 - transistor_s21, "transistor_s21_db": transistor_s21,
+                   "s11_difference": greatest_difference(frequency, fitted["s11"], blocks["s11"]),
+                   "s22_difference": greatest_difference(frequency, fitted["s22"], blocks["s22"]),
+                   "s11_db": db(at_centre(fitted["s11"])), "transistor_s11_db": db(at_centre(blocks["s11"])),
+                   "s22_db": db(at_centre(fitted["s22"])), "transistor_s22_db": db(at_centre(blocks["s22"])),
+                   **figures})
+
+
+# ---------------------------------------------------------------- compression
+
+def envelope(levels=SWEEP_DBM, frequency=SWEEP_HZ, periods=SEGMENT_PERIODS):
+    """PWL line of the source's peak EMF, each level held for periods of frequency."""
+    segment = periods / frequency
+    points = []
+    for index, level in enumerate(levels):
+        emf = linearity.emf_for(level)
+        start = index * segment
+        points += [(start + (1 / frequency if index else 0), emf), (start + segment, emf)]
+    text = " ".join(f"{time:.9e} {value:.9e}" for time, value in points)
+    return f"Venvelope envelope 0 pwl({text})\n"
+
+
+def segment_gains(path, levels=SWEEP_DBM, frequency=SWEEP_HZ, periods=SEGMENT_PERIODS, window=WINDOW_PERIODS):
+    """Transducer gain in dB of each held level, from the last window periods of its segment."""
+    raw = read_raw(path)
+    time = raw.real("time")
+    source, output = raw.real("v(s1)"), raw.real("v(p2)")
+    stop = len(levels) * periods / frequency
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{path} ends at {time[-1] * 1e9:.4g} ns, before the last level ends")
+    gains = []
+    for index, level in enumerate(levels):
+        end = (index + 1) * periods / frequency
+        inside = time <= end * (1 + 1e-9)
+        emf = fundamental(time[inside], source[inside], frequency, periods=window)
+        if abs(linearity.available_dbm(emf) - level) > 0.05:
+            raise MeasurementError(f"{path}: the source holds {linearity.available_dbm(emf):.2f} dBm "
+                                   f"where {level} dBm is set")
+        gains.append(transducer_gain_db(fundamental(time[inside], output[inside], frequency, periods=window),
+                                        abs(emf)))
+    return np.array(gains)
+
+
+def model_gains(folder, parameters, name="gain", **nonlinear):
+    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
+    run_ngspice(GAIN_DECK.read_text(), folder, name)
+    (folder / "gain.raw").rename(folder / f"{name}.raw")
+    return segment_gains(folder / f"{name}.raw")
+
+
+def fit_bounds(folder, parameters, transistor_gains, **third_order):
+    """i_limit and v_limit whose compression, gain less that at the lowest level, follows the transistors'."""
+    wanted = transistor_gains - transistor_gains[0]
+    starts = np.log([I_LIMIT_A[0], V_LIMIT_V[0]])
+    lower, upper = np.log([I_LIMIT_A[1], V_LIMIT_V[1]]), np.log([I_LIMIT_A[2], V_LIMIT_V[2]])
+
+    def misfit(logs):
+        i_limit, v_limit = np.exp(logs)
+        gains = model_gains(folder, parameters, name="trial", i_limit=i_limit, v_limit=v_limit, **third_order)
+        return (gains - gains[0]) - wanted
+
+    solution = least_squares(misfit, starts, bounds=(lower, upper), diff_step=0.03, max_nfev=FIT_EVALUATIONS)
+    if not solution.success and solution.status != 0:
+        raise MeasurementError(f"the compression fit stopped: {solution.message}")
+    i_limit, v_limit = (float(value) for value in np.exp(solution.x))
+    return i_limit, v_limit, float(np.max(np.abs(solution.fun)))
 
 
 # ---------------------------------------------------------------- two tones
@@ -169,54 +305,74 @@ def tone_powers(output):
             max(model.power_dbm(output[product]) for product in (lower, upper)))
 
 
-
-def bench_linear():
-    paths = environment()
-    parameters, figures, transistors, _ = fit_linear(paths)
-    fitted = simulate_model(paths, parameters)
-    print_figures({"s21_db": db(fitted["s21"]), "s21_error_db": db(fitted["s21"]) - db(transistors["s21"]),
-                   "transistor_s21_db": db(transistors["s21"]), "s11_db": db(fitted["s11"]),
-                   "transistor_s11_db": db(transistors["s11"]), **figures})
-
-
-def run_model_tone(folder, parameters, level, g3=0.0, c3=0.0, name="tone"):
+def run_model_tone(folder, parameters, level, name="tone", step=TIME_STEP_S, **nonlinear):
     """Output spectrum of the compiled model's two-tone at level dBm per tone."""
-    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, g3, c3) + "\n")
-    run_ngspice(with_levels(TONE_DECK.read_text(), level), folder, name)
+    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
+    run_ngspice(with_step(with_levels(TONE_DECK.read_text(), level), step), folder, name)
     spectra = spectrum(folder / "model_twotone.raw", lambda raw: raw.real("v(p2)"), FREQUENCIES)
     (folder / "model_twotone.raw").rename(folder / f"{name}.raw")
     return spectra
 
 
+def fit_third_order(folder, parameters, level, target):
+    """(g3, q3, misfit) from the model's runs at level, bounds far away."""
+    baseline = run_model_tone(folder, parameters, level, name="baseline")
+    trial_g3 = run_model_tone(folder, parameters, level, name="trial_g3", g3=G3_STEP)
+    trial_q3 = run_model_tone(folder, parameters, level, name="trial_q3", q3=Q3_STEP)
+    wanted = {product: target[product] for product in model.products()}
+    return model.solve_third_order(wanted, baseline, trial_g3, trial_q3, G3_STEP, Q3_STEP)
+
+
 def bench_tone():
     paths = environment()
     folder = paths["dir"]
-    parameters, _, _, _ = fit_linear(paths)
+    parameters, _, _ = fit_linear(paths)
+    compile_model(folder)
+    figures = {}
 
-    # transistors at two levels
+    # transistors: two tones at two levels, one tone in steps
     low, high = LEVELS_DBM
-    run_ngspice(with_levels(placed(TWOTONE_DECK, paths), low, high), folder, "twotone")
+    run_ngspice(with_step(with_levels(placed(TWOTONE_DECK, paths), low, high)), folder, "twotone")
     transistors = {level: spectrum(folder / name, lambda raw: raw.real("v(p2)"), FREQUENCIES)
                    for level, name in ((low, "twotone_low.raw"), (high, "twotone_high.raw"))}
     powers = {level: tone_powers(output) for level, output in transistors.items()}
-    slope = model.im3_slope((low, powers[low][1]), (high, powers[high][1]))
+    (folder / "envelope.spice").write_text(envelope())
+    run_ngspice(placed(COMPRESSION_DECK, paths), folder, "compression")
+    transistor_gains = segment_gains(folder / "compression.raw")
 
-    # g3 and c3 that give the model the transistors' products at the lower
-    # level, carried up to the model's level along slope 3
-    compile_model(folder)
-    level = MODEL_LEVEL_DBM
-    baseline = run_model_tone(folder, parameters, level, name="baseline")
-    trial_g3 = run_model_tone(folder, parameters, level, g3=G3_STEP, name="trial_g3")
-    trial_c3 = run_model_tone(folder, parameters, level, c3=C3_STEP, name="trial_c3")
-    scale = 10 ** (3 * (level - low) / 20)
-    target = {product: transistors[low][product] * scale for product in model.products()}
-    g3, c3, misfit = model.solve_third_order(target, baseline, trial_g3, trial_c3, G3_STEP, C3_STEP)
-    fitted = tone_powers(run_model_tone(folder, parameters, level, g3, c3))
+    # The IM3 fit is taken only where the transistors show a third-order region.
+    slope = (powers[high][1] - powers[low][1]) / (high - low)
+    third_order = {"g3": 0.0, "q3": 0.0}
+    figures["im3_fitted"] = 0.0
+    if model.SLOPE_RANGE[0] <= slope <= model.SLOPE_RANGE[1]:
+        g3, q3, misfit = fit_third_order(folder, parameters, low, transistors[low])
+        third_order = {"g3": g3, "q3": q3}
+        figures.update(im3_fitted=1.0, product_misfit=misfit)
 
-    print_figures({"iip3_dbm": model.intercept_dbm(level, *fitted),
-                   "transistor_iip3_dbm": model.intercept_dbm(low, *powers[low]),
-                   "transistor_im3_slope": slope, "g3_a_per_v3": g3, "c3_f_per_v2": c3,
-                   "product_misfit": misfit})
+    # bounds, then the whole model
+    i_limit, v_limit, worst = fit_bounds(folder, parameters, transistor_gains, **third_order)
+    nonlinear = {**third_order, "i_limit": i_limit, "v_limit": v_limit}
+    gains = model_gains(folder, parameters, name="gain", **nonlinear)
+    fitted = tone_powers(run_model_tone(folder, parameters, low, name="tone", **nonlinear))
+    halved = tone_powers(run_model_tone(folder, parameters, low, name="tone_half", step=TIME_STEP_S / 2,
+                                        **nonlinear))
+    (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
+
+    index = SWEEP_DBM.index(GAIN_LEVEL_DBM)
+    compression = linearity.compression_point(SWEEP_DBM, gains)
+    transistor_compression = linearity.compression_point(SWEEP_DBM, transistor_gains)
+    if compression.input_dbm is None or transistor_compression.input_dbm is None:
+        raise MeasurementError(f"the gain does not fall 1 dB up to {SWEEP_DBM[-1]} dBm")
+    iip3 = model.intercept_dbm(low, *fitted)
+    figures = {"iip3_dbm": iip3, "iip3_step_change_db": model.intercept_dbm(low, *halved) - iip3,
+               "transistor_iip3_dbm": model.intercept_dbm(low, *powers[low]),
+               "transistor_im3_slope": slope,
+               "gain_error_db": gains[index] - transistor_gains[index],
+               "gain_db": gains[index], "transistor_gain_db": transistor_gains[index],
+               "p1db_dbm": compression.input_dbm, "transistor_p1db_dbm": transistor_compression.input_dbm,
+               "compression_misfit_db": worst, "i_limit_ma": i_limit * 1e3, "v_limit_v": v_limit,
+               "g3_a_per_v3": third_order["g3"], "q3_a_per_v3": third_order["q3"], **figures}
+    print_figures(figures)
 
 
 # ---------------------------------------------------------------- record
@@ -235,7 +391,7 @@ def record(runs=TONE_RUNS, target=RECORD, corners=("tt", "ss_hot", "ss_cold", "f
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "model_card.spice").write_text(card.read_text())
             compile_model(folder)
-            run_ngspice(IIP3_DECK.read_text(), folder, "iip3")
+            run_ngspice(with_step(IIP3_DECK.read_text()), folder, "iip3")
             figures = linearity.two_tone_figures(folder / "twotone.raw")
         except MeasurementError as error:
             failed.append(f"{corner}: {error}")

@@ -12,6 +12,11 @@ Ra_in a_p1 0 50
 Ga a_p2 0 a_p1 0 -0.1
 Ra2 a_p2 0 50
 
+* reverse stand-in, port 2 matched through 50 ohm
+Vb b_s2 0 dc 0 ac 1
+Rb2 b_s2 b_p2 50
+Rb_out b_p2 0 50
+
 * stage: 5 ohm and 0.53 pF at the gate, 34 mS
 Vs_gate s_drive 0 dc 0 ac 1
 Cs_feed s_drive s_gate 1u
@@ -60,6 +65,6 @@ Vl_b l_b 0 dc 0
 .control
 set num_threads=1
 ac lin 9 2.40G 2.48G
-write blocks.raw v(a_p1) v(a_p2) i(vs_gate) i(vs_drain) i(vc_lg) v(o_drain) v(o_out) v(r_drain) v(r_out) i(vg_a) i(vg_b) i(vl_a) i(vl_b)
+write blocks.raw v(a_p1) v(a_p2) v(b_p2) i(vs_gate) i(vs_drain) i(vc_lg) v(o_drain) v(o_out) v(r_drain) v(r_out) i(vg_a) i(vg_b) i(vl_a) i(vl_b)
 .endc
 .end

@@ -1,0 +1,23 @@
+model gain bench of nookcoil-lna
+* ----------------------------------------------------------------------------
+* model_gain.sp  single tone on the compiled model, level in steps
+* ----------------------------------------------------------------------------
+* nookcoil.modelbench writes model_card.spice and envelope.spice and compiles
+* lna.osdi into the run folder before it runs this deck.
+.include model_card.spice
+.include envelope.spice
+
+B1 s1 0 v = v(envelope) * sin(2 * pi * 2.44e9 * time)
+R1 s1 p1 50
+N1 p1 p2 0 lna_fit
+R2 p2 0 50
+
+.option method=gear reltol=1e-4
+.control
+pre_osdi lna.osdi
+set num_threads=1
+save v(s1) v(p2)
+tran 5p 114.76n 0 5p
+write gain.raw v(s1) v(p2)
+.endc
+.end
