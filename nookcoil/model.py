@@ -243,3 +243,20 @@ def im3_slope(low, high):
     if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
         raise MeasurementError(f"IM3 slope {slope:.2f} dB/dB lies outside {SLOPE_RANGE}, not a third-order region")
     return slope
+
+
+# ---------------------------------------------------------------- compression
+
+def compression_dbm(levels, gains, drop_db=1.0):
+    """Input level where the gain first falls drop_db below that of the lowest level, interpolated."""
+    levels, gains = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
+    if levels.shape != gains.shape or levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("levels must rise and match the gains")
+    if not np.all(np.isfinite(gains)):
+        raise MeasurementError("the gains hold NaN or infinite values")
+    fallen = gains[0] - gains
+    for index in range(1, levels.size):
+        if fallen[index] >= drop_db:
+            share = (drop_db - fallen[index - 1]) / (fallen[index] - fallen[index - 1])
+            return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+    raise MeasurementError(f"the gain does not fall {drop_db} dB up to {levels[-1]:g} dBm")

@@ -55,9 +55,12 @@ SEGMENT_PERIODS = 40
 WINDOW_PERIODS = 24
 GAIN_LEVEL_DBM = -10
 
-# starting bounds of the compression fit and their ranges
-I_LIMIT_A = (3e-3, 1e-4, 0.1)
-V_LIMIT_V = (1.0, 0.05, 10.0)
+# The compression fit starts from the best point of a coarse grid, because
+# a bound that never sets in leaves the misfit flat in it.
+I_LIMIT_GRID_A = (1e-3, 2e-3, 4e-3, 8e-3, 16e-3)
+V_LIMIT_GRID_V = (0.25, 0.5, 1.0, 2.0, 4.0)
+I_LIMIT_RANGE_A = (1e-4, 0.1)
+V_LIMIT_RANGE_V = (0.05, 10.0)
 FIT_EVALUATIONS = 40
 
 
@@ -252,6 +255,7 @@ def segment_gains(path, levels=SWEEP_DBM, frequency=SWEEP_HZ, periods=SEGMENT_PE
 
 
 def model_gains(folder, parameters, name="gain", **nonlinear):
+    (folder / "envelope.spice").write_text(envelope())
     (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
     run_ngspice(GAIN_DECK.read_text(), folder, name)
     (folder / "gain.raw").rename(folder / f"{name}.raw")
@@ -261,18 +265,24 @@ def model_gains(folder, parameters, name="gain", **nonlinear):
 def fit_bounds(folder, parameters, transistor_gains, **third_order):
     """i_limit and v_limit whose compression, gain less that at the lowest level, follows the transistors'."""
     wanted = transistor_gains - transistor_gains[0]
-    starts = np.log([I_LIMIT_A[0], V_LIMIT_V[0]])
-    lower, upper = np.log([I_LIMIT_A[1], V_LIMIT_V[1]]), np.log([I_LIMIT_A[2], V_LIMIT_V[2]])
 
-    def misfit(logs):
-        i_limit, v_limit = np.exp(logs)
+    # Each bound is fitted as the log of its ratio to its lowest value, which
+    # stays positive, because a zero coordinate gets no finite-difference step.
+    lowest = np.array([I_LIMIT_RANGE_A[0], V_LIMIT_RANGE_V[0]])
+    highest = np.log(np.array([I_LIMIT_RANGE_A[1], V_LIMIT_RANGE_V[1]]) / lowest)
+
+    def misfit(coordinates):
+        i_limit, v_limit = lowest * np.exp(coordinates)
         gains = model_gains(folder, parameters, name="trial", i_limit=i_limit, v_limit=v_limit, **third_order)
         return (gains - gains[0]) - wanted
 
-    solution = least_squares(misfit, starts, bounds=(lower, upper), diff_step=0.03, max_nfev=FIT_EVALUATIONS)
+    grid = [np.log(np.array([i_limit, v_limit]) / lowest) for i_limit in I_LIMIT_GRID_A for v_limit in V_LIMIT_GRID_V]
+    starts = min(grid, key=lambda coordinates: float(np.sum(misfit(coordinates) ** 2)))
+    solution = least_squares(misfit, starts, bounds=(np.zeros(2), highest), diff_step=0.01,
+                             max_nfev=FIT_EVALUATIONS)
     if not solution.success and solution.status != 0:
         raise MeasurementError(f"the compression fit stopped: {solution.message}")
-    i_limit, v_limit = (float(value) for value in np.exp(solution.x))
+    i_limit, v_limit = (float(value) for value in lowest * np.exp(solution.x))
     return i_limit, v_limit, float(np.max(np.abs(solution.fun)))
 
 
@@ -359,17 +369,14 @@ def bench_tone():
     (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
 
     index = SWEEP_DBM.index(GAIN_LEVEL_DBM)
-    compression = linearity.compression_point(SWEEP_DBM, gains)
-    transistor_compression = linearity.compression_point(SWEEP_DBM, transistor_gains)
-    if compression.input_dbm is None or transistor_compression.input_dbm is None:
-        raise MeasurementError(f"the gain does not fall 1 dB up to {SWEEP_DBM[-1]} dBm")
     iip3 = model.intercept_dbm(low, *fitted)
     figures = {"iip3_dbm": iip3, "iip3_step_change_db": model.intercept_dbm(low, *halved) - iip3,
                "transistor_iip3_dbm": model.intercept_dbm(low, *powers[low]),
                "transistor_im3_slope": slope,
                "gain_error_db": gains[index] - transistor_gains[index],
                "gain_db": gains[index], "transistor_gain_db": transistor_gains[index],
-               "p1db_dbm": compression.input_dbm, "transistor_p1db_dbm": transistor_compression.input_dbm,
+               "p1db_dbm": model.compression_dbm(SWEEP_DBM, gains),
+               "transistor_p1db_dbm": model.compression_dbm(SWEEP_DBM, transistor_gains),
                "compression_misfit_db": worst, "i_limit_ma": i_limit * 1e3, "v_limit_v": v_limit,
                "g3_a_per_v3": third_order["g3"], "q3_a_per_v3": third_order["q3"], **figures}
     print_figures(figures)
