@@ -62,6 +62,7 @@ V_LIMIT_GRID_V = (0.25, 0.5, 1.0, 2.0, 4.0)
 I_LIMIT_RANGE_A = (1e-4, 0.1)
 V_LIMIT_RANGE_V = (0.05, 10.0)
 FIT_EVALUATIONS = 40
+FAILED_TRIAL_DB = 30.0
 
 
 # ---------------------------------------------------------------- runs
@@ -262,8 +263,11 @@ def model_gains(folder, parameters, name="gain", **nonlinear):
     return segment_gains(folder / f"{name}.raw")
 
 
-def fit_bounds(folder, parameters, transistor_gains, **third_order):
-    """i_limit and v_limit whose compression, gain less that at the lowest level, follows the transistors'."""
+def fit_bounds(folder, parameters, transistor_gains, start=None, **third_order):
+    """i_limit and v_limit whose compression, gain less that at the lowest level, follows the transistors'.
+
+    start, a pair (i_limit, v_limit), takes the place of the grid search.
+    """
     wanted = transistor_gains - transistor_gains[0]
 
     # Each bound is fitted as the log of its ratio to its lowest value, which
@@ -271,19 +275,35 @@ def fit_bounds(folder, parameters, transistor_gains, **third_order):
     lowest = np.array([I_LIMIT_RANGE_A[0], V_LIMIT_RANGE_V[0]])
     highest = np.log(np.array([I_LIMIT_RANGE_A[1], V_LIMIT_RANGE_V[1]]) / lowest)
 
+    # A trial whose run does not solve, as a strong cubic against a weak bound
+    # can do, is scored as a 30 dB miss at every level so that the search
+    # turns away from it. The fitted model's own runs must still solve.
+    failed = []
+
     def misfit(coordinates):
         i_limit, v_limit = lowest * np.exp(coordinates)
-        gains = model_gains(folder, parameters, name="trial", i_limit=i_limit, v_limit=v_limit, **third_order)
+        try:
+            gains = model_gains(folder, parameters, name="trial", i_limit=i_limit, v_limit=v_limit, **third_order)
+        except MeasurementError as error:
+            failed.append(str(error))
+            return np.full(len(wanted), FAILED_TRIAL_DB)
         return (gains - gains[0]) - wanted
 
-    grid = [np.log(np.array([i_limit, v_limit]) / lowest) for i_limit in I_LIMIT_GRID_A for v_limit in V_LIMIT_GRID_V]
-    starts = min(grid, key=lambda coordinates: float(np.sum(misfit(coordinates) ** 2)))
+    if start is None:
+        grid = [np.log(np.array([i_limit, v_limit]) / lowest)
+                for i_limit in I_LIMIT_GRID_A for v_limit in V_LIMIT_GRID_V]
+        starts = min(grid, key=lambda coordinates: float(np.sum(misfit(coordinates) ** 2)))
+    else:
+        starts = np.clip(np.log(np.array(start) / lowest), 0, highest)
     solution = least_squares(misfit, starts, bounds=(np.zeros(2), highest), diff_step=0.01,
                              max_nfev=FIT_EVALUATIONS)
     if not solution.success and solution.status != 0:
         raise MeasurementError(f"the compression fit stopped: {solution.message}")
     i_limit, v_limit = (float(value) for value in lowest * np.exp(solution.x))
-    return i_limit, v_limit, float(np.max(np.abs(solution.fun)))
+    worst = float(np.max(np.abs(solution.fun)))
+    if worst >= FAILED_TRIAL_DB:
+        raise MeasurementError(f"no trial of the compression fit solved; the last: {failed[-1]}")
+    return i_limit, v_limit, worst, len(failed)
 
 
 # ---------------------------------------------------------------- two tones
@@ -324,44 +344,42 @@ def run_model_tone(folder, parameters, level, name="tone", step=TIME_STEP_S, **n
     return spectra
 
 
-def fit_third_order(folder, parameters, level, target):
-    """(g3, q3, misfit) from the model's runs at level, bounds far away."""
-    baseline = run_model_tone(folder, parameters, level, name="baseline")
-    trial_g3 = run_model_tone(folder, parameters, level, name="trial_g3", g3=G3_STEP)
-    trial_q3 = run_model_tone(folder, parameters, level, name="trial_q3", q3=Q3_STEP)
+def fit_third_order(folder, parameters, level, target, **bounds):
+    """(g3, q3, misfit) from the model's runs at level with the given bounds."""
+    baseline = run_model_tone(folder, parameters, level, name="baseline", **bounds)
+    trial_g3 = run_model_tone(folder, parameters, level, name="trial_g3", g3=G3_STEP, **bounds)
+    trial_q3 = run_model_tone(folder, parameters, level, name="trial_q3", q3=Q3_STEP, **bounds)
     wanted = {product: target[product] for product in model.products()}
     return model.solve_third_order(wanted, baseline, trial_g3, trial_q3, G3_STEP, Q3_STEP)
 
 
-def bench_tone():
-    paths = environment()
-    folder = paths["dir"]
-    parameters, _, _ = fit_linear(paths)
-    compile_model(folder)
-    figures = {}
+def fit_nonlinear(folder, parameters, transistors, transistor_gains):
+    """Figures of the nonlinear fit; transistors maps each two-tone level to its output spectrum.
 
-    # transistors: two tones at two levels, one tone in steps
-    low, high = LEVELS_DBM
-    run_ngspice(with_step(with_levels(placed(TWOTONE_DECK, paths), low, high)), folder, "twotone")
-    transistors = {level: spectrum(folder / name, lambda raw: raw.real("v(p2)"), FREQUENCIES)
-                   for level, name in ((low, "twotone_low.raw"), (high, "twotone_high.raw"))}
+    The IM3 fit is taken only where the transistors show a third-order
+    region. The bounds add a little IM3 of their own, so both fits are made
+    twice, the second from where the first ended.
+    """
+    low, high = sorted(transistors)
     powers = {level: tone_powers(output) for level, output in transistors.items()}
-    (folder / "envelope.spice").write_text(envelope())
-    run_ngspice(placed(COMPRESSION_DECK, paths), folder, "compression")
-    transistor_gains = segment_gains(folder / "compression.raw")
-
-    # The IM3 fit is taken only where the transistors show a third-order region.
     slope = (powers[high][1] - powers[low][1]) / (high - low)
+    fitted_im3 = model.SLOPE_RANGE[0] <= slope <= model.SLOPE_RANGE[1]
+    figures = {"im3_fitted": float(fitted_im3), "failed_trials": 0}
     third_order = {"g3": 0.0, "q3": 0.0}
-    figures["im3_fitted"] = 0.0
-    if model.SLOPE_RANGE[0] <= slope <= model.SLOPE_RANGE[1]:
-        g3, q3, misfit = fit_third_order(folder, parameters, low, transistors[low])
-        third_order = {"g3": g3, "q3": q3}
-        figures.update(im3_fitted=1.0, product_misfit=misfit)
+    bounds = {}
+    start = None
+    for _ in range(2):
+        if fitted_im3:
+            g3, q3, misfit = fit_third_order(folder, parameters, low, transistors[low], **bounds)
+            third_order = {"g3": g3, "q3": q3}
+            figures["product_misfit"] = misfit
+        i_limit, v_limit, worst, failed = fit_bounds(folder, parameters, transistor_gains, start, **third_order)
+        figures["failed_trials"] += failed
+        bounds = {"i_limit": i_limit, "v_limit": v_limit}
+        start = (i_limit, v_limit)
 
-    # bounds, then the whole model
-    i_limit, v_limit, worst = fit_bounds(folder, parameters, transistor_gains, **third_order)
-    nonlinear = {**third_order, "i_limit": i_limit, "v_limit": v_limit}
+    # the whole model
+    nonlinear = {**third_order, **bounds}
     gains = model_gains(folder, parameters, name="gain", **nonlinear)
     fitted = tone_powers(run_model_tone(folder, parameters, low, name="tone", **nonlinear))
     halved = tone_powers(run_model_tone(folder, parameters, low, name="tone_half", step=TIME_STEP_S / 2,
@@ -370,16 +388,34 @@ def bench_tone():
 
     index = SWEEP_DBM.index(GAIN_LEVEL_DBM)
     iip3 = model.intercept_dbm(low, *fitted)
-    figures = {"iip3_dbm": iip3, "iip3_step_change_db": model.intercept_dbm(low, *halved) - iip3,
-               "transistor_iip3_dbm": model.intercept_dbm(low, *powers[low]),
-               "transistor_im3_slope": slope,
-               "gain_error_db": gains[index] - transistor_gains[index],
-               "gain_db": gains[index], "transistor_gain_db": transistor_gains[index],
-               "p1db_dbm": model.compression_dbm(SWEEP_DBM, gains),
-               "transistor_p1db_dbm": model.compression_dbm(SWEEP_DBM, transistor_gains),
-               "compression_misfit_db": worst, "i_limit_ma": i_limit * 1e3, "v_limit_v": v_limit,
-               "g3_a_per_v3": third_order["g3"], "q3_a_per_v3": third_order["q3"], **figures}
-    print_figures(figures)
+    return {"iip3_dbm": iip3, "iip3_step_change_db": model.intercept_dbm(low, *halved) - iip3,
+            "transistor_iip3_dbm": model.intercept_dbm(low, *powers[low]),
+            "transistor_im3_slope": slope,
+            "gain_error_db": gains[index] - transistor_gains[index],
+            "gain_db": gains[index], "transistor_gain_db": transistor_gains[index],
+            "p1db_dbm": model.compression_dbm(SWEEP_DBM, gains),
+            "transistor_p1db_dbm": model.compression_dbm(SWEEP_DBM, transistor_gains),
+            "compression_misfit_db": worst, "i_limit_ma": bounds["i_limit"] * 1e3,
+            "v_limit_v": bounds["v_limit"], "g3_a_per_v3": third_order["g3"],
+            "q3_a_per_v3": third_order["q3"], **figures}
+
+
+def bench_tone():
+    paths = environment()
+    folder = paths["dir"]
+    parameters, _, _ = fit_linear(paths)
+    compile_model(folder)
+
+    # transistors: two tones at two levels, one tone in steps
+    low, high = LEVELS_DBM
+    run_ngspice(with_step(with_levels(placed(TWOTONE_DECK, paths), low, high)), folder, "twotone")
+    transistors = {level: spectrum(folder / name, lambda raw: raw.real("v(p2)"), FREQUENCIES)
+                   for level, name in ((low, "twotone_low.raw"), (high, "twotone_high.raw"))}
+    (folder / "envelope.spice").write_text(envelope())
+    run_ngspice(placed(COMPRESSION_DECK, paths), folder, "compression")
+    transistor_gains = segment_gains(folder / "compression.raw")
+
+    print_figures(fit_nonlinear(folder, parameters, transistors, transistor_gains))
 
 
 # ---------------------------------------------------------------- record

@@ -229,10 +229,11 @@ def test_compression_fit_gives_back_known_bounds(tmp_path):
     known = {"i_limit": 5e-3, "v_limit": 0.5}
     gains = modelbench.model_gains(tmp_path, ELEMENTS, name="known", **known)
     assert gains[0] - gains[-1] > 3
-    i_limit, v_limit, worst = modelbench.fit_bounds(tmp_path, ELEMENTS, gains)
+    i_limit, v_limit, worst, failed = modelbench.fit_bounds(tmp_path, ELEMENTS, gains)
     assert i_limit == pytest.approx(known["i_limit"], rel=0.1)
     assert v_limit == pytest.approx(known["v_limit"], rel=0.1)
     assert worst < 0.05
+    assert failed == 0
 
 
 def test_envelope_holds_each_level():
@@ -322,3 +323,15 @@ def test_compression_point():
         model.compression_dbm(levels, (15.0, 14.9, 14.5, 14.1))
     with pytest.raises(MeasurementError):
         model.compression_dbm(levels[::-1], (15.0, 14.8, 13.6, 10.0))
+
+
+def test_two_tone_decks_share_the_step():
+    decks = [modelbench.TONE_DECK, modelbench.TWOTONE_DECK, modelbench.IIP3_DECK,
+             modelbench.ROOT / "benches" / "twotone.sp"]
+    step = f"{modelbench.TIME_STEP_S * 1e12:g}p"
+    for deck in decks:
+        lines = [line.split() for line in deck.read_text().splitlines() if line.startswith("tran ")]
+        assert lines, deck.name
+        for line in lines:
+            assert (line[1], line[4]) == (step, step), deck.name
+        assert "reltol=1e-4" in deck.read_text(), deck.name
