@@ -12,7 +12,9 @@ R1 s1 p1 50
 N1 p1 p2 0 lna_fit
 R2 p2 0 50
 
-.option method=gear reltol=1e-4
+* The products sit a few uV above ngspice's 1 uV default vntol, which left
+* them off by several percent, so Newton steps are held to 1 nV.
+.option method=gear reltol=1e-4 vntol=1e-9
 .control
 pre_osdi lna.osdi
 set num_threads=1

@@ -28,7 +28,9 @@ Xls source 0 0 coil_source
 Xld drain vdd 0 coil_load
 R2 p2 0 50
 
-.option method=gear reltol=1e-4
+* The products sit a few uV above ngspice's 1 uV default vntol, which left
+* them off by several percent, so Newton steps are held to 1 nV.
+.option method=gear reltol=1e-4 vntol=1e-9
 .control
 set num_threads=1
 save v(p2)

@@ -10,7 +10,7 @@
 module lna(rf_in, rf_out, vss);
     inout rf_in, rf_out, vss;
     electrical rf_in, rf_out, vss;
-    electrical block, gate, source, drain, tank, series, quadrature;
+    electrical block, gate, source, drain, tank, series;
 
     // Each value is the fit at tt from the block runs of nookcoil.modelbench.
 
@@ -30,7 +30,7 @@ module lna(rf_in, rf_out, vss);
     parameter real g_reverse = 0.0;                     // S, signed
     parameter real c_reverse = 0.0;                     // F, signed
     parameter real g3       = 0.0;                     // A/V^3, signed, in phase with vgs
-    parameter real q3       = 0.0;                     // A/V^3, signed, on vgs^2 times its quadrature
+    parameter real q3       = 0.0;                     // A/V^3, signed, in quadrature at the centre frequency
 
     // bounds
     parameter real i_limit  = 1.0       from (0:inf);  // A, on the device current
@@ -48,7 +48,7 @@ module lna(rf_in, rf_out, vss);
     parameter real g_shunt  = 0.1557e-6 from [0:inf);  // S, from Re(y22 + y12), port load removed
     parameter real c_shunt  = 106.3e-15 from (0:inf);  // F, from Im(y22 + y12)
 
-    real vgs, vq, drive, ratio, channel, swing, vd, lag;
+    real omega, vgs, fade, drive, ratio, squeeze, channel, swing, vd, lag;
 
     analog begin
         // series loop from rf_in to vss through the gate-source capacitance
@@ -61,20 +61,27 @@ module lna(rf_in, rf_out, vss);
         // input its real part gm l_source / c_gs.
         V(source, vss) <+ r_source * I(source, vss) + l_source * ddt(I(source, vss));
 
-        // vgs turned by 90 degrees at the centre frequency, held on a 1 S branch
-        I(quadrature, vss) <+ V(quadrature, vss) - ddt(V(gate, source)) / (2 * `M_PI * f_centre);
-
         // channel current, bounded with no third-order term of its own
+        // The cubic terms fade out where they would reach the linear term, so
+        // that a strong quadrature part can't stall the transient at large
+        // swings. The fade is of seventh order at small swings.
+        omega   = 2 * `M_PI * f_centre;
         vgs     = V(gate, source);
-        vq      = V(quadrature, vss);
-        drive   = gm * vgs + g3 * vgs * vgs * vgs + q3 * vgs * vgs * vq;
+        fade    = vgs * vgs * (abs(g3) + abs(q3)) / gm;
+        fade    = 1 + fade * fade;
+        drive   = gm * vgs + g3 * vgs * vgs * vgs / fade;
         ratio   = drive / i_limit;
-        channel = drive / sqrt(sqrt(1 + ratio * ratio * ratio * ratio));
-        I(drain, source) <+ channel;
+        squeeze = 1 / sqrt(sqrt(1 + ratio * ratio * ratio * ratio));
+        channel = drive * squeeze;
+
+        // The quadrature cubic is a charge, squeezed with the channel. Drawn
+        // from a differentiated vgs instead, its IM3 moved 0.14 dB when the
+        // two-tone step was halved, and unsqueezed it stalled large swings.
+        I(drain, source) <+ channel + ddt(q3 * vgs * vgs * vgs / fade * squeeze) / omega;
 
         // The phase of y21 is the cascode's lag. Its share of the drain current
         // goes to vss, so that the source coil carries the channel current alone.
-        lag = gm_q / (2 * `M_PI * f_centre * gm);
+        lag = gm_q / (omega * gm);
         I(drain, vss) <+ ddt(lag * channel);
 
         // reverse path from the drain to the gate
