@@ -646,3 +646,111 @@ the higher orders, and the in-phase g3 that the fit returns at -38 dBm is
 positive, an expansion, as the tone bench's +0.018 dB at -22 dBm also shows.
 The fit levels stay at -38 and -32 dBm, where every corner passes the slope
 check, and the IIP3 at ss_cold is read as a figure of that level only.
+
+30 The bounded model
+====================
+
+The model of notes 20 and 21 was a pure cubic with no DC path at its gate. At
+ss_cold its fit gave an expansive g3, so at 0 dBm the model's gain was 17.7 dB
+where the transistors' was 4.3 dB, and at tt its P1dB was about -4.3 dBm
+against -13.5 dBm. Its S11 missed the transistors' by a vector difference of
+0.095, because y21 was taken as a real gm and the model had no reverse path.
+model/lna.va now holds the parts below, each fitted at the bench's own corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part
+     - Form and origin
+   * - gate loop
+     - r_gate, l_gate and c_block in series from rf_in, c_gs from gate to
+       source, from the coil, DC-block and stage block runs
+   * - bias feed
+     - r_feed from the gate to vss, the drawn 12 kohm of R_iso, which is
+       taken off the stage's y11 before c_gs is fitted
+   * - channel
+     - gm vgs plus g3 vgs^3, bounded by i_limit, from drain to source, so
+       that the source coil carries it
+   * - quadrature third order
+     - the charge q3 vgs^3 / (2 pi f_centre) from drain to source
+   * - cascode lag
+     - d(lag x channel)/dt from the drain to vss, with lag set so that the
+       drain current has the stage's y21 = gm + j gm_q at 2.44 GHz
+   * - reverse path
+     - g_reverse vd + c_reverse dvd/dt into the gate, the stage's y12 with
+       the gate held at AC ground
+   * - swing bound
+     - a clamp of 20 mS at the drain that sets in past v_limit
+   * - output
+     - the parallel tank and the L-section of note 20
+
+Both bounds have the form x / (1 + (x / limit)^4)^(1/4), which has no
+third-order term of its own, so the intercept stays with g3 and q3 and the
+bounds act only near compression. The cubic terms fade out at large swings
+with a term of seventh order, and the quadrature charge is scaled with the
+channel's bound. Without that the transient stalled with "timestep too small"
+at -7 dBm when q3 was strong, as it is at ff_cold.
+
+The cascode lag is kept off the source coil. With the whole of y21's phase in
+the channel current, the source coil fed it back into the input and the model's
+S11 missed the transistors' by 0.13 at tt. The reverse path brought the S22
+difference from 0.128 to 0.018 at tt.
+
+After the block fit, the model is run once between 50 ohm ports, and the input
+impedance that it misses at 2.44 GHz against the amplifier's is added to r_gate
+and l_gate, which lie in series outside the source coil's feedback. The bench
+prints the missed impedance (input_missed_r_ohm, input_missed_x_ohm) and the S11
+difference of the block fit alone (block_s11_difference), so the size of the
+step stays visible. At tt it is -5.2 ohm and -5.6 ohm. The S11 row then judges
+the model over the band. S21 is never used in the fit.
+
+31 Operating point of the model
+===============================
+
+The old model's gate node had only capacitors to the rest of the circuit. Every
+model run logged "singular matrix", then "gmin stepping failed" and "source
+stepping failed", and reached its operating point only through "Transient op
+started", while the benches looked for "error" and "fatal" alone. r_feed now
+gives the gate its DC path, and every ngspice run of the model benches fails on
+any of these lines and on "timestep too small". tests/test_model.py gives the
+check a log with each line and runs a deck with a floating node, which must
+fail.
+
+32 Compression fit
+==================
+
+The bench model_tone drives the transistors with one tone at 2.44 GHz whose
+level steps through -30, -20, -16, -13, -10, -7 and -5 dBm, each held for 40
+periods, and reads the gain over the last 24 periods of each
+(benches/model_compression.sp). At tt this stepped run gave gains within
+0.01 dB of the gain sweep of doc/linearity.csv at every level. The compiled
+model runs the same steps (benches/model_gain.sp). i_limit and v_limit are
+fitted by least squares to the transistors' compression, gain less that at
+-30 dBm, starting from the best point of a 5 x 5 grid. A trial run that does
+not solve is scored as a 30 dB miss and counted in failed_trials. The IM3 fit
+of note 33 and the compression fit are made twice in turn, because the bounds
+add a little IM3 of their own.
+
+33 One two-tone step
+====================
+
+The model's IIP3 moved with the time step (4.13 dBm at 1 ps, 4.29 dBm at 2 ps
+and 4.66 dBm at 5 ps). The model decks ran at reltol 1e-6, so the step followed
+the truncation error and changed from point to point. A linear model then showed
+products at -105 dBm for -38 dBm tones, within 4 dB of the transistors' own.
+At reltol 1e-4 the step stays at its maximum of 5 ps throughout, and the same
+linear model shows its products near -220 dBm. Every two-tone, in the fit and in
+the record, now runs at 5 ps with reltol 1e-4 (benches/model_tone.sp,
+model_twotone.sp, model_iip3.sp and twotone.sp), and the model's runs are made
+at the transistors' own level of -38 dBm instead of -20 dBm.
+
+ngspice's default vntol of 1 uV lay close to the products, a few uV at the
+output, and the model's products then grew by 15 % less than in proportion to
+q3 between 0.01 and 0.02 A/V^3. At vntol 1 nV they follow within 2 %, and the
+two-tone decks use it.
+
+The IM3 fit is taken only where the transistors' IM3 slope between -38 and
+-32 dBm lies in 2.7 to 3.3. Elsewhere g3 and q3 stay at zero and im3_fitted
+reads 0. The bench runs the fitted model's two-tone again at 2.5 ps and prints
+the change of IIP3 as iip3_step_change_db.
