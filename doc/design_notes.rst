@@ -746,11 +746,94 @@ model_twotone.sp, model_iip3.sp and twotone.sp), and the model's runs are made
 at the transistors' own level of -38 dBm instead of -20 dBm.
 
 ngspice's default vntol of 1 uV lay close to the products, a few uV at the
-output, and the model's products then grew by 15 % less than in proportion to
-q3 between 0.01 and 0.02 A/V^3. At vntol 1 nV they follow within 2 %, and the
-two-tone decks use it.
+output. The model's products per unit of q3 then moved by 11 % of their size
+between q3 of 0.01 and 0.02 A/V^3, and the IM3 fit missed a known g3 by 15 %.
+At vntol 1 nV they moved by 2 % between 0.01 and 0.04 A/V^3, and the two-tone
+decks of the model benches use it. The record's benches/twotone.sp keeps the
+default.
 
 The IM3 fit is taken only where the transistors' IM3 slope between -38 and
 -32 dBm lies in 2.7 to 3.3. Elsewhere g3 and q3 stay at zero and im3_fitted
 reads 0. The bench runs the fitted model's two-tone again at 2.5 ps and prints
 the change of IIP3 as iip3_step_change_db.
+
+34 Model figures at each corner
+===============================
+
+The table gives the figures of ``signoff sim signoff/lna.toml model --samples 0
+-j 2`` and ``signoff sim signoff/lna.toml model_tone --samples 0 -j 2`` at commit
+2e835bc. The transistor figures come from the extracted core (capacitance only)
+with the coil models, and the others from the compiled model fitted at the
+same corner. P1dB is interpolated between the stepped levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 of the model (dB)
+     - 14.85
+     - 13.44
+     - 13.97
+     - 16.41
+   * - S21, model less transistors (dB)
+     - +0.03
+     - +0.05
+     - -0.12
+     - -0.02
+   * - S11 difference, greatest over the band
+     - 0.008
+     - 0.007
+     - 0.008
+     - 0.008
+   * - S22 difference, greatest over the band
+     - 0.012
+     - 0.012
+     - 0.014
+     - 0.012
+   * - gain at -10 dBm, model less transistors (dB)
+     - -0.03
+     - +0.06
+     - -0.01
+     - -0.18
+   * - P1dB, model (dBm)
+     - -13.5
+     - -12.6
+     - -11.5
+     - -15.3
+   * - P1dB, transistors (dBm)
+     - -13.6
+     - -12.6
+     - -11.6
+     - -15.6
+   * - IIP3 at -38 dBm, model (dBm)
+     - 3.99
+     - 2.35
+     - 0.12
+     - 0.16
+   * - IIP3 at -38 dBm, transistors (dBm)
+     - 3.89
+     - 2.20
+     - 0.06
+     - 0.19
+   * - IIP3 at 2.5 ps less at 5 ps, model (dB)
+     - -0.022
+     - -0.018
+     - -0.017
+     - -0.029
+   * - IM3 slope, -38 to -32 dBm, transistors
+     - 3.04
+     - 3.01
+     - 3.14
+     - 3.18
+
+The IM3 fit was taken at every corner. v_limit reached its upper end of 10 V at
+ss_hot, where the current bound alone follows the transistors' compression. In
+a copy of the project with tests/faults/half_m1.patch applied, the model bench
+(commit c8a6a95, the same linear fit) read a model S21 of 12.15 dB at tt
+against 11.74 dB on the transistors, 10.88 dB at ss_hot and 11.08 dB at
+ss_cold, so the fault fails model_gain at ss_hot and ss_cold.

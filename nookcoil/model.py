@@ -236,13 +236,14 @@ def solve_third_order(target, baseline, trial_g3, trial_q3, g3_step, q3_step):
 
 
 def im3_slope(low, high):
-    """dB of IM3 per dB of input between two (pin_dbm, im3_dbm) levels; fails outside SLOPE_RANGE."""
+    """(slope, third_order): dB of IM3 per dB of input between two (pin_dbm, im3_dbm) levels,
+    and whether it lies in SLOPE_RANGE."""
     if high[0] == low[0]:
         raise MeasurementError("the two levels are the same")
     slope = (high[1] - low[1]) / (high[0] - low[0])
-    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-        raise MeasurementError(f"IM3 slope {slope:.2f} dB/dB lies outside {SLOPE_RANGE}, not a third-order region")
-    return slope
+    if not math.isfinite(slope):
+        raise MeasurementError(f"IM3 slope {slope} is not a number")
+    return slope, SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]
 
 
 # ---------------------------------------------------------------- compression

@@ -362,8 +362,7 @@ def fit_nonlinear(folder, parameters, transistors, transistor_gains):
     """
     low, high = sorted(transistors)
     powers = {level: tone_powers(output) for level, output in transistors.items()}
-    slope = (powers[high][1] - powers[low][1]) / (high - low)
-    fitted_im3 = model.SLOPE_RANGE[0] <= slope <= model.SLOPE_RANGE[1]
+    slope, fitted_im3 = model.im3_slope((low, powers[low][1]), (high, powers[high][1]))
     figures = {"im3_fitted": float(fitted_im3), "failed_trials": 0}
     third_order = {"g3": 0.0, "q3": 0.0}
     bounds = {}

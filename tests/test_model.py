@@ -123,11 +123,11 @@ def test_third_order_needs_both_products():
 
 
 def test_im3_slope():
-    assert model.im3_slope((-38, -107.4), (-32, -89.0)) == pytest.approx(3.0667, rel=1e-3)
-    with pytest.raises(MeasurementError, match="slope"):
-        model.im3_slope((-32, -89.0), (-26, -73.4))
-    with pytest.raises(MeasurementError, match="slope"):
-        model.im3_slope((-38, -100.0), (-32, -79.0))
+    slope, third_order = model.im3_slope((-38, -107.4), (-32, -89.0))
+    assert (slope, third_order) == (pytest.approx(3.0667, rel=1e-3), True)
+    assert model.im3_slope((-32, -89.0), (-26, -73.4)) == (pytest.approx(2.6), False)
+    assert model.im3_slope((-38, -100.0), (-32, -79.0)) == (pytest.approx(3.5), False)
+    assert model.im3_slope((-32, -79.0), (-38, -100.0)) == (pytest.approx(3.5), False)
     with pytest.raises(MeasurementError, match="same"):
         model.im3_slope((-32, -89.0), (-32, -89.0))
 
