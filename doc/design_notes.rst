@@ -650,11 +650,12 @@ check, and the IIP3 at ss_cold is read as a figure of that level only.
 30 The bounded model
 ====================
 
-The model of notes 20 and 21 was a pure cubic with no DC path at its gate. At
-ss_cold its fit gave an expansive g3, so at 0 dBm the model's gain was 17.7 dB
-where the transistors' was 4.3 dB, and at tt its P1dB was about -4.3 dBm
-against -13.5 dBm. Its S11 missed the transistors' by a vector difference of
-0.095, because y21 was taken as a real gm and the model had no reverse path.
+The model of notes 20 and 21 was a pure cubic with no DC path at its gate. In
+the model benches at commit 17961df its fit gave an expansive g3 at ss_cold, so
+at 0 dBm the model's gain was 17.7 dB where the transistors' was 4.3 dB, and at
+tt its P1dB was about -4.3 dBm against -13.5 dBm. Its S11 missed the
+transistors' by a vector difference of 0.095 at tt, because y21 was taken as a
+real gm and the model had no reverse path.
 model/lna.va now holds the parts below, each fitted at the bench's own corner.
 
 .. list-table::
