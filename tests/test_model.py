@@ -335,3 +335,14 @@ def test_two_tone_decks_share_the_step():
         for line in lines:
             assert (line[1], line[4]) == (step, step), deck.name
         assert "reltol=1e-4" in deck.read_text(), deck.name
+
+
+def test_missing_or_garbled_two_tone_run_fails(tmp_path):
+    _compiled(tmp_path, ELEMENTS)
+    modelbench.run_model_tone(tmp_path, ELEMENTS, modelbench.LEVELS_DBM[0], name="whole")
+    path = tmp_path / "whole.raw"
+    path.write_bytes(path.read_bytes()[:5000])
+    with pytest.raises(MeasurementError):
+        modelbench.spectrum(path, lambda raw: raw.real("v(p2)"), modelbench.FREQUENCIES)
+    with pytest.raises(MeasurementError):
+        modelbench.spectrum(tmp_path / "none.raw", lambda raw: raw.real("v(p2)"), modelbench.FREQUENCIES)
