@@ -838,3 +838,10 @@ a copy of the project with tests/faults/half_m1.patch applied, the model bench
 (commit c8a6a95, the same linear fit) read a model S21 of 12.15 dB at tt
 against 11.74 dB on the transistors, 10.88 dB at ss_hot and 11.08 dB at
 ss_cold, so the fault fails model_gain at ss_hot and ss_cold.
+
+The whole sign-off, ``signoff run signoff/lna.toml -j 2`` from commit 2a55468,
+passed all 34 rows and caught all four faults in 19 minutes on two cores. It
+gave the same model figures as the table, and half_m1_model was caught by
+model_gain at 10.88 dB at ss_hot, with ss_cold also below 12 dB. The bench
+model_tone took about 5 CPU-minutes a corner, most of it in the transistors'
+two-tone, and the bench model about 10 s.
