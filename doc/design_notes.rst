@@ -839,6 +839,13 @@ a copy of the project with tests/faults/half_m1.patch applied, the model bench
 against 11.74 dB on the transistors, 10.88 dB at ss_hot and 11.08 dB at
 ss_cold, so the fault fails model_gain at ss_hot and ss_cold.
 
+The record's long two-tone at -30 dBm (``python3 -m nookcoil.modelbench
+record`` run for tt alone on the card of the model_tone run above) read an IIP3
+of 1.96 dBm for the model. That is 2 dB under its figure at -38 dBm, because
+the bounds' fifth-order term already adds IM3 at -30 dBm, while the
+transistors' intercept on doc/iip3.rst moves by 0.4 dB between -35 and
+-30 dBm. The model's intercept is therefore read at -38 dBm.
+
 The whole sign-off, ``signoff run signoff/lna.toml -j 2`` from commit 2a55468,
 passed all 34 rows and caught all four faults in 19 minutes on two cores. It
 gave the same model figures as the table, and half_m1_model was caught by
