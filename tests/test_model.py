@@ -109,7 +109,7 @@ def test_third_order_returns_signed_coefficients(g3, q3):
 
 
 def test_third_order_fails_when_the_model_cannot_follow():
-    # the two products turn opposite ways, which no real g3 and c3 give
+    # the two products turn opposite ways, which no real g3 and q3 give
     target = {2.43e9: 0.02 * TRIAL_G3[2.43e9], 2.46e9: -0.02 * TRIAL_G3[2.46e9]}
     with pytest.raises(MeasurementError, match="miss"):
         model.solve_third_order(target, BASELINE, TRIAL_G3, TRIAL_Q3, 0.01, 0.01)
