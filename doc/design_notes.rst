@@ -1020,3 +1020,209 @@ With the bond wire the package bench loses more, 0.36 to 0.45 dB (S21 of 13.53,
 the rails and straps of the decoupling add to its 1 ohm of damping in series
 with the tank's return. The lowest figure, 12.24 dB at ss_hot, keeps above the
 12 dB row.
+
+32 The bounded model
+====================
+
+The model of notes 20 and 21 was a pure cubic with no DC path at its gate. In
+the model benches at commit 17961df its fit gave an expansive g3 at ss_cold, so
+at 0 dBm the model's gain was 17.7 dB where the transistors' was 4.3 dB, and at
+tt its P1dB was about -4.3 dBm against -13.5 dBm. Its S11 missed the
+transistors' by a vector difference of 0.095 at tt, because y21 was taken as a
+real gm and the model had no reverse path.
+model/lna.va now holds the parts below, each fitted at the bench's own corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part
+     - Form and origin
+   * - gate loop
+     - r_gate, l_gate and c_block in series from rf_in, c_gs from gate to
+       source, from the coil, DC-block and stage block runs
+   * - bias feed
+     - r_feed from the gate to vss, the drawn 12 kohm of R_iso, which is
+       taken off the stage's y11 before c_gs is fitted
+   * - channel
+     - gm vgs plus g3 vgs^3, bounded by i_limit, from drain to source, so
+       that the source coil carries it
+   * - quadrature third order
+     - the charge q3 vgs^3 / (2 pi f_centre) from drain to source
+   * - cascode lag
+     - d(lag x channel)/dt from the drain to vss, with lag set so that the
+       drain current has the stage's y21 = gm + j gm_q at 2.44 GHz
+   * - reverse path
+     - g_reverse vd + c_reverse dvd/dt into the gate, the stage's y12 with
+       the gate held at AC ground
+   * - swing bound
+     - a clamp of 20 mS at the drain that sets in past v_limit
+   * - output
+     - the parallel tank and the L-section of note 20
+
+Both bounds have the form x / (1 + (x / limit)^4)^(1/4), which has no
+third-order term of its own, so the intercept stays with g3 and q3 and the
+bounds act only near compression. The cubic terms fade out at large swings
+with a term of seventh order, and the quadrature charge is scaled with the
+channel's bound. Without that the transient stalled with "timestep too small"
+at -7 dBm when q3 was strong, as it is at ff_cold.
+
+The cascode lag is kept off the source coil. With the whole of y21's phase in
+the channel current, the source coil fed it back into the input and the model's
+S11 missed the transistors' by 0.13 at tt. The reverse path brought the S22
+difference from 0.128 to 0.018 at tt.
+
+After the block fit, the model is run once between 50 ohm ports, and the input
+impedance that it misses at 2.44 GHz against the amplifier's is added to r_gate
+and l_gate, which lie in series outside the source coil's feedback. The bench
+prints the missed impedance (input_missed_r_ohm, input_missed_x_ohm) and the S11
+difference of the block fit alone (block_s11_difference), so the size of the
+step stays visible. At tt it is -5.2 ohm and -5.6 ohm. The S11 row then judges
+the model over the band. S21 is never used in the fit.
+
+33 Operating point of the model
+===============================
+
+The old model's gate node had only capacitors to the rest of the circuit. Every
+model run logged "singular matrix", then "gmin stepping failed" and "source
+stepping failed", and reached its operating point only through "Transient op
+started", while the benches looked for "error" and "fatal" alone. r_feed now
+gives the gate its DC path, and every ngspice run of the model benches fails on
+any of these lines and on "timestep too small". tests/test_model.py gives the
+check a log with each line and runs a deck with a floating node, which must
+fail.
+
+34 Compression fit
+==================
+
+The bench model_tone drives the transistors with one tone at 2.44 GHz whose
+level steps through -30, -20, -16, -13, -10, -7 and -5 dBm, each held for 40
+periods, and reads the gain over the last 24 periods of each
+(benches/model_compression.sp). At tt this stepped run gave gains within
+0.01 dB of the gain sweep of doc/linearity.csv at every level. The compiled
+model runs the same steps (benches/model_gain.sp). i_limit and v_limit are
+fitted by least squares to the transistors' compression, gain less that at
+-30 dBm, starting from the best point of a 5 x 5 grid. A trial run that does
+not solve is scored as a 30 dB miss and counted in failed_trials. The IM3 fit
+of note 35 and the compression fit are made twice in turn, because the bounds
+add a little IM3 of their own.
+
+35 One two-tone step
+====================
+
+The model's IIP3 moved with the time step (4.13 dBm at 1 ps, 4.29 dBm at 2 ps
+and 4.66 dBm at 5 ps). The model decks ran at reltol 1e-6, so the step followed
+the truncation error and changed from point to point. A linear model then showed
+products at -105 dBm for -38 dBm tones, within 4 dB of the transistors' own.
+At reltol 1e-4 the step stays at its maximum of 5 ps throughout, and the same
+linear model shows its products near -220 dBm. Every two-tone, in the fit and in
+the record, now runs at 5 ps with reltol 1e-4 (benches/model_tone.sp,
+model_twotone.sp, model_iip3.sp and twotone.sp), and the model's runs are made
+at the transistors' own level of -38 dBm instead of -20 dBm.
+
+ngspice's default vntol of 1 uV lay close to the products, a few uV at the
+output. The model's products per unit of q3 then moved by 11 % of their size
+between q3 of 0.01 and 0.02 A/V^3, and the IM3 fit missed a known g3 by 15 %.
+At vntol 1 nV they moved by 2 % between 0.01 and 0.04 A/V^3, and the two-tone
+decks of the model benches use it. The record's benches/twotone.sp keeps the
+default.
+
+The IM3 fit is taken only where the transistors' IM3 slope between -38 and
+-32 dBm lies in 2.7 to 3.3. Elsewhere g3 and q3 stay at zero and im3_fitted
+reads 0. The bench runs the fitted model's two-tone again at 2.5 ps and prints
+the change of IIP3 as iip3_step_change_db.
+
+36 Model figures at each corner
+===============================
+
+The table gives the figures of ``signoff sim signoff/lna.toml model --samples 0
+-j 2`` and ``signoff sim signoff/lna.toml model_tone --samples 0 -j 2`` at commit
+2e835bc. The transistor figures come from the extracted core (capacitance only)
+with the coil models, and the others from the compiled model fitted at the
+same corner. P1dB is interpolated between the stepped levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 of the model (dB)
+     - 14.85
+     - 13.44
+     - 13.97
+     - 16.41
+   * - S21, model less transistors (dB)
+     - +0.03
+     - +0.05
+     - -0.12
+     - -0.02
+   * - S11 difference, greatest over the band
+     - 0.008
+     - 0.007
+     - 0.008
+     - 0.008
+   * - S22 difference, greatest over the band
+     - 0.012
+     - 0.012
+     - 0.014
+     - 0.012
+   * - gain at -10 dBm, model less transistors (dB)
+     - -0.03
+     - +0.06
+     - -0.01
+     - -0.18
+   * - P1dB, model (dBm)
+     - -13.5
+     - -12.6
+     - -11.5
+     - -15.3
+   * - P1dB, transistors (dBm)
+     - -13.6
+     - -12.6
+     - -11.6
+     - -15.6
+   * - IIP3 at -38 dBm, model (dBm)
+     - 3.99
+     - 2.35
+     - 0.12
+     - 0.16
+   * - IIP3 at -38 dBm, transistors (dBm)
+     - 3.89
+     - 2.20
+     - 0.06
+     - 0.19
+   * - IIP3 at 2.5 ps less at 5 ps, model (dB)
+     - -0.022
+     - -0.018
+     - -0.017
+     - -0.029
+   * - IM3 slope, -38 to -32 dBm, transistors
+     - 3.04
+     - 3.01
+     - 3.14
+     - 3.18
+
+The IM3 fit was taken at every corner. v_limit reached its upper end of 10 V at
+ss_hot, where the current bound alone follows the transistors' compression. In
+a copy of the project with tests/faults/half_m1.patch applied, the model bench
+(commit c8a6a95, the same linear fit) read a model S21 of 12.15 dB at tt
+against 11.74 dB on the transistors, 10.88 dB at ss_hot and 11.08 dB at
+ss_cold, so the fault fails model_gain at ss_hot and ss_cold.
+
+The record's long two-tone at -30 dBm (``python3 -m nookcoil.modelbench
+record`` run for tt alone on the card of the model_tone run above) read an IIP3
+of 1.96 dBm for the model. That is 2 dB under its figure at -38 dBm, because
+the bounds' fifth-order term already adds IM3 at -30 dBm, while the
+transistors' intercept on doc/iip3.rst moves by 0.4 dB between -35 and
+-30 dBm. The model's intercept is therefore read at -38 dBm.
+
+The whole sign-off, ``signoff run signoff/lna.toml -j 2`` from commit 2a55468,
+passed all 34 rows and caught all four faults in 19 minutes on two cores. It
+gave the same model figures as the table, and half_m1_model was caught by
+model_gain at 10.88 dB at ss_hot, with ss_cold also below 12 dB. The bench
+model_tone took about 5 CPU-minutes a corner, most of it in the transistors'
+two-tone, and the bench model about 10 s.
