@@ -5,7 +5,10 @@ model IIP3 bench of nookcoil-lna
 * nookcoil.modelbench copies a corner's fitted model_card.spice and compiles
 * lna.osdi into the run folder before it runs this deck.
 .include model_card.spice
-.param pin=-30
+
+* read at the level of model_tone's fit; at -30 dBm the bounds' fifth order
+* already adds to the products
+.param pin=-38
 .param emf={sqrt(8*50*pow(10,(pin-30)/10))}
 
 * ports and model

@@ -1389,11 +1389,14 @@ class Datasheet:
         lines = self.section("Model")
         lines += intro("model/lna.va is a continuous-time Verilog-A two-port (rf_in, rf_out, vss) that OpenVAF "
                        "compiles. Its input loop holds the gate coil, the DC block, the stage's input capacitance "
-                       "and the source coil, its device current has a signed third-order term in phase (g3) and "
-                       "in quadrature (c3), and its drain carries a parallel tank and the output L-section. The "
-                       "bench model fits every linear parameter at its own corner from block runs of the "
-                       "extracted core and the coil models, never from S21, and model_tone fits g3 and c3 to the "
-                       "products of a short two-tone on the transistors (design notes 20 and 21).")
+                       "and the source coil with a bias feed to vss, its device current has a signed "
+                       "third-order term in phase (g3) and in quadrature (q3) under two bounds of its own, one on "
+                       "M1's current and one on the drain's swing, and its drain carries a parallel tank, a "
+                       "reverse path and the output L-section. The bench model fits every linear parameter at "
+                       "its own corner from block runs of the extracted core and the coil models, never from "
+                       "S21, and model_tone fits the bounds to the transistors' gain at levels up to compression "
+                       "and g3 and q3 to the products of a short two-tone on the transistors (design notes 32 "
+                       "to 36).")
         lines += intro(f"The model's rows are in section {self.places['Electrical characteristics']}, and its "
                        "IIP3 is given beside the transistors' in the section Linearity.")
         used = self.row_figures(self.lna)
