@@ -428,3 +428,135 @@ records.
        corner's bias. Enable and supply behaviour are shown on the
        transistors, and the datasheet lists the omission.
      - datasheet, section on what is not covered
+
+7 Review of the drawn core and the model
+========================================
+
+The drawn core, its model and the records were read, and their benches rerun
+one corner at a time, on the commit that first signed off the model. The
+sign-off then passed on a capacitance-only extraction that no bench could fault
+for resistance. The table gives each finding, the repair as built and the row,
+test or run that now covers it. The figures are in the design notes named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The gate pin reached M1's gates through one cut a level, 30.3 ohms
+       (34.8 ohms with the gate bus). Added alone to the capacitance-only
+       netlist it gave S21 of 12.34 and 10.96 dB and NF of 3.66 and 4.33 dB
+       at tt and ss_hot.
+     - high
+     - Filled stacks under a TopMetal2 gate strip, 0.287 ohm of cuts against
+       a budget of 0.5 ohm (design note 24).
+     - rules rows stack_gate and short_landings of lna_core.toml; fault
+       thin_gate_stack
+   * - 32
+     - The vss pin reached the guard ring, M_B's sources, the bias and CV
+       through one stack of 39.3 ohms, and the bias current raised the
+       replica's source about 21 mV above M1's. Alone it moved the core
+       current by +26 % and K to 1.95 at tt.
+     - high
+     - Three vss branches that meet only at the pin, the replica's return a
+       path of its own, every landing filled; the stacks read 0.114 ohm
+       together (design note 24).
+     - rules row stack_vss; startup bench core current at every corner; row
+       core_current_spread
+   * - 33
+     - The source pin reached M1's sources through eight one-cut stacks,
+       3.79 ohms, which moved the core current by -12 % and S21 at ss_hot to
+       12.44 dB.
+     - high
+     - A filled source plate under the source pin, 0.074 ohm against a
+       budget of 0.1 ohm.
+     - rules row stack_source
+   * - 34
+     - The sign-off was blind to resistance. With the layout extracted with
+       resistance, S21 was 10.68 / 9.06 / 9.58 / 12.51 dB and NF 4.88 /
+       5.72 / 4.27 / 3.91 dB at tt / ss_hot / ss_cold / ff_cold while the
+       capacitance-only run passed.
+     - high
+     - Stack and landing rows on every pin of the RF and supply paths, the
+       cascode gate fed along a filled bus, and the noise budget reading an
+       extraction's NET__ pieces. The resistance record of design note 31
+       gives S21 and NF within 0.3 dB of the capacitance-only figures at
+       every corner.
+     - rules rows of lna_core.toml; design note 31 (a scratch run outside
+       CI); tests/test_noise.py with a netlist in pieces
+   * - 35
+     - M_B and MC were isolated single fingers beside four-finger units with
+       shared inner diffusion, so stress and well-proximity effects that the
+       kit's models leave out fell unlike on the two sides of the mirror.
+     - medium
+     - M_B and MC drawn as one unit each of M1's and M2's form between their
+       units; the spread over 16 samples at tt reads 3.0 % (design note 26).
+     - rules row replica_fingers; row core_current_spread
+   * - 36
+     - No row bounded S22, and with the 1 nH bond wire S22 reached -6.6 dB at
+       ss_cold, because the load coil returns to vdd.
+     - medium
+     - 20 pF of cap_cmim decoupling in twelve units, each damped by its own
+       rppd, on straps of its own to the vdd and vss pins (design note 29).
+     - rows s22 and package_s22 of lna.toml at every corner
+   * - 37
+     - The model's gate node had no DC path, so every model run logged
+       singular matrices and reached its operating point only through
+       ngspice's transient fallback, while the bench looked only for "error"
+       and "fatal".
+     - high
+     - A 12 kohm bias feed from the gate to vss in model/lna.va. Every ngspice
+       run of the model benches fails on a singular matrix, failed gmin or
+       source stepping, the transient operating-point fallback and a time step
+       too small (design note 33).
+     - model and model_tone benches at every corner; tests/test_model.py with
+       a log line of each kind and a deck with a floating node
+   * - 38
+     - The transfer was a pure cubic. At ss_cold its fit was expansive, so at
+       0 dBm the model gained 17.7 dB where the transistors gave 4.3 dB, and
+       at tt its P1dB was near -4.3 dBm against -13.5 dBm.
+     - high
+     - Two bounds of their own, on M1's current and on the drain's swing,
+       fitted at every corner to the transistors' gain from -30 to -5 dBm,
+       with the cubic terms fading at large swings (design notes 32 and 34).
+     - row model_compression (model less transistors at -10 dBm, within 1 dB)
+       at every corner
+   * - 39
+     - The model held only S21 at one frequency. y21's phase was dropped and
+       no reverse path existed, so its S11 was -32.8 dB against -21.6 dB (a
+       vector difference of 0.095 at tt).
+     - medium
+     - y21's phase as a cascode lag, a reverse path from the stage's y12, and
+       the input impedance that the block fit misses at 2.44 GHz added to the
+       gate branch, never from S21 (design note 32).
+     - rows model_s11 and model_s22 (vector difference at most 0.1 over the
+       band) at every corner
+   * - 40
+     - The model's IIP3 moved with the time step (4.13 dBm at 1 ps, 4.29 dBm
+       at 2 ps, 4.66 dBm at 5 ps), and the fit took IM3 slopes from 2.5 to
+       3.5 where the records took 2.7 to 3.3.
+     - medium
+     - One 5 ps step with even steps (reltol 1e-4) and a 1 nV Newton tolerance
+       for every two-tone of the fit and the record, slopes 2.7 to 3.3 in both,
+       and the model's long two-tone read at the fit's level (design note 35).
+     - row model_step (IIP3 change at half the step, at most 0.1 dB) at every
+       corner
+   * - 41
+     - make datasheet failed on the current runs, because a command bench's
+       folder holds command.log and no run.log, and it had rewritten a curve
+       before it stopped. The datasheet, README and corners page still gave
+       schematic figures from before the wire loads were removed.
+     - medium
+     - Run folders are read from whichever log they hold; every table, curve
+       and Touchstone file is built before any is written; make corners and
+       make crossings run on the extracted core; the README keeps one table
+       of the locked rows and points to the datasheet; the ground-return
+       figures are a record of make integration (design notes 27 and 28).
+     - tests/test_datasheet.py and tests/test_corners.py with a command
+       bench's folder; doc/corners.rst, doc/crossings.rst, doc/iip3.rst,
+       doc/integration.rst and doc/datasheet.rst regenerated on the final core
