@@ -131,18 +131,7 @@ def pin_labels(cell):
 
 def netlist_ports(path, name):
     """Ports of subcircuit NAME in a SPICE netlist, lower case."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"netlist {path} missing")
-    cards, card = [], ""
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+"):
-            card += " " + line[1:]
-            continue
-        cards.append(card)
-        card = line
-    cards.append(card)
-    for card in cards:
+    for card in netlist_cards(path):
         words = card.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word.lower() for word in words[2:] if "=" not in word]
