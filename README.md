@@ -62,30 +62,30 @@ everything else: the project's own rows, margins, mismatch, start-up, the noise
 budget, linearity, integration conditions, the model and the layout.
 
 <!-- results table, written by make datasheet from the runs it names -->
-The figures come from `signoff run signoff/lna.toml` (SIGNOFF PASS, commit d150fee,
-finished 2026-12-24 16:33 UTC), and a row of signoff/lna_core.limits.toml alone from
+The figures come from `signoff run signoff/lna.toml` (SIGNOFF PASS, commit 08f40ba,
+finished 2026-12-24 18:32 UTC), and a row of signoff/lna_core.limits.toml alone from
 `signoff run signoff/lna_core.toml`. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 dB | 14.83 | 13.39 | 14.08 | 16.42 | extracted |
-| S21 at 2.44 GHz, typical corner | at least 12 dB | 14.83 |  |  |  | extracted |
-| S21 at 2.44 GHz over mismatch | at least 12 dB | 14.61 |  |  |  | extracted |
-| S11 over 2.40 to 2.48 GHz | at most -8 dB | -19.63 | -20.19 | -13.57 | -16.66 | extracted |
-| Rollett K, least over 0.1 to 10 GHz | at least 1 | 3.789 | 5.046 | 4.024 | 2.822 | extracted |
-| \|delta\|, greatest over 0.1 to 10 GHz | 0 to 1 | 0.9927 | 0.993 | 0.9932 | 0.9923 | extracted |
-| NF over 2.40 to 2.48 GHz, from .noise | 0 to 4 dB | 1.839 | 2.395 | 1.387 | 1.27 | extracted |
-| NF over 2.40 to 2.48 GHz over mismatch | 0 to 4 dB | 1.86 |  |  |  | extracted |
-| NF over 2.40 to 2.48 GHz at typical (stretch) | 0 to 3 dB | 1.839 |  |  |  | extracted |
-| gain at a -22 dBm tone at 2.44 GHz less small-signal S21 | -1 to 1 dB | -0.03516 | -0.0532 | 0.01829 | -0.06019 | extracted |
-| bias current 2 us after a 100 ns supply ramp, against its final value | at most 2 % | 8.068e-08 | 5.259e-06 | 2.457e-05 | 3.56e-08 | extracted |
+| S21 at 2.44 GHz | at least 12 dB | 14.39 | 12.98 | 13.78 | 15.94 | extracted |
+| S21 at 2.44 GHz, typical corner | at least 12 dB | 14.39 |  |  |  | extracted |
+| S21 at 2.44 GHz over mismatch | at least 12 dB | 14.14 |  |  |  | extracted |
+| S11 over 2.40 to 2.48 GHz | at most -8 dB | -18.09 | -18.92 | -12.96 | -14.7 | extracted |
+| Rollett K, least over 0.1 to 10 GHz | at least 1 | 3.599 | 4.77 | 3.786 | 2.687 | extracted |
+| \|delta\|, greatest over 0.1 to 10 GHz | 0 to 1 | 0.9938 | 0.994 | 0.9941 | 0.9935 | extracted |
+| NF over 2.40 to 2.48 GHz, from .noise | 0 to 4 dB | 1.893 | 2.461 | 1.441 | 1.317 | extracted |
+| NF over 2.40 to 2.48 GHz over mismatch | 0 to 4 dB | 1.919 |  |  |  | extracted |
+| NF over 2.40 to 2.48 GHz at typical (stretch) | 0 to 3 dB | 1.893 |  |  |  | extracted |
+| gain at a -22 dBm tone at 2.44 GHz less small-signal S21 | -1 to 1 dB | -0.04141 | -0.05485 | 0.01009 | -0.06866 | extracted |
+| bias current 2 us after a 100 ns supply ramp, against its final value | at most 2 % | 2.053e-07 | 2.54e-08 | 5.569e-08 | 3.636e-08 | extracted |
 | power at typical, 1.2 V and 27 C | at most 9 mW | 4.472 |  |  |  | extracted |
 | gate coil Q at 2.44 GHz from y11, far port grounded | 0 to 10 | 9.765 |  |  |  | schematic |
 | source coil Q at 2.44 GHz from y11, far port grounded | 0 to 10 | 9.752 |  |  |  | schematic |
 | load coil Q at 2.44 GHz from y11, far port grounded | 0 to 4 | 3.869 |  |  |  | schematic |
-| model S21 less transistor S21 at 2.44 GHz | -1 to 1 dB | 0.1798 | 0.1724 | 0.02064 | 0.0641 | model |
-| IIP3 of the model (stretch) | at least -10 dBm | 4.034 | 2.119 | 0.2597 | 0.04981 | model |
-| S21 at 2.44 GHz of the extracted core between its coils | at least 12 dB | 14.83 | 13.39 | 14.08 | 16.42 | extracted layout |
+| model S21 less transistor S21 at 2.44 GHz | -1 to 1 dB | -0.03686 | -0.01325 | -0.172 | -0.07855 | model |
+| IIP3 of the model (stretch) | at least -10 dBm | 2.635 | 1.893 | 1.335 | -0.75 | model |
+| S21 at 2.44 GHz of the extracted core between its coils | at least 12 dB | 14.39 | 12.98 | 13.78 | 15.94 | extracted layout |
 <!-- end of the results table -->
 
 ## 3 Set-up
