@@ -166,6 +166,7 @@ def fit_linear(paths):
     run_ngspice(placed(BLOCKS_DECK, paths), folder, "blocks")
     blocks = read_blocks(folder / "blocks.raw")
     parameters, figures = model.linear_parameters(blocks)
+    compile_model(folder)
     first = simulate_model(folder, parameters)
     if not np.allclose(first["frequency"], blocks["frequency"]):
         raise MeasurementError("the model's sweep and the block runs differ in frequency")
@@ -183,8 +184,7 @@ def read_ports(path):
 
 
 def simulate_model(folder, parameters, **nonlinear):
-    """S11, S21 and S22 of the compiled model between 50 ohm ports over the band."""
-    compile_model(folder)
+    """S11, S21 and S22 of the model compiled into folder, between 50 ohm ports over the band."""
     (folder / "model_card.spice").write_text(model.model_card("lna_fit", parameters, **nonlinear) + "\n")
     run_ngspice(PORTS_DECK.read_text(), folder, "ports")
     return read_ports(folder / "ports.raw")
@@ -403,7 +403,6 @@ def bench_tone():
     paths = environment()
     folder = paths["dir"]
     parameters, _, _ = fit_linear(paths)
-    compile_model(folder)
 
     # transistors: two tones at two levels, one tone in steps
     low, high = LEVELS_DBM
