@@ -8,14 +8,11 @@ import io
 import json
 import math
 import re
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from nookcoil import budget, corners
+from nookcoil import budget, corners, records
 from nookcoil.errors import MeasurementError
 
 ROOT = corners.ROOT
@@ -137,19 +134,8 @@ def command_for(condition, corner_names, out, jobs, config=CONFIG):
 
 def simulate(number, condition, corner_names, out, jobs, root=ROOT):
     command = command_for(condition, corner_names, out, jobs)
-    print(" ".join(command), flush=True)
-    shutil.rmtree(root / out, ignore_errors=True)
-    begin = time.monotonic()
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        returncode = done.returncode
-        print(done.stdout, end="", flush=True)
-        if done.stderr.strip():
-            print(done.stderr, end="", file=sys.stderr, flush=True)
-    except FileNotFoundError:
-        print("signoff is not on PATH", file=sys.stderr)
-        returncode = None
-    run = Run(number, condition, command, (time.monotonic() - begin) / 60, returncode)
+    minutes, returncode = records.run_signoff(command, out, root)
+    run = Run(number, condition, command, minutes, returncode)
     run.points = read_points(root / out / "spec", condition, corner_names)
     return run
 

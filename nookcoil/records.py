@@ -115,9 +115,9 @@ def command_for(bench, corner, levels, out, jobs, config=CONFIG):
     return command + ["-j", str(jobs), "--out", out]
 
 
-def simulate(number, bench, corner, levels, out, jobs, root=ROOT):
-    """One signoff sim of a bench at one corner, its levels in parallel."""
-    command = command_for(bench, corner, levels, out, jobs)
+def run_signoff(command, out, root=ROOT):
+    """(minutes, exit code) of one signoff sim into an emptied out folder; the code is None
+    when signoff is not on PATH."""
     print(" ".join(command), flush=True)
     shutil.rmtree(root / out, ignore_errors=True)
     begin = time.monotonic()
@@ -130,7 +130,13 @@ def simulate(number, bench, corner, levels, out, jobs, root=ROOT):
     except FileNotFoundError:
         print("signoff is not on PATH", file=sys.stderr)
         returncode = None
-    minutes = (time.monotonic() - begin) / 60
+    return (time.monotonic() - begin) / 60, returncode
+
+
+def simulate(number, bench, corner, levels, out, jobs, root=ROOT):
+    """One signoff sim of a bench at one corner, its levels in parallel."""
+    command = command_for(bench, corner, levels, out, jobs)
+    minutes, returncode = run_signoff(command, out, root)
     run = Run(number, bench, corner, command, minutes, returncode)
     run.points = read_points(root / out / "spec", bench, corner, levels)
     return run
