@@ -14,13 +14,17 @@ loop bench of nookcoil-lna
 Vdd vdd 0 pwl(0 {vdd} {t_step} {vdd} {t_step+t_edge} {vdd+step})
 Ren vdd en 1k
 
+* high gain
+Rmain vdd main_on 1k
+Rdump dump_on 0 1k
+
 * ports
 Rin rf_in 0 50
 Rout rf_out 0 50
 
 * amplifier
 * The source coil returns to ground through Vsense, which reads the core current
-Xcore rf_in lg_in gate source drain rf_out en vdd 0 lna_core
+Xcore rf_in lg_in gate source drain rf_out en main_on dump_on vdd 0 lna_core
 Xlg gate lg_in 0 coil_gate
 Xls source sense 0 coil_source
 Vsense sense 0 0

@@ -18,11 +18,16 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* high gain
+Vmain main_drive 0 {vdd}
+Rmain main_drive main_on 1k
+Rdump dump_on 0 1k
+
 * ports and amplifier
 V1 s1 0 dc 0 sin(0 {emf} 2.44G)
 V2 s2 s1 dc 0 sin(0 {emf} 2.45G)
 R1 s2 p1 50
-Xcore p1 lg gate source drain p2 en vdd 0 lna_core
+Xcore p1 lg gate source drain p2 en main_on dump_on vdd 0 lna_core
 Xlg gate lg 0 coil_gate
 Xls source 0 0 coil_source
 Xld drain vdd 0 coil_load

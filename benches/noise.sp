@@ -9,12 +9,20 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* gain mode
+* gain_low = 1 selects low gain, each select driven through 1 kohm like en
+.param gain_low=0
+Vmain main_drive 0 {vdd*(1-gain_low)}
+Rmain main_drive main_on 1k
+Vdump dump_drive 0 {vdd*gain_low}
+Rdump dump_drive dump_on 1k
+
 * ports and amplifier
 * ngspice 45 adds TNOM (27 C) to a resistor's own temp in .noise, so -10.15 holds the
 * port at 290 K at every corner. The post script prints the port temperature it sees.
 Vs1 s1 0 dc 0 ac 1
 R1 s1 p1 50 temp=-10.15
-Xlna p1 p2 en vdd 0 lna
+Xlna p1 p2 en main_on dump_on vdd 0 lna
 R2 p2 0 50 noisy=0
 
 .option method=gear reltol=1e-4

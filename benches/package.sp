@@ -20,6 +20,14 @@ Lbond vdd_wire vdd {lbond}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* gain mode
+* gain_low = 1 selects low gain, each select driven through 1 kohm like en
+.param gain_low=0
+Vmain main_drive 0 {vdd*(1-gain_low)}
+Rmain main_drive main_on 1k
+Vdump dump_drive 0 {vdd*gain_low}
+Rdump dump_drive dump_on 1k
+
 * ports
 V1 s1 0 dc 0 ac {e1}
 R1 s1 p1 50
@@ -29,7 +37,7 @@ V2 s2 0 dc 0 ac {e2}
 
 * amplifier
 * The source coil returns to ground through Lret
-Xcore p1 lg_in gate source drain p2 en vdd 0 lna_core
+Xcore p1 lg_in gate source drain p2 en main_on dump_on vdd 0 lna_core
 Xlg gate lg_in 0 coil_gate
 Xls source ret 0 coil_source
 Lret ret 0 {lret}
@@ -55,5 +63,17 @@ alterparam e2=1
 reset
 ac dec 200 0.1G 10G
 write sp2.raw v(p1) v(p2)
+
+* both modes at 2.44 GHz for the step, port 1 driven
+alterparam e1=1
+alterparam e2=0
+alterparam gain_low=0
+reset
+ac lin 1 2.44G 2.44G
+write step_high.raw v(p2)
+alterparam gain_low=1
+reset
+ac lin 1 2.44G 2.44G
+write step_low.raw v(p2)
 .endc
 .end

@@ -14,13 +14,19 @@ Ven en_drive 0 pwl(0 0 {t_ramp} {vdd} {t_fall} {vdd} {t_fall+t_edge} 0
 + {t_rise} 0 {t_rise+t_edge} {vdd})
 Ren en_drive en 1k
 
+* both modes requested
+* main_on and dump_on follow the supply, so that with en low both drivers see a
+* request and the off current includes whatever they leak
+Rmain vdd main_on 1k
+Rdump vdd dump_on 1k
+
 * ports
 Rin rf_in 0 50
 Rout rf_out 0 50
 
 * amplifier
 * The source coil returns to ground through Vsense, which reads the core current
-Xcore rf_in lg_in gate source drain rf_out en vdd 0 lna_core
+Xcore rf_in lg_in gate source drain rf_out en main_on dump_on vdd 0 lna_core
 Xlg gate lg_in 0 coil_gate
 Xls source sense 0 coil_source
 Vsense sense 0 0

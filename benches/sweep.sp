@@ -11,10 +11,18 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* gain mode
+* gain_low = 1 selects low gain, each select driven through 1 kohm like en
+.param gain_low=0
+Vmain main_drive 0 {vdd*(1-gain_low)}
+Rmain main_drive main_on 1k
+Vdump dump_drive 0 {vdd*gain_low}
+Rdump dump_drive dump_on 1k
+
 * ports and amplifier
 Vs1 s1 0 dc 0 sin(0 {emf} 2.44G)
 R1 s1 p1 50
-Xlna p1 p2 en vdd 0 lna
+Xlna p1 p2 en main_on dump_on vdd 0 lna
 R2 p2 0 50
 
 .option method=gear reltol=1e-4

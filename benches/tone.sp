@@ -3,23 +3,33 @@ tone bench of nookcoil-lna
 * tone.sp  gain at a -22 dBm tone against S21
 * ----------------------------------------------------------------------------
 .include circuit/lna.spice
+.param pin=-22
+.param emf={sqrt(8*50*pow(10,(pin-30)/10))}
 
 * supply and enable
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
+* gain mode
+* gain_low = 1 selects low gain, each select driven through 1 kohm like en
+.param gain_low=0
+Vmain main_drive 0 {vdd*(1-gain_low)}
+Rmain main_drive main_on 1k
+Vdump dump_drive 0 {vdd*gain_low}
+Rdump dump_drive dump_on 1k
+
 * ports and amplifier
-* 50.2 mV peak EMF behind 50 ohm is -22 dBm available
-Vs1 s1 0 dc 0 ac 1 sin(0 50.2m 2.44G)
+* pin is the available power; -22 dBm is 50.2 mV peak EMF behind 50 ohm
+Vs1 s1 0 dc 0 ac 1 sin(0 {emf} 2.44G)
 R1 s1 p1 50
-Xlna p1 p2 en vdd 0 lna
+Xlna p1 p2 en main_on dump_on vdd 0 lna
 R2 p2 0 50
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(p2) i(vdd)
+save v(s1) v(p2) i(vdd)
 
 * small signal
 op
@@ -31,6 +41,6 @@ write tone_ac.raw v(p2)
 * large signal
 * 60 ns lets the input and output networks and the gate feed settle before the 100-period window
 tran 5p 101n 0 5p
-write tone.raw v(p2)
+write tone.raw v(s1) v(p2)
 .endc
 .end

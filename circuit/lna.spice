@@ -8,8 +8,8 @@
 .include coil_source.spice
 .include coil_load.spice
 
-.subckt lna rf_in rf_out en vdd vss
-Xcore rf_in lg_in gate source drain rf_out en vdd vss lna_core
+.subckt lna rf_in rf_out en main_on dump_on vdd vss
+Xcore rf_in lg_in gate source drain rf_out en main_on dump_on vdd vss lna_core
 
 * coils
 Xlg gate lg_in vss coil_gate

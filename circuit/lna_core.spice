@@ -7,8 +7,9 @@
 .include lna_load.spice
 .include lna_match.spice
 .include lna_decap.spice
+.include lna_step.spice
 
-.subckt lna_core rf_in lg_in gate source drain rf_out en vdd vss
+.subckt lna_core rf_in lg_in gate source drain rf_out en main_on dump_on vdd vss
 
 * input DC block
 * 2.6 pF in series with Cgs puts the input loop at 2.44 GHz with the gate strip's load,
@@ -16,9 +17,12 @@
 Xcin rf_in lg_in cap_cmim w=42u l=42u
 
 * signal path
-Xinput gate source drain vcas vss lna_input
+Xinput gate source drain main_g dump_g vcas vdump vss lna_input
 Xload  drain vdd vss lna_load
 Xmatch drain rf_out vss lna_match
+
+* gain step
+Xstep main_on dump_on en vdd vss main_g dump_g vdump lna_step
 
 * bias
 Xref  iref en vdd vss bias_ref

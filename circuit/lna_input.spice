@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* lna_input.spice  cascoded, source-degenerated input device
+* lna_input.spice  cascoded, source-degenerated input device with gain step
 * ----------------------------------------------------------------------------
-.subckt lna_input gate source drain vcas vss
+.subckt lna_input gate source drain main_g dump_g vcas vdump vss
 
 * input device
 * M1 at 192 um gives gm near 35 mS at 3.2 mA (gm/Id about 11) within 0.24 pF of Cgg.
@@ -25,10 +25,43 @@ XM1G mid gate source vss sg13_lv_nmos w=24u l=0.13u ng=4
 XM1H mid gate source vss sg13_lv_nmos w=24u l=0.13u ng=4
 + as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* cascode
-* M2 matches M1 in width so that the replica scales 1:8 for both
-XM2 drain vcas mid vss sg13_lv_nmos w=192u l=0.13u ng=32
-+ as=38.3p ad=36.5p ps=216.8u pd=204.2u
+* kept cascode
+* M2K always conducts, so mid has a path in both modes and the replica MC, one unit
+* under vcas, sees the same cascode in either
+XM2K drain vcas mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+
+* main cascode
+* seven units on main_g; with M2K they are M2's 192 um of the high-gain mode
+XM2MA drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2MB drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2MC drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2MD drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2ME drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2MF drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2MG drain main_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+
+* dump group
+* Five units against M2K's one send five sixths of M1's signal current to vdump in
+* low gain, a step of 20 log 6 = 15.6 dB. Their drains close on vdump's own
+* decoupling, not on vdd, which shares the bond wire with the load coil.
+XMDA vdump dump_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDB vdump dump_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDC vdump dump_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDD vdump dump_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDE vdump dump_g mid vss sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * gate-source trim
 * about 0.18 pF on top of M1, so that with Cin the loop resonates with the coils near 2.44 GHz

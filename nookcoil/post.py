@@ -41,7 +41,9 @@ def run_folder(given):
 def post_sparams(arguments):
     folder = run_folder(arguments.dir)
     network = sparams.read_two_port(folder / "sp1.raw", folder / "sp2.raw", arguments.swapped)
-    print_figures(sparams.figures(network))
+    values = sparams.figures(network)
+    values["step_db"] = sparams.step_db(folder / "step_high.raw", folder / "step_low.raw")
+    print_figures(values)
 
 
 def post_noise(arguments):
@@ -114,7 +116,7 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m nookcoil.post")
     commands = top.add_subparsers(dest="bench", required=True)
 
-    command = commands.add_parser("sparams", help="sp1.raw and sp2.raw")
+    command = commands.add_parser("sparams", help="sp1.raw, sp2.raw, step_high.raw and step_low.raw")
     command.add_argument("--swapped", action="store_true",
                          help="sp1.raw is the port-2-driven run")
     command.set_defaults(action=post_sparams)
@@ -126,7 +128,8 @@ def parser():
 
     command = commands.add_parser("tone", help="tone.raw and tone_ac.raw")
     command.add_argument("--periods", type=int, default=tone.WINDOW_PERIODS)
-    command.add_argument("--emf", type=float, default=tone.TONE_EMF, help="peak EMF in volts")
+    command.add_argument("--emf", type=float, default=None,
+                         help="peak EMF in volts (default: read back from v(s1))")
     command.set_defaults(action=post_tone)
 
     command = commands.add_parser("sweep", help="sweep.raw")

@@ -80,3 +80,15 @@ def figures(network):
         "k_min": band_min(frequency, k, *STABILITY_HZ),
         "delta_max": band_max(frequency, delta, *STABILITY_HZ),
     }
+
+
+def step_db(high_path, low_path, frequency=CENTRE_HZ):
+    """High-gain S21 less low-gain S21 at one frequency, port 1 driven in both runs."""
+    gains = []
+    for path in (high_path, low_path):
+        run = read_raw(path)
+        points = run.real("frequency")
+        if points.size != 1 or abs(points[0] - frequency) > 1e-6 * frequency:
+            raise MeasurementError(f"{path}: one AC point at {frequency:.6g} Hz expected")
+        gains.append(db(2 * run.vector("v(p2)"))[0])
+    return float(gains[0] - gains[1])

@@ -89,10 +89,14 @@ def transducer_gain_db(output, emf):
 
 
 def figures(tone_path, ac_path, frequency=TONE_HZ, emf=TONE_EMF, periods=WINDOW_PERIODS):
-    """The tone bench figures, in print order."""
+    """The tone bench figures, in print order. With emf None the EMF is read back from v(s1)."""
     tone = read_raw(tone_path)
     time, wave = tone.real("time"), tone.real("v(p2)")
     output = fundamental(time, wave, frequency, periods)
+    if emf is None:
+        emf = abs(fundamental(time, tone.real("v(s1)"), frequency, periods))
+        if emf == 0:
+            raise MeasurementError(f"{tone_path}: the source v(s1) holds no tone at {frequency:.6g} Hz")
     ac = read_raw(ac_path)
     small = _spot(ac.real("frequency"), ac.vector("v(p2)"), frequency, ac_path)
     gain = transducer_gain_db(output, emf)

@@ -25,6 +25,6 @@ write tone_ac.raw v(p2)
 
 * large signal
 tran 5p 101n 0 5p
-write tone.raw v(p2)
+write tone.raw v(s1) v(p2)
 .endc
 .end
