@@ -14,11 +14,12 @@ Ven en_drive 0 pwl(0 0 {t_ramp} {vdd} {t_fall} {vdd} {t_fall+t_edge} 0
 + {t_rise} 0 {t_rise+t_edge} {vdd})
 Ren en_drive en 1k
 
-* both modes requested
-* main_on and dump_on follow the supply, so that with en low both drivers see a
-* request and the off current includes whatever they leak
+* gain mode
+* High gain while en is high. dump_on rises with en's fall, so that with en low
+* both drivers see a request and the off current holds whatever they leak.
 Rmain vdd main_on 1k
-Rdump vdd dump_on 1k
+Vdump dump_drive 0 pwl(0 0 {t_fall} 0 {t_fall+t_edge} {vdd} {t_rise} {vdd} {t_rise+t_edge} 0)
+Rdump dump_drive dump_on 1k
 
 * ports
 Rin rf_in 0 50

@@ -294,19 +294,21 @@ def read_devices(path):
 
 @dataclass(frozen=True)
 class Transistor:
-    """MOS devices with the gate on one net and drain or source on another.
+    """MOS devices with the gate on one of the gate nets and drain or source on a channel net.
 
     An extractor may swap drain and source, so either one may carry channel.
     """
     kind: str
-    gate: str
-    channel: str
+    gate: str | tuple
+    channel: str | tuple
 
     def matches(self, device):
         if device.kind != self.kind:
             return False
         drain, gate, source = device.nets[:3]
-        return gate == self.gate and self.channel in (drain, source)
+        gates = (self.gate,) if isinstance(self.gate, str) else self.gate
+        channels = (self.channel,) if isinstance(self.channel, str) else self.channel
+        return gate in gates and (drain in channels or source in channels)
 
 
 @dataclass(frozen=True)
@@ -339,7 +341,7 @@ DEFAULT_GROUPS = {
     "source_coil":  ("xlna.xls",),
     "load_coil":    ("xlna.xld",),
     "m1":           Transistor("nmos", gate="gate", channel="source"),
-    "m2":           Transistor("nmos", gate="vcas", channel="drain"),
+    "m2":           Transistor("nmos", gate=("vcas", "main_g", "dump_g"), channel=("drain", "vdump")),
     "iso_resistor": Resistor("rppd", nets=("filt", "gate")),
     "wiring":       Wiring(),
 }

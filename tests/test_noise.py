@@ -394,3 +394,15 @@ def test_post_table(simulate, post):
 ])
 def test_local_net_of_extracted_names(node, net):
     assert noise.local_net(node) == net
+
+
+def test_transistor_rule_takes_several_gates_and_channels():
+    cascode = noise.Transistor("nmos", gate=("vcas", "main_g", "dump_g"), channel=("drain", "vdump"))
+    model = "sg13g2_lv_nmos_psp"
+    kept = noise.Device("x1", ("drain", "vcas", "xinput_mid", "vss"), model)
+    main = noise.Device("x2", ("xinput_mid", "main_g", "drain", "vss"), model)
+    dump = noise.Device("x3", ("vdump", "dump_g", "xinput_mid", "vss"), model)
+    replica = noise.Device("x4", ("iin", "vcas", "xbias_x", "vss"), model)
+    driver = noise.Device("x5", ("main_g", "main_b", "vss", "vss"), model)
+    assert all(cascode.matches(device) for device in (kept, main, dump))
+    assert not any(cascode.matches(device) for device in (replica, driver))

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from nookcoil import sparams
+from nookcoil.errors import MeasurementError
 
 Z0 = 50.0
 R_SERIES = 10.0
@@ -165,7 +166,7 @@ def test_post_sparams_with_swapped_files(copy_run, post):
 
     result = post("sparams", "--dir", folder, "--swapped")
     assert result.returncode == 0, result.stderr
-    assert list(result.figures) == list(expected)
+    assert list(result.figures) == list(expected) + ["step_db"]
     for name, value in expected.items():
         assert result.figures[name] == pytest.approx(value, rel=1e-5), name
 
@@ -193,3 +194,50 @@ def test_rollett_known_values():
     k, delta = sparams.rollett(network)
     np.testing.assert_allclose(delta, 0.11, rtol=1e-12)
     np.testing.assert_allclose(k, 2.08025, rtol=1e-12)
+
+
+# ---------------------------------------------------------------- gain step
+
+def gm_stage_v2(gm, frequency=sparams.CENTRE_HZ):
+    # nodal solution of gm_stage.sp driven at port 1 by 1 V behind 50 ohm
+    admittance = 1j * 2 * np.pi * frequency * 1e-12
+    nodes = np.array([[1 / 50 + 1 / 100 + 1 / 500, -1 / 500],
+                      [gm - 1 / 500, 1 / 50 + 1 / 200 + admittance + 1 / 500]])
+    return np.linalg.solve(nodes, np.array([1 / 50, 0]))[1]
+
+
+def test_step_of_a_known_stage(simulate):
+    folder = simulate("gm_stage")
+    expected = 20 * np.log10(abs(gm_stage_v2(20e-3) / gm_stage_v2(2.5e-3)))
+    assert expected > 10
+    step = sparams.step_db(folder / "step_high.raw", folder / "step_low.raw")
+    assert step == pytest.approx(expected, abs=1e-4)
+
+    # runs given the other way round give the step with its sign turned
+    assert sparams.step_db(folder / "step_low.raw", folder / "step_high.raw") == pytest.approx(-expected, abs=1e-4)
+
+
+def test_step_of_a_series_rlc(simulate):
+    # 10 ohm against 40 ohm in series with the line at 2.44 GHz
+    folder = simulate("rlc_series")
+    impedance = rlc_impedance(sparams.CENTRE_HZ)
+    expected = 20 * np.log10(abs((100 + impedance + 30) / (100 + impedance)))
+    assert sparams.step_db(folder / "step_high.raw", folder / "step_low.raw") == pytest.approx(expected, abs=1e-6)
+
+
+def test_step_needs_one_point_at_the_centre(simulate):
+    folder = simulate("gm_stage")
+    with pytest.raises(MeasurementError, match="one AC point"):
+        sparams.step_db(folder / "sp1.raw", folder / "step_low.raw")
+
+
+def test_post_sparams_prints_the_step(copy_run, post):
+    folder = copy_run("gm_stage")
+    result = post("sparams", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["step_db"] == pytest.approx(
+        20 * np.log10(abs(gm_stage_v2(20e-3) / gm_stage_v2(2.5e-3))), abs=1e-4)
+
+    (folder / "step_low.raw").unlink()
+    result = post("sparams", "--dir", folder)
+    assert result.returncode != 0 and "missing" in result.stderr

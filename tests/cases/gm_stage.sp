@@ -2,7 +2,7 @@ transconductance stage with feedback
 * ----------------------------------------------------------------------------
 * gm_stage.sp  non-reciprocal two-port, 0.1 to 10 GHz
 * ----------------------------------------------------------------------------
-.param e1=1 e2=0
+.param e1=1 e2=0 gm=20m
 
 * ports
 V1 s1 0 dc 0 ac {e1}
@@ -13,7 +13,7 @@ V2 s2 0 dc 0 ac {e2}
 * stage
 Rin p1 0 100
 Rfb p1 p2 500
-Gm p2 0 p1 0 20m
+Gm p2 0 p1 0 {gm}
 Rout p2 0 200
 Cout p2 0 1p
 
@@ -30,5 +30,16 @@ alterparam e2=1
 reset
 ac dec 200 0.1G 10G
 write sp2.raw v(p1) v(p2)
+
+* both gains at 2.44 GHz, port 1 driven
+alterparam e1=1
+alterparam e2=0
+reset
+ac lin 1 2.44G 2.44G
+write step_high.raw v(p2)
+alterparam gm=2.5m
+reset
+ac lin 1 2.44G 2.44G
+write step_low.raw v(p2)
 .endc
 .end
