@@ -18,7 +18,7 @@ Xcin rf_in lg_in cap_cmim w=42u l=42u
 
 * signal path
 Xinput gate source drain main_g dump_g vcas vdump vss lna_input
-Xload  drain vdd vss lna_load
+Xload  drain dump_g vdd vss lna_load
 Xmatch drain rf_out vss lna_match
 
 * gain step
