@@ -12,43 +12,63 @@ and oxide capacitance over substrate resistance), placed outside the drawn core.
 ## 1 Block diagram
 
 ```
-                                vdd
-                                 |
-                           coil_load
-                                 |             lna_match
-                               drain ---- Cs ----+---- rf_out (50 ohm mixer input)
-                                 |               |
-                    vcas ------ M2               Cp
-                                 |               |
- rf_in --- Cin --- coil_gate --- gate --- M1     vss
+                                  vdd
+                                   |
+                              coil_load            lna_match
+                                   |
+                                 drain ----------- Cs ---+--- rf_out (50 ohm mixer input)
+                                   |                     |
+                       +-----------+-----+               Cp
+                       |                 |               |
+           vcas ---- M2K     main_g --- M2M (7)          vss       vdump --- rppd --- vdd
+                       |                 |                          |
+                       +-------+---------+--- MD (5) ---------------+--- 10 pF --- vss
+                               |              |
+                              mid           dump_g
+                               |
+ rf_in --- Cin --- coil_gate --- gate --- M1
                                   |        |
                       R_iso (rppd)|      source
  bias_ref -----> bias_gate -------+        |
  (start-up, en)     |                coil_source
                     +----> vcas            |
                                           vss
+
+ gain_low --> gain_ctrl --> main_on --> lna_step --> main_g
+ clk, rst_n   (RTL)     --> dump_on --> (drivers) --> dump_g
+ en           low_gain <--                en-gated rail
 ```
 
-The blocks are hand-written SPICE subcircuits in circuit/, one block a file.
-lna_core, every block except the coils, is drawn as one layout. The table below
-lists the blocks and their ports.
+The blocks are hand-written SPICE subcircuits in circuit/, one block a file, and
+the gain-step logic gain_ctrl is synthesisable SystemVerilog in rtl/.
+lna_core, every analog block except the coils, is drawn as one layout. The table
+below lists the blocks and their ports.
 
 | Block | Ports | Contents |
 |---|---|---|
-| lna_input | gate source drain vcas vss | input device M1 in eight units, cascode M2, gate-source cap_cmim |
+| lna_input | gate source drain main_g dump_g vcas vdump vss | input device M1 in eight units, cascode in eight units (M2K on vcas, seven M2M on main_g), dump group MD of five units to vdump, gate-source cap_cmim |
+| lna_step | main_on dump_on en vdd vss main_g dump_g vdump | two non-inverting cascode-gate drivers on an en-gated rail of their own, each with its cap_cmim, and vdump's rppd feed and 10 pF decoupling |
 | bias_ref | iout en vdd vss | beta-multiplier reference with rppd, start-up, enable gating |
 | bias_gate | iin gate vcas en vdd vss | 1:8 replica of M1, one unit drawn as M1's, under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
-| lna_load | drain vdd vss | tank capacitor of the tuned load |
+| lna_load | drain dump_g vdd vss | tank capacitor of the tuned load and its low-gain trim |
 | lna_match | drain rf_out vss | series and shunt cap_cmim of the output L-section |
 | lna_decap | vdd vss | 20 pF of supply decoupling in twelve cap_cmim units, each damped by its own rppd |
 | coil_gate, coil_source, coil_load | a b sub | stacked-spiral equivalent circuits (coil_stack is the shared four-layer netlist) |
-| lna_core | rf_in lg_in gate source drain rf_out en vdd vss | the six blocks and the input DC block Cin, drawn by layout/lna_core.py |
-| lna | rf_in rf_out en vdd vss | lna_core and the three coils |
+| lna_core | rf_in lg_in gate source drain rf_out en main_on dump_on vdd vss | the analog blocks and the input DC block Cin, drawn by layout/lna_core.py |
+| lna | rf_in rf_out en main_on dump_on vdd vss | lna_core and the three coils |
+| gain_ctrl | clk rst_n en gain_low main_on dump_on low_gain | control logic of the gain step, on the radio's 32 MHz clock |
 
-The enable pin en is a CMOS input at vdd level. With en low every branch is off
-and both the RF gate and the cascode gate are pulled to vss. The start-up circuit
-senses the reference's own state, so it acts at power-up, on a slow supply ramp
-and on every rise of en.
+The gain step has two modes. In high gain main_on is high and dump_on low, so M2K
+and M2M carry M1's current into the tank. In low gain main_on is low and dump_on
+high, so five sixths of M1's signal current flow through MD into vdump, which is
+decoupled on chip, and S21 falls by the step. gain_ctrl changes the mode make
+before break and holds each mode for at least eight clock cycles. Reset and en
+low both give high gain.
+
+The enable pin en is a CMOS input at vdd level, and so are main_on and dump_on.
+With en low every branch is off and the RF gate and all the cascode gates are
+pulled to vss. The start-up circuit senses the reference's own state, so it acts
+at power-up, on a slow supply ramp and on every rise of en.
 
 ## 2 Results
 
