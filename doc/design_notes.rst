@@ -1226,3 +1226,109 @@ gave the same model figures as the table, and half_m1_model was caught by
 model_gain at 10.88 dB at ss_hot, with ss_cold also below 12 dB. The bench
 model_tone took about 5 CPU-minutes a corner, most of it in the transistors'
 two-tone, and the bench model about 10 s.
+
+37 The gain step
+================
+
+The gain step steers M1's signal current away from the load. M2 is split into
+eight units of M1's form. One unit, M2K, keeps its gate on vcas and conducts in
+both modes, so the middle node always has a path and the replica MC under vcas
+sees the same cascode in either mode. Seven units, M2M, take their gate from
+main_g, and a dump group MD of five units takes its gate from dump_g and its
+drains to vdump. In low gain M2M is off and MD is on, so M2K carries one sixth
+of the signal current into the drain tank, a step of 20 log 6 = 15.6 dB before
+the tank's loading moves it.
+
+vdump has its own feed from vdd, an rppd of about 58 ohm at typical, and 10 pF
+of cap_cmim beside MD. The dumped current then closes locally. On vdd it would
+have crossed the bond wire that feeds the load coil, and the coil passes that
+voltage to the drain at about 0.8 of the wanted signal. At -10 dBm in low gain
+M1 runs class AB, and its average current reaches about 5.4 mA at ss_hot, so
+the feed is sized to leave vdump above the middle node plus MD's saturation
+voltage at that current.
+
+The two gate drivers of lna_step are non-inverting, so main_g follows main_on
+and dump_g follows dump_on. Each is an inverter on vdd followed by an inverter
+on a rail of its own, fed from vdd through an en-gated pmos and held by 2 pF.
+Each output carries 1.6 pF of cap_cmim, 41 ohm at 2.44 GHz, so that an on
+cascode gate is an AC ground. The drivers never draw on vcas, whose 2.5 pF also
+holds the replica cascode. With en low, main_g and dump_g are pulled to vss as
+vcas is, and the row off_current holds the supply current with en low under
+1 uA with both modes requested.
+
+The control logic gain_ctrl (rtl/gain_ctrl.sv) drives main_on and dump_on
+make before break. Toward low gain dump_on rises first and main_on falls two
+clock cycles later, and toward high gain main_on rises first. The request
+passes a two-stage synchroniser, and a change is followed by a dwell of eight
+cycles of the 32 MHz clock. The dwell sets a minimum spacing of changes and is
+not hysteresis: a requester that toggles every four cycles still toggles the
+gain every eight. Reset and en low both give high gain.
+
+38 Low-gain output trim
+=======================
+
+The first cut of the step met every high-gain row on the schematic, but in low
+gain S22 reached -6.9 dB at ff_cold (``signoff sim signoff/lna.toml sparams
+--samples 0 --schematic --at gain_low=1``, commit 2978864). With main_g at vss
+the seven M2M units' gate-drain overlap is depleted, and the drain loses about
+80 fF. The admittance at the drain rose from 8.36 to 9.57 mS in its imaginary
+part at ff_cold, so the tank sat over 100 MHz above the band in low gain while
+the output L-section stayed matched to the high-gain tank.
+
+lna_load now switches an 80 fF cap_cmim onto the drain in low gain through an
+nmos of 10 um on dump_g. Off, the switch leaves a few fF of its own junction in
+series with the trim, so the high-gain tank hardly moves. In the same run at
+commit c452fab low-gain S22 is -21.4 dB at tt, -15.3 dB at ss_hot, -13.3 dB at
+ss_cold and -11.6 dB at ff_cold, and high-gain S22 at tt moved from -18.9 to
+-19.5 dB.
+
+39 Low-gain gain against input level
+====================================
+
+M1's signal current at -10 dBm is 2.7 times its bias at tt and 4.3 times at
+ss_cold, so M1 runs class AB in both modes and the step does not relieve it.
+Its average current rises, its transconductance with it, and in low gain, where
+the drain swing is small, nothing compresses against that expansion. The table
+gives the low-gain transducer gain of ``signoff sim signoff/lna.toml sweep
+--corner tt,ss_cold --samples 0 --schematic --at gain_low=1 --at
+pin=-30,-20,-16,-13,-10,-8,-6,-4`` at commit 29e88b5, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Input level (dBm)
+     - tt (dB)
+     - ss_cold (dB)
+   * - -30
+     - -0.08
+     - -0.91
+   * - -20
+     - -0.02
+     - -0.79
+   * - -16
+     - +0.08
+     - -0.58
+   * - -13
+     - +0.19
+     - -0.27
+   * - -10
+     - +0.36
+     - +0.02
+   * - -8
+     - +0.45
+     - -0.05
+   * - -6
+     - +0.34
+     - -0.45
+   * - -4
+     - -0.21
+     - -1.20
+
+At -10 dBm the gain stands 0.44 dB over its small-signal value at tt and
+0.93 dB over it at ss_cold, so M1's own deviation stays inside the 1 dB of the
+low-gain compression row and no input-side relief was added. A switched shunt
+at rf_in would cut only about 2.6 dB while S11 stays under -8 dB at ss_cold,
+and it would have added a switch's capacitance and noise to the high-gain
+input. The row compression_low holds the -10 dBm figure at every corner on the
+extracted core.

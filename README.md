@@ -110,9 +110,9 @@ finished 2026-12-24 18:32 UTC), and a row of signoff/lna_core.limits.toml alone 
 
 ## 3 Set-up
 
-Two commands do all the set-up and checking. Both need ngspice 45, KLayout,
-OpenVAF, the IHP SG13G2 kit under PDK_ROOT and the `signoff` command on the
-PATH.
+Two commands do all the set-up and checking. Both need ngspice 45 with its
+Icarus bridge (ivlng), Icarus Verilog, KLayout, OpenVAF, the IHP SG13G2 kit
+under PDK_ROOT and the `signoff` command on the PATH.
 
 ```
 make typ     # sparams and noise benches at tt, table of S11, S21, NF and K over 2.40 to 2.48 GHz
