@@ -648,34 +648,46 @@ def draw_gate_bias(drawing, x, y):
 
 
 def draw_input(drawing, x, y):
-    # Two rows of cascode columns: M1 units below and M2 units above, with the replica
-    # units MB and MC in the middle column. Every unit has four 6 um fingers, so the
-    # replica has the same diffusion, ends and neighbours as the devices it copies.
+    # Two rows of cascode columns: M1 units below and the cascode units above, with the
+    # replica units MB and MC in the middle column. Every unit has four 6 um fingers, so
+    # the replica has the same diffusion, ends and neighbours as the devices it copies.
+    # The cascode row runs on east of M1's row with the dump group: M on main_g, K and
+    # MC on vcas, X on dump_g.
     pattern = "DUUUUBUUUUD"
+    cascode = "DMMMMBKMMMXXXXXD"
     gap = 1.0
     row_a, row_b = y + 5.0, y + 15.5
     left = x + 3.0
-    width = {"D": 0.81, "B": 2.34, "U": 2.34}
-    columns = []
-    position = left
-    for kind in pattern:
-        columns.append((kind, position))
-        position += width[kind] + gap
-    right = position - gap
-    ring_box = (x + 1.0, y + 1.0, right + 2.0, y + 27.3)
+    width = {"D": 0.81, "B": 2.34, "U": 2.34, "M": 2.34, "K": 2.34, "X": 2.34}
+
+    def placed(kinds):
+        found, position = [], left
+        for kind in kinds:
+            found.append((kind, position))
+            position += width[kind] + gap
+        return found, position - gap
+
+    columns, right = placed(pattern)
+    upper_columns, upper_right = placed(cascode)
+    ring_box = (x + 1.0, y + 1.0, upper_right + 2.0, y + 27.3)
     ring(drawing, *ring_box)
 
     lower, upper = [], []
     for kind, left_edge in columns:
         if kind == "D":
             lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
-            upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
         else:
             lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a, gate_rows=2))
+    for kind, left_edge in upper_columns:
+        if kind == "D":
+            upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
+        else:
             upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b, gate_rows=2))
     first = columns[1][1]
     replica_left = columns[pattern.index("B")][1]
     replica_right = replica_left + width["B"]
+    dump = [index for index, (kind, _) in enumerate(upper_columns) if kind == "X"]
+    dump_left, dump_right = upper_columns[dump[0]][1], upper_columns[dump[-1]][1] + width["X"]
 
     # ------------------------------------------------------------ floor plan
     gate_low, gate_high     = y + 11.9, y + 13.4     # gate bus, Metal2 to Metal5
@@ -683,28 +695,24 @@ def draw_input(drawing, x, y):
     plate_low, plate_high   = y - 3.7, row_a - 0.5   # source plate, Metal2 to TopMetal2
     return_low, return_high = y - 5.7, y - 4.3       # replica source return, Metal2 to Metal5
     pad_low                 = y + 2.4                # source pads under row A
+    cut_y                   = y + 22.02              # cascode gate cuts, Metal2 upwards
+    vcas_low, vcas_high     = y + 21.7, y + 22.6     # vcas line west, Metal5
+    main_low, main_high     = y + 22.85, y + 23.35   # main_g line, Metal4
+    gate_right              = upper_columns[dump[0] - 1][1] + width["M"] + 0.5
 
     gate_bus = drawing.box("Metal2", left, gate_low, right, gate_high)
     bias_bus = drawing.box("Metal2", first, y + 13.8, replica_right, y + 14.2)
     iin_bus = drawing.box("Metal2", first, y + 22.75, replica_right, y + 23.15)
-    drain_bus = drawing.box("Metal3", first, y + 23.6, right - 0.81, y + 25.6)
+    drain_bus = drawing.box("Metal3", first, y + 23.6, dump_left - 0.67, y + 25.6)
+    vdump_bus = drawing.box("Metal3", dump_left + 0.33, y + 23.6, dump_right - 0.57, y + 25.6)
     replica_link = drawing.box("Metal4", first, y + 9.6, replica_right, y + 10.0)
-    cascode_link = drawing.box("Metal4", first, y + 10.8, columns[-2][1] + width["U"], y + 11.6)
-
-    # cascode gate: Metal1 bar over the gates of row B, a Metal2 bus on it, and a
-    # riser east of the array up to CV's top plate. Every unit is fed along the bus,
-    # because a bar fed at one end set tens of ohms in series with CV.
-    cascode_low, cascode_high = upper[1]["gate"][1], y + 22.35
-    riser = (right - 0.38, cascode_low, right + 4.72, y + 26.9)
-    drawing.box("Metal1", upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high)
-    stack(drawing, upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high, "Metal1", "Metal2")
-    drawing.box("Metal2", upper[-2]["gate"][2], cascode_low, riser[2], cascode_high)
-    stack(drawing, *riser, "Metal2", "Metal5")
+    cascode_link = drawing.box("Metal4", first, y + 10.8, dump_right - 0.87, y + 11.6)
 
     middles = []
-    for (kind, left_edge), a, b in zip(columns, lower, upper):
+    for index, ((kind, left_edge), a) in enumerate(zip(columns, lower)):
         if kind == "D":
             continue
+        b = upper[index]
         middle = _middle(a["box"])
         middles.append(middle)
 
@@ -738,6 +746,16 @@ def draw_input(drawing, x, y):
         if kind == "B":
             via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
 
+    # dump group: sources down to the middle link, drains up to the vdump bus
+    for index in dump:
+        b = upper[index]
+        middle = _middle(b["box"])
+        stack(drawing, *b["source"], "Metal1", "Metal3")
+        drawing.box("Metal3", middle - 0.3, cascode_link[1], middle + 0.3, b["source"][3])
+        via(drawing, middle, (cascode_link[1] + cascode_link[3]) / 2, "Metal3", "Metal4")
+        drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, vdump_bus[3])
+        stack(drawing, *_widened(b["drain"], middle), "Metal2", "Metal3")
+
     # dummies at both ends, every terminal on the ring
     for index, side in ((0, ring_box[0]), (-1, ring_box[2])):
         for unit in (lower[index], upper[index]):
@@ -749,11 +767,56 @@ def draw_input(drawing, x, y):
             via(drawing, pad, (unit["drain"][1] + unit["drain"][3]) / 2, "Metal1", "Metal2", 1, 3)
 
     # gate: Metal3 islands between the columns, then full strips up to TopMetal2
-    edges = [left] + [m for middle in middles for m in (middle - 0.6, middle + 0.6)] + [right]
+    edges = [left] + [m for middle in middles for m in (middle - 0.6, middle + 0.6)] + [gate_right]
     for island_left, island_right in zip(edges[0::2], edges[1::2]):
         stack(drawing, island_left, gate_low, island_right, gate_high, "Metal2", "Metal4")
     stack(drawing, left, gate_low, right, gate_high, "Metal4", "Metal5")
     stack(drawing, left, strip_low, right, strip_high, "Metal5", "TopMetal1")
+
+    # ------------------------------------------------------------ cascode gates
+    # One Metal1 bar with a filled Metal2 bus over each run of units on one gate net
+    cascode_low, cascode_high = upper[1]["gate"][1], y + 22.35
+    nets = {"M": "main_g", "B": "vcas", "K": "vcas", "X": "dump_g"}
+    runs = []
+    for index, (kind, _) in enumerate(upper_columns[1:-1], start=1):
+        if runs and runs[-1][0] == nets[kind] and runs[-1][2] == index - 1:
+            runs[-1][2] = index
+        else:
+            runs.append([nets[kind], index, index])
+    for net, start, end in runs:
+        bar = (upper[start]["gate"][0], cascode_low, upper[end]["gate"][2], cascode_high)
+        drawing.box("Metal1", *bar)
+        stack(drawing, *bar, "Metal1", "Metal2")
+
+    def between(index):
+        return upper_columns[index][1] + width["M"] + gap / 2
+
+    # main_g: cuts up to Metal4 between the units of each run, a Metal4 line over the
+    # row, doubled on Metal5 east of the vcas cuts
+    for net, start, end in runs:
+        if net != "main_g":
+            continue
+        for index in range(start, end):
+            middle = between(index)
+            via(drawing, middle, cut_y, "Metal2", "Metal4", 4, 1)
+            drawing.box("Metal4", middle - 0.8, cut_y - 0.2, middle + 0.8, main_high)
+    east = ring_box[2] + 3.3
+    vcas_index = cascode.index("B")
+    main_line = drawing.box("Metal4", between(1) - 0.8, main_low, east, main_high)
+    main_west = between(vcas_index) + 1.5
+    drawing.box("Metal5", main_west, vcas_low, east, main_high)
+    stack(drawing, main_west, main_low, east, main_high, "Metal4", "Metal5")
+
+    # vcas: cuts up to Metal5 beside MC and between MC and K, then a Metal5 line west
+    replica_cut = upper_columns[vcas_index][1] + 0.38
+    via(drawing, replica_cut, cut_y, "Metal2", "Metal5", 1, 1)
+    via(drawing, between(vcas_index), cut_y, "Metal2", "Metal5", 4, 1)
+    vcas_west = x - 1.2
+    vcas_line = drawing.box("Metal5", vcas_west, vcas_low, between(vcas_index) + 0.86, vcas_high)
+    via(drawing, vcas_west + 1.0, (vcas_low + vcas_high) / 2, "Metal4", "Metal5", 4, 2)
+
+    # dump_g: the run's Metal2 bus on east over the dummy and the ring
+    dump_line = drawing.box("Metal2", upper[dump[-1]]["gate"][2], cascode_low, east + 3.3, cascode_high)
 
     # gate-source trim capacitor beside the array, its top plate on the gate strip
     cap_x, cap_y = x - 13.5, y + 8.0
@@ -768,7 +831,7 @@ def draw_input(drawing, x, y):
     stack(drawing, left, plate_low, right, plate_high, "TopMetal1", "TopMetal2")
     replica_source = (replica_left - 0.3, return_low, replica_right + 0.3, return_high)
 
-    # exits: bias nets to the west under Cgs, the cascode gate to the east
+    # exits: bias nets to the west under Cgs, the cascode gates up the sides
     bias_exit = drawing.box("Metal2", x - 12.2, bias_bus[1], bias_bus[0], bias_bus[3])
     replica_exit = drawing.box("Metal4", x - 13.2, replica_link[1], replica_link[0], replica_link[3])
     iin_exit = drawing.box("Metal2", x - 14.2, iin_bus[1], iin_bus[0], iin_bus[3])
@@ -778,7 +841,10 @@ def draw_input(drawing, x, y):
         "source": ("TopMetal2", (left, plate_low, right, plate_high)),
         "replica_source": ("Metal2", replica_source),
         "drain": ("Metal3", drain_bus),
-        "vcas": ("Metal5", riser),
+        "vdump": ("Metal3", vdump_bus),
+        "vcas": ("Metal5", (vcas_west, vcas_line[1], vcas_west + 2.0, vcas_line[3])),
+        "main_g": ("Metal4", (east - 2.5, main_line[1], east, main_line[3])),
+        "dump_g": ("Metal2", (east + 1.3, dump_line[1], east + 3.3, dump_line[3])),
         "x": ("Metal4", replica_exit),
         "gb": ("Metal2", bias_exit),
         "iin": ("Metal2", iin_exit),
@@ -879,6 +945,100 @@ def draw_decap(drawing, x, y):
     return {"vdd": ("TopMetal2", (x, y + height, x + width, y + height + 10.0)),
             "vss": ("Metal4", (x, y, x + width, y + 2.0)),
             "strips": ("TopMetal2", sorted(set(strips)))}
+
+
+# ---------------------------------------------------------------- gain step drivers
+# nmos (name, w, gate, drain) under pmos (name, w, gate, source, drain), one column each
+STEP_COLUMNS = [
+    (("MI1", 0.5, "en", "enb"),          ("MI2", 1, "en", "vdd", "enb")),
+    (("MA1", 0.5, "main_on", "main_b"),  ("MA2", 1, "main_on", "vdd", "main_b")),
+    (("MA3", 1, "main_b", "main_g"),     ("MA4", 1, "main_b", "rail", "main_g")),
+    (("MA5", 1, "enb", "main_g"),        None),
+    (("MB1", 0.5, "dump_on", "dump_b"),  ("MB2", 1, "dump_on", "vdd", "dump_b")),
+    (("MB3", 1, "dump_b", "dump_g"),     ("MB4", 1, "dump_b", "rail", "dump_g")),
+    (("MB5", 1, "enb", "dump_g"),        None),
+    (None,                               ("MR", 4, "enb", "vdd", "rail")),
+]
+STEP_TRACKS = ["main_on", "vdd", "rail", "en", "enb", "main_b", "main_g", "dump_b", "dump_g", "dump_on"]
+STEP_PITCH = 4.4
+
+
+def draw_step(drawing, x, y):
+    # Every terminal rises on Metal2 to a Metal3 track over the pmos row. An nmos's
+    # risers lie east of its column and a pmos's west, so that no riser crosses
+    # another terminal's Metal2.
+    nmos_y, pmos_y = y + 2.0, y + 5.0
+    track = {net: y + 10.4 + index * 0.75 for index, net in enumerate(STEP_TRACKS)}
+    first = x + 4.4
+    last = first + (len(STEP_COLUMNS) - 1) * STEP_PITCH
+    spans = {net: [] for net in STEP_TRACKS}
+
+    def riser(net, rx, ry, top=None):
+        drawing.box("Metal2", rx - 0.1, ry, rx + 0.1, top or track[net])
+        via(drawing, rx, track[net], "Metal2", "Metal3")
+        spans[net].append(rx)
+
+    # ties
+    ground = tie(drawing, x - 1.5, nmos_y - 1.6, last - 2.2, nmos_y - 1.2)
+    well_tie(drawing, first - 2.6, pmos_y + 2.0, last - 3.2, pmos_y + 2.4)
+    via(drawing, first - 2.4, pmos_y + 2.2, "Metal1", "Metal2")
+    riser("vdd", first - 2.4, pmos_y + 2.2)
+    drawing.box("NWell", first - 3.0, pmos_y - 0.6, last + 1.4, pmos_y + 4.5)
+
+    dump_riser = None
+    for index, (lower, upper) in enumerate(STEP_COLUMNS):
+        column = first + index * STEP_PITCH
+        if lower:
+            _, w, gate_net, drain_net = lower
+            device = mos(drawing, "nmos", w, 0.13, 1, column, nmos_y)
+            source, gate, drain = device["source"], device["gate"], device["drain"]
+            edge = device["drains"][-1][2]
+            drawing.box("Metal1", source[0], ground[3] - 0.1, source[2], source[3])
+
+            # gate east on Metal1, drain east on Metal2
+            gy = (gate[1] + gate[3]) / 2
+            drawing.box("Metal1", gate[0], gate[1], edge + 1.35, gate[3])
+            via(drawing, edge + 1.2, gy, "Metal1", "Metal2")
+            riser(gate_net, edge + 1.2, gy)
+            dy = (drain[1] + drain[3]) / 2
+            drawing.box("Metal2", drain[0], dy - 0.15, edge + 0.7, dy + 0.15)
+            if drain_net == "dump_g" and lower[0] == "MB5":
+                dump_riser = edge + 0.6
+                riser(drain_net, edge + 0.6, dy - 0.15, y + 20.1)
+            else:
+                riser(drain_net, edge + 0.6, dy - 0.15)
+        if upper:
+            _, w, gate_net, source_net, drain_net = upper
+            device = mos(drawing, "pmos", w, 0.13, 1, column, pmos_y)
+            source, gate, drain = device["source"], device["gate"], device["drain"]
+            edge = device["sources"][0][0]
+
+            # drain west on Metal2, source and gate west on Metal1
+            dy = (drain[1] + drain[3]) / 2
+            drawing.box("Metal2", edge - 0.7, dy - 0.15, drain[2], dy + 0.15)
+            riser(drain_net, edge - 0.6, dy - 0.15)
+            sy = (source[1] + source[3]) / 2
+            drawing.box("Metal1", edge - 1.35, source[1], source[2], source[3])
+            via(drawing, edge - 1.2, sy, "Metal1", "Metal2")
+            riser(source_net, edge - 1.2, sy)
+            gy = (gate[1] + gate[3]) / 2
+            drawing.box("Metal1", edge - 1.95, gate[1], gate[2], gate[3])
+            via(drawing, edge - 1.8, gy, "Metal1", "Metal2")
+            riser(gate_net, edge - 1.8, gy)
+
+    # tracks, with the ends that the core's wiring lands on
+    ends = {"en": x - 2.8, "vdd": x + 1.6, "rail": x + 15.0, "main_g": x + 28.0,
+            "main_on": x + 37.7, "dump_on": x + 37.7}
+    ports = {}
+    for net in STEP_TRACKS:
+        points = spans[net] + ([ends[net]] if net in ends else [])
+        ports[net] = ("Metal3", drawing.box("Metal3", min(points) - 0.2, track[net] - 0.2,
+                                              max(points) + 0.2, track[net] + 0.2))
+        if net in ends:
+            ports[net + "_end"] = ("Metal3", (ends[net] - 0.2, track[net] - 0.2, ends[net] + 0.2, track[net] + 0.2))
+    ports["vss"] = ("Metal1", ground)
+    ports["dump_riser"] = ("Metal2", (dump_riser - 0.1, y + 19.5, dump_riser + 0.1, y + 20.1))
+    return ports
 
 
 # ---------------------------------------------------------------- top
