@@ -803,9 +803,9 @@ def draw_input(drawing, x, y):
     east = ring_box[2] + 3.3
     vcas_index = cascode.index("B")
     main_line = drawing.box("Metal4", between(1) - 0.8, main_low, east, main_high)
-    main_west = between(vcas_index) + 1.5
-    drawing.box("Metal5", main_west, vcas_low, east, main_high)
-    stack(drawing, main_west, main_low, east, main_high, "Metal4", "Metal5")
+    main_west, main_east = between(vcas_index) + 1.5, dump_left - 1.0
+    drawing.box("Metal5", main_west, vcas_low, main_east, main_high)
+    stack(drawing, main_west, main_low, main_east, main_high, "Metal4", "Metal5")
 
     # vcas: cuts up to Metal5 beside MC and between MC and K, then a Metal5 line west
     replica_cut = upper_columns[vcas_index][1] + 0.38
@@ -813,7 +813,6 @@ def draw_input(drawing, x, y):
     via(drawing, between(vcas_index), cut_y, "Metal2", "Metal5", 4, 1)
     vcas_west = x - 1.2
     vcas_line = drawing.box("Metal5", vcas_west, vcas_low, between(vcas_index) + 0.86, vcas_high)
-    via(drawing, vcas_west + 1.0, (vcas_low + vcas_high) / 2, "Metal4", "Metal5", 4, 2)
 
     # dump_g: the run's Metal2 bus on east over the dummy and the ring
     dump_line = drawing.box("Metal2", upper[dump[-1]]["gate"][2], cascode_low, east + 3.3, cascode_high)
@@ -849,6 +848,7 @@ def draw_input(drawing, x, y):
         "gb": ("Metal2", bias_exit),
         "iin": ("Metal2", iin_exit),
         "vss": ("Metal1", ring_box),
+        "dump_gate": ("Metal2", upper[dump[-1]]["gate"]),
     }
 
 
@@ -963,10 +963,10 @@ STEP_TRACKS = ["main_on", "vdd", "rail", "en", "enb", "main_b", "main_g", "dump_
 STEP_PITCH = 4.4
 
 
-def draw_step(drawing, x, y):
+def draw_step(drawing, x, y, ends):
     # Every terminal rises on Metal2 to a Metal3 track over the pmos row. An nmos's
     # risers lie east of its column and a pmos's west, so that no riser crosses
-    # another terminal's Metal2.
+    # another terminal's Metal2. A track runs on to the points that ends lists for it.
     nmos_y, pmos_y = y + 2.0, y + 5.0
     track = {net: y + 10.4 + index * 0.75 for index, net in enumerate(STEP_TRACKS)}
     first = x + 4.4
@@ -1026,22 +1026,147 @@ def draw_step(drawing, x, y):
             via(drawing, edge - 1.8, gy, "Metal1", "Metal2")
             riser(gate_net, edge - 1.8, gy)
 
-    # tracks, with the ends that the core's wiring lands on
-    ends = {"en": x - 2.8, "vdd": x + 1.6, "rail": x + 15.0, "main_g": x + 28.0,
-            "main_on": x + 37.7, "dump_on": x + 37.7}
+    # tracks, on to the points that the core's wiring lands on
     ports = {}
     for net in STEP_TRACKS:
-        points = spans[net] + ([ends[net]] if net in ends else [])
+        points = spans[net] + ends.get(net, [])
         ports[net] = ("Metal3", drawing.box("Metal3", min(points) - 0.2, track[net] - 0.2,
                                               max(points) + 0.2, track[net] + 0.2))
-        if net in ends:
-            ports[net + "_end"] = ("Metal3", (ends[net] - 0.2, track[net] - 0.2, ends[net] + 0.2, track[net] + 0.2))
     ports["vss"] = ("Metal1", ground)
     ports["dump_riser"] = ("Metal2", (dump_riser - 0.1, y + 19.5, dump_riser + 0.1, y + 20.1))
     return ports
 
 
+# ---------------------------------------------------------------- gain step placement
+STEP_ORIGIN = (144.0, 1.0)      # driver cell, under the drain strip
+STEP_CAPS = {
+    # name: (side, x, y)
+    "XCA":  (33, 142.5, 38.8),     # main_g, beside the cascode row
+    "XCB":  (33, 142.5, 76.3),     # dump_g, above XCA
+    "XCV1": (58, 180.0, 43.0),     # vdump, east of the cascode gate caps
+    "XCV2": (58, 180.0, 104.5),
+    "XCR":  (37, 180.0, 167.5),    # driver rail
+}
+
+
+def draw_gain_step(drawing, rf, cv, cp):
+    caps = {name: capacitor(drawing, side, x, y) for name, (side, x, y) in STEP_CAPS.items()}
+    ca, cb, cv1, cv2, cr = (caps[name] for name in ("XCA", "XCB", "XCV1", "XCV2", "XCR"))
+    x0, y0 = STEP_ORIGIN
+    rail_x, main_on_x, dump_on_x = x0 + 40.0, x0 + 37.7, x0 + 43.0
+    step = draw_step(drawing, x0, y0, {
+        "en": [140.2, EDGE - 1.5], "vdd": [EDGE - 7.5], "rail": [rail_x],
+        "main_on": [main_on_x], "dump_on": [dump_on_x]})
+
+    def level(port):
+        box = step[port][1]
+        return (box[1] + box[3]) / 2
+
+    # ------------------------------------------------------------ vss
+    # Cascode gate caps through CV's plate to the west stack, vdump's and the rail's
+    # through Cp's plate to the east stack
+    drawing.box("Metal5", cv["bottom"][2] - 0.5, 45.0, ca["bottom"][0] + 0.5, 70.0)
+    drawing.box("Metal5", 167.0, ca["bottom"][3] - 0.5, ca["bottom"][2], cb["bottom"][1] + 0.5)
+    drawing.box("Metal5", EDGE - 12.8, cp["bottom"][3] - 0.5, EDGE - 10.7, cv1["bottom"][1] + 0.5)
+    drawing.box("Metal5", 230.0, cv1["bottom"][3] - 0.5, cv1["bottom"][2], cv2["bottom"][1] + 0.5)
+    drawing.box("Metal5", 200.0, cv2["bottom"][3] - 0.5, cr["bottom"][2], cr["bottom"][1] + 0.5)
+    ground = step["vss"][1]
+    drawing.box("Metal1", ground[0], ground[1], ground[0] + 1.4, 4.8)
+    stack(drawing, ground[0] + 0.05, 3.1, ground[0] + 1.35, 4.8, "Metal1", "Metal5")
+
+    # ------------------------------------------------------------ vdump
+    # Metal3 bus over MD up to a TopMetal1 strip that runs east to XCV1 and XRV,
+    # with the probe label of the stack measure
+    bus = rf["vdump"][1]
+    strip = (bus[0] + 0.7, bus[1], 204.3, bus[3] + 2.2)
+    stack(drawing, *bus, "Metal3", "Metal5")
+    stack(drawing, strip[0], bus[1], bus[2], bus[3], "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", *strip)
+    drawing.box("TopMetal1", 181.0, strip[1], 189.0, cv1["top"][1] + 0.5)
+    drawing.box("TopMetal1", 185.0, cv1["top"][3] - 0.5, 235.0, cv2["top"][1] + 0.5)
+    stack(drawing, 160.0, strip[1], 170.0, strip[3] - 0.4, "TopMetal1", "TopMetal2")
+    drawing.label("TopMetal2", "vdump", 165.0, (strip[1] + strip[3]) / 2)
+
+    # feed XRV, 58 ohm from vdd: vdump head down to the strip, vdd head up to the vdd strap
+    cell, trans = drawing.pcell("rppd", {"w": "12u", "l": "2.4u"}, 191.5, 36.0)
+    heads = drawing.shapes_of(cell, trans, "Metal1")
+    low, high = heads[0], heads[-1]
+    drawing.box("Metal1", low[0], 30.0, low[2], low[3])
+    stack(drawing, low[0] + 0.1, 30.0, low[2] - 0.1, strip[3] - 0.2, "Metal1", "TopMetal1")
+    drawing.box("Metal1", high[0], high[1], high[2], 40.9)
+    stack(drawing, high[0] + 0.1, 38.9, high[2] - 0.1, 40.9, "Metal1", "TopMetal2")
+
+    # ------------------------------------------------------------ main_g
+    # array line east, then a Metal4 and Metal5 block up to XCA's plate and down
+    # to the driver track
+    line = rf["main_g"][1]
+    drawing.box("Metal4", line[2] - 1.0, line[1], 145.0, 31.0)
+    drawing.box("Metal5", 140.0, line[1], 145.0, 31.0)
+    stack(drawing, 145.0, line[1], 158.0, 37.6, "Metal4", "Metal5")
+    stack(drawing, 145.0, 35.6, 158.0, 37.6, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", 145.0, 35.6, 158.0, ca["top"][1] + 0.5)
+    track = step["main_g"][1]
+    drop = (track[0] + track[2]) / 2
+    drawing.box("Metal4", drop - 0.3, level("main_g"), drop + 0.3, 31.0)
+    drawing.box("Metal4", 157.0, line[1], drop + 0.3, 31.0)
+    via(drawing, drop, level("main_g"), "Metal3", "Metal4")
+
+    # ------------------------------------------------------------ dump_g
+    # array bus east over the drivers to the trim switch, up to XCB's plate
+    gate = rf["dump_gate"][1]
+    riser = step["dump_riser"][1]
+    switch_x = 190.2
+    drawing.box("Metal2", gate[2], gate[1], switch_x + 0.2, gate[3])
+    drawing.box("Metal2", riser[0], riser[1], riser[2], gate[3])
+    stack(drawing, 162.0, gate[1], 165.0, gate[3], "Metal2", "Metal3")
+    stack(drawing, 162.0, gate[1], 165.0, 75.1, "Metal3", "Metal4")
+    stack(drawing, 146.0, 73.45, 165.0, 75.1, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", 146.0, 73.45, 165.0, cb["top"][1] + 0.5)
+
+    # ------------------------------------------------------------ low-gain trim
+    # Xctrim's plate on the drain strip, XMT under it with its own tie
+    trim = capacitor(drawing, 7.3, 193.0, 14.2)
+    drawing.box("TopMetal1", trim["top"][0], trim["top"][3] - 0.5, trim["top"][2], 22.6)
+    switch = mos(drawing, "nmos", 10, 0.13, 2, 194.5, 5.6)
+    tie(drawing, 193.5, 1.0, 197.0, 1.5)
+    drawing.box("Metal1", 193.5, 1.0, 197.0, switch["source"][3])
+    stack(drawing, 193.55, 3.1, 196.95, 4.7, "Metal1", "Metal5")
+    drain = _middle(switch["drain"])
+    via(drawing, drain, 8.1, "Metal2", "Metal5", 1, 3)
+    drawing.box("Metal5", drain - 0.35, 7.4, drain + 0.35, trim["bottom"][1] + 0.5)
+    gate_y = (switch["gate"][1] + switch["gate"][3]) / 2
+    drawing.box("Metal2", switch_x - 0.2, gate_y, switch_x + 0.2, gate[3])
+    via(drawing, switch_x, gate_y, "Metal1", "Metal2")
+    drawing.box("Metal1", switch_x - 0.15, switch["gate"][1], switch["gate"][2], switch["gate"][3])
+
+    # ------------------------------------------------------------ rail
+    # Metal4 up under vdump's caps to XCR, on Metal3 past the vdd line
+    via(drawing, rail_x, level("rail"), "Metal3", "Metal4")
+    drawing.box("Metal4", rail_x - 0.3, level("rail"), rail_x + 0.3, 74.5)
+    via(drawing, rail_x, 74.5, "Metal3", "Metal4")
+    drawing.box("Metal3", rail_x - 0.2, 74.5, rail_x + 0.2, 77.5)
+    via(drawing, rail_x, 77.5, "Metal3", "Metal4")
+    drawing.box("Metal4", rail_x - 0.3, 77.5, rail_x + 0.3, 165.3)
+    via(drawing, rail_x, 165.3, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", rail_x - 1.0, 165.3, rail_x + 1.0, cr["top"][1] + 0.5)
+
+    # ------------------------------------------------------------ vdd and en
+    via(drawing, EDGE - 7.5, level("vdd"), "Metal3", "Metal4")
+
+    # ------------------------------------------------------------ mode pins
+    drawing.box("Metal3", main_on_x - 0.2, 1.25, main_on_x + 0.2, level("main_on"))
+    stack(drawing, main_on_x - 1.25, 0.3, main_on_x + 1.25, 2.5, "Metal3", "TopMetal2")
+    pin(drawing, "main_on", main_on_x - 1.25, 0.0, main_on_x + 1.25, 2.5)
+    via(drawing, dump_on_x, level("dump_on"), "Metal3", "Metal4")
+    drawing.box("Metal4", dump_on_x - 0.2, 1.25, dump_on_x + 0.2, level("dump_on"))
+    stack(drawing, dump_on_x - 1.25, 0.3, dump_on_x + 1.25, 2.5, "Metal4", "TopMetal2")
+    pin(drawing, "dump_on", dump_on_x - 1.25, 0.0, dump_on_x + 1.25, 2.5)
+
+
 # ---------------------------------------------------------------- top
+EDGE = 239.0        # east edge, just past vdump's decoupling
+
+
 def draw_core(drawing):
     # input devices with Cgs
     rf = draw_input(drawing, 82.0, 6.0)
@@ -1068,23 +1193,27 @@ def draw_core(drawing):
     # source pin over the source plate
     pin(drawing, "source", source_plate[0], 0.0, source_plate[2] + 1.3, source_plate[3])
 
-    # drain strip on TopMetal1 over the drain bus, on to Cs, Ctune and the pin
+    # drain strip on TopMetal1 over the drain bus, then south of vdump's strip and
+    # on under the step's caps to Cs, Ctune and the pin
     middle = (drain_bus[1] + drain_bus[3]) / 2
     stack(drawing, *drain_bus, "Metal3", "Metal5")
     stack(drawing, drain_bus[0], middle - 0.95, drain_bus[2], middle + 0.95, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", drain_bus[0], middle - 0.95, 163.0, middle + 0.95)
-    cs = capacitor(drawing, 19, 130.0, 12.0)
-    ctune = capacitor(drawing, 4, 153.5, 27.5)
-    stack(drawing, 157.0, 27.0, 163.0, 32.6, "TopMetal1", "TopMetal2")
-    pin(drawing, "drain", 157.0, 27.0, 163.0, 32.6)
+    drain_low, drain_high = 22.2, 24.1
+    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, drain_bus[2], middle + 0.95)
+    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, EDGE - 32.0, drain_high)
+    cs = capacitor(drawing, 19, EDGE - 33.0, 12.0)
+    drawing.box("TopMetal1", EDGE - 33.0, middle - 0.95, EDGE, middle + 0.95)
+    ctune = capacitor(drawing, 4, EDGE - 9.5, 27.5)
+    stack(drawing, EDGE - 6.0, 27.0, EDGE, 32.6, "TopMetal1", "TopMetal2")
+    pin(drawing, "drain", EDGE - 6.0, 27.0, EDGE, 32.6)
 
     # output match: Cs bottom plate and Cp top plate are rf_out
-    cp = capacitor(drawing, 8, 152.0, 3.0)
-    drawing.box("Metal5", 136.5, 6.5, 146.0, cs["bottom"][1] + 0.5)
-    stack(drawing, 136.5, 6.5, 146.0, 10.2, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", 136.5, 6.5, 163.0, 10.2)
-    stack(drawing, 146.0, 6.5, 163.0, 10.2, "TopMetal1", "TopMetal2")
-    pin(drawing, "rf_out", 146.0, 6.5, 163.0, 10.2)
+    cp = capacitor(drawing, 8, EDGE - 11.0, 3.0)
+    drawing.box("Metal5", EDGE - 26.5, 6.5, EDGE - 17.0, cs["bottom"][1] + 0.5)
+    stack(drawing, EDGE - 26.5, 6.5, EDGE - 17.0, 10.2, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", EDGE - 26.5, 6.5, EDGE, 10.2)
+    stack(drawing, EDGE - 17.0, 6.5, EDGE, 10.2, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_out", EDGE - 17.0, 6.5, EDGE, 10.2)
 
     # bias blocks, mirrored so that their ports face the input devices and the
     # isolation resistor
@@ -1135,7 +1264,8 @@ def draw_core(drawing):
     riser = rf["vcas"][1]
     drawing.box("Metal5", riser[0], riser[3], riser[2], 34.9)
     stack(drawing, riser[0], 33.25, riser[2], 34.9, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", riser[0], 33.25, riser[2], cv["top"][1] + 1.0)
+    drawing.box("TopMetal1", riser[0], 33.25, cv["top"][0] + 2.0, 34.9)
+    drawing.box("TopMetal1", cv["top"][0], 33.25, cv["top"][0] + 2.0, cv["top"][1] + 1.0)
 
     # vss: three branches that meet only at the pin. The guard ring, Cp and the pin
     # take the east stack. The replica's sources, both bias blocks, CV and CF take the
@@ -1149,7 +1279,8 @@ def draw_core(drawing):
     stack(drawing, cv["bottom"][0], 71.7, vss_ref[2], 72.3, "Metal4", "Metal5")
     via(drawing, (vss_ref[0] + vss_ref[2]) / 2, 72.0, "Metal3", "Metal4")
     drawing.box("Metal3", vss_ref[0], 71.7, vss_ref[2], vss_ref[1] + 0.1)
-    drawing.box("Metal1", ring_box[2] - 0.8, 0.3, 134.3, ring_box[1] + 0.8)
+    # The west stack reaches CV up the east side of the ring, clear of the cascode row.
+    drawing.box("Metal1", 129.0, 0.3, 134.3, ring_box[1] + 0.8)
     stack(drawing, 129.0, 0.3, 134.3, 6.3, "Metal1", "TopMetal2")
     drawing.box("Metal5", 134.3, 3.0, cp["bottom"][0] + 0.6, 5.0)
     replica_source = rf["replica_source"][1]
@@ -1157,7 +1288,9 @@ def draw_core(drawing):
     for metal in METALS[1:5]:
         drawing.box(metal, 122.3, replica_source[1], 122.8, replica_source[3])
     stack(drawing, 122.7, 0.3, 127.2, 6.3, "Metal2", "TopMetal2")
-    drawing.box("Metal5", 123.0, 0.3, 126.0, cv["bottom"][1] + 1.0)
+    drawing.box("Metal5", 122.7, 0.3, 127.2, 7.4)
+    drawing.box("Metal5", 122.7, 6.6, 139.4, 7.4)
+    drawing.box("Metal5", 137.4, 6.6, 139.4, cv["bottom"][1] + 1.0)
     pin(drawing, "vss", 122.5, 0.0, 134.5, 6.5)
 
     # vdd: both bias blocks, Ctune and the pin beside the drain pin
@@ -1165,26 +1298,27 @@ def draw_core(drawing):
     supply = reference["supply"][1]
     drawing.box("Metal3", vdd_port[0], vdd_port[3] - 0.1, vdd_port[2], 76.3)
     via(drawing, (vdd_port[0] + vdd_port[2]) / 2, 76.0, "Metal3", "Metal4")
-    drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, 155.8, 76.3)
+    drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, EDGE - 7.2, 76.3)
     stack(drawing, vdd_ref[0], 75.7, vdd_ref[2], supply[1] - 0.2, "Metal3", "Metal4")
     drawing.box("Metal4", vdd_ref[0], 75.7, vdd_ref[2], supply[3])
     stack(drawing, *supply, "Metal3", "Metal4")
-    drawing.box("Metal4", 155.2, ctune["bottom"][3] - 0.5, 155.8, 76.3)
-    via(drawing, 155.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
-    drawing.box("Metal4", 155.2, 37.7, 157.0, 38.3)
-    stack(drawing, 156.7, 34.8, 163.0, 41.0, "Metal4", "TopMetal2")
-    pin(drawing, "vdd", 156.7, 34.8, 163.0, 41.0)
+    drawing.box("Metal4", EDGE - 7.8, 11.95, EDGE - 7.2, 76.3)
+    via(drawing, EDGE - 7.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
+    drawing.box("Metal4", EDGE - 7.8, 37.7, EDGE - 6.0, 38.3)
+    stack(drawing, EDGE - 6.3, 34.8, EDGE, 41.0, "Metal4", "TopMetal2")
+    pin(drawing, "vdd", EDGE - 6.3, 34.8, EDGE, 41.0)
 
-    # en: both bias blocks and the pin
+    # en: both bias blocks, then down the east side of CV to the step's track and the pin
     en_port, en_ref = gate_bias["en"][1], reference["en"][1]
     drawing.box("Metal3", en_port[0], en_port[3] - 0.1, en_port[2], 74.3)
     via(drawing, (en_port[0] + en_port[2]) / 2, 74.0, "Metal3", "Metal4")
-    drawing.box("Metal4", en_port[0] - 0.1, 73.7, 150.3, 74.3)
+    drawing.box("Metal4", en_port[0] - 0.1, 73.7, 140.4, 74.3)
     via(drawing, (en_ref[0] + en_ref[2]) / 2, 74.0, "Metal3", "Metal4")
     drawing.box("Metal3", en_ref[0], 73.7, en_ref[2], en_ref[1] + 0.1)
-    via(drawing, 150.0, 74.0, "Metal4", "TopMetal2")
-    drawing.box("TopMetal2", 149.0, 73.0, 163.0, 75.0)
-    pin(drawing, "en", 159.5, 72.5, 163.0, 75.5)
+    via(drawing, 140.2, 74.0, "Metal3", "Metal4")
+    drawing.box("Metal3", 140.0, 13.45, 140.4, 74.2)
+    stack(drawing, EDGE - 3.5, 12.5, EDGE, 15.5, "Metal3", "TopMetal2")
+    pin(drawing, "en", EDGE - 3.5, 12.5, EDGE, 15.5)
 
     # supply decoupling above the core, on straps of its own to the vss and vdd pins
     decap = draw_decap(drawing, DECAP_ORIGIN[0], DECAP_ORIGIN[1])
@@ -1195,7 +1329,9 @@ def draw_core(drawing):
     drawing.box("TopMetal2", 124.5, 6.5, 133.0, rail[3])
     strip = decap["strips"][1][-1]
     drawing.box("TopMetal2", strip[0], 35.5, 146.0, DECAP_ORIGIN[1] + 5.5)
-    drawing.box("TopMetal2", strip[0], 35.5, 163.0, 41.0)
+    drawing.box("TopMetal2", strip[0], 35.5, EDGE, 41.0)
+
+    draw_gain_step(drawing, rf, cv, cp)
 
 
 BLOCKS = {
