@@ -1303,7 +1303,7 @@ def draw_core(drawing):
     drawing.box("Metal4", vdd_ref[0], 75.7, vdd_ref[2], supply[3])
     stack(drawing, *supply, "Metal3", "Metal4")
     drawing.box("Metal4", EDGE - 7.8, 11.95, EDGE - 7.2, 76.3)
-    via(drawing, EDGE - 7.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
+    stack(drawing, EDGE - 7.8, ctune["bottom"][1], EDGE - 7.2, ctune["bottom"][3], "Metal4", "Metal5")
     drawing.box("Metal4", EDGE - 7.8, 37.7, EDGE - 6.0, 38.3)
     stack(drawing, EDGE - 6.3, 34.8, EDGE, 41.0, "Metal4", "TopMetal2")
     pin(drawing, "vdd", EDGE - 6.3, 34.8, EDGE, 41.0)

@@ -25,7 +25,7 @@ from nookcoil.errors import MeasurementError  # noqa: E402
 #   metal_10um_space_violations       M1.f, Mn.f   Metal1 to Metal5
 #   topmetal2_wide_space_violations   TM2.bR       TopMetal2
 #   short_landings                    own          Via1 to TopVia2 on the pin nets
-#   stack_ohm_PIN                     own          Via1 to TopVia2 below each pin
+#   stack_ohm_PIN                     own          Via1 to TopVia2 below each pin or probe
 #   replica_finger_mismatches         own          extracted netlist
 
 # ---------------------------------------------------------------- layers
@@ -140,7 +140,7 @@ def netlist_ports(path, name):
 
 def check_pins(cell, netlist):
     """The measured cell must be the layout of the netlist's subcircuit of its name."""
-    labels = pin_labels(cell)
+    labels = pin_labels(cell) - set(PROBES)
     ports = set(netlist_ports(netlist, cell.name))
     if labels != ports:
         missing = ", ".join(sorted(ports - labels)) or "none"
@@ -334,6 +334,8 @@ CUT_LEVELS = (
 ARRAY_LIMIT = 3
 PIN_TEXT    = (134, 25)
 STACK_PINS  = ("rf_in", "lg_in", "gate", "source", "vss", "vdd", "drain", "rf_out")
+# Internal nets labelled on TopMetal2 in the top cell for the stack measure; no port
+PROBES      = ("vdump",)
 
 
 def metal_layer(name):
@@ -457,8 +459,8 @@ def stack_ohm(name, net, metals, cuts):
     return total
 
 
-def measure_vias(cell, pins=STACK_PINS):
-    """Short landings on the pin nets, and each pin's stack resistance in ohm."""
+def measure_vias(cell, pins=STACK_PINS + PROBES):
+    """Short landings on the pin and probe nets, and each one's stack resistance in ohm."""
     dbu = cell.layout().dbu
     metals = {name: region(cell, metal_layer(name)) for name in list(METALS) + ["TopMetal1"]}
     cuts = {level.name: region(cell, level.layer) for level in CUT_LEVELS}

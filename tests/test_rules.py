@@ -592,7 +592,7 @@ def test_replica_garbled_fails(tmp_path, mb1, words):
 
 def test_command_prints_stacks_and_replica(tmp_path):
     drawing = plate_stack({name: 1 for name in LEVELS}, "lna_core")
-    pins = [name for name in rules.STACK_PINS if name != "gate"]
+    pins = [name for name in rules.STACK_PINS + rules.PROBES if name != "gate"]
     for index, name in enumerate(pins):
         riser(drawing, 20 + 3 * index, 20, name)
     path = drawing.write(tmp_path / "core.gds")
@@ -603,6 +603,7 @@ def test_command_prints_stacks_and_replica(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.figures["stack_ohm_gate"] == pytest.approx(39.3)
     assert result.figures["stack_ohm_vss"] == pytest.approx(39.3)
+    assert result.figures["stack_ohm_vdump"] == pytest.approx(39.3)
     assert result.figures["replica_finger_mismatches"] == 0
     assert result.figures["short_landings"] >= 1
 
