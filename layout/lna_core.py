@@ -648,34 +648,46 @@ def draw_gate_bias(drawing, x, y):
 
 
 def draw_input(drawing, x, y):
-    # Two rows of cascode columns: M1 units below and M2 units above, with the replica
-    # units MB and MC in the middle column. Every unit has four 6 um fingers, so the
-    # replica has the same diffusion, ends and neighbours as the devices it copies.
+    # Two rows of cascode columns: M1 units below and the cascode units above, with the
+    # replica units MB and MC in the middle column. Every unit has four 6 um fingers, so
+    # the replica has the same diffusion, ends and neighbours as the devices it copies.
+    # The cascode row runs on east of M1's row with the dump group: M on main_g, K and
+    # MC on vcas, X on dump_g.
     pattern = "DUUUUBUUUUD"
+    cascode = "DMMMMBKMMMXXXXXD"
     gap = 1.0
     row_a, row_b = y + 5.0, y + 15.5
     left = x + 3.0
-    width = {"D": 0.81, "B": 2.34, "U": 2.34}
-    columns = []
-    position = left
-    for kind in pattern:
-        columns.append((kind, position))
-        position += width[kind] + gap
-    right = position - gap
-    ring_box = (x + 1.0, y + 1.0, right + 2.0, y + 27.3)
+    width = {"D": 0.81, "B": 2.34, "U": 2.34, "M": 2.34, "K": 2.34, "X": 2.34}
+
+    def placed(kinds):
+        found, position = [], left
+        for kind in kinds:
+            found.append((kind, position))
+            position += width[kind] + gap
+        return found, position - gap
+
+    columns, right = placed(pattern)
+    upper_columns, upper_right = placed(cascode)
+    ring_box = (x + 1.0, y + 1.0, upper_right + 2.0, y + 27.3)
     ring(drawing, *ring_box)
 
     lower, upper = [], []
     for kind, left_edge in columns:
         if kind == "D":
             lower.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_a))
-            upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
         else:
             lower.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_a, gate_rows=2))
+    for kind, left_edge in upper_columns:
+        if kind == "D":
+            upper.append(mos(drawing, "nmos", 6, 0.13, 1, left_edge, row_b))
+        else:
             upper.append(mos(drawing, "nmos", 24, 0.13, 4, left_edge, row_b, gate_rows=2))
     first = columns[1][1]
     replica_left = columns[pattern.index("B")][1]
     replica_right = replica_left + width["B"]
+    dump = [index for index, (kind, _) in enumerate(upper_columns) if kind == "X"]
+    dump_left, dump_right = upper_columns[dump[0]][1], upper_columns[dump[-1]][1] + width["X"]
 
     # ------------------------------------------------------------ floor plan
     gate_low, gate_high     = y + 11.9, y + 13.4     # gate bus, Metal2 to Metal5
@@ -683,28 +695,24 @@ def draw_input(drawing, x, y):
     plate_low, plate_high   = y - 3.7, row_a - 0.5   # source plate, Metal2 to TopMetal2
     return_low, return_high = y - 5.7, y - 4.3       # replica source return, Metal2 to Metal5
     pad_low                 = y + 2.4                # source pads under row A
+    cut_y                   = y + 22.02              # cascode gate cuts, Metal2 upwards
+    vcas_low, vcas_high     = y + 21.7, y + 22.6     # vcas line west, Metal5
+    main_low, main_high     = y + 22.85, y + 23.35   # main_g line, Metal4
+    gate_right              = upper_columns[dump[0] - 1][1] + width["M"] + 0.5
 
     gate_bus = drawing.box("Metal2", left, gate_low, right, gate_high)
     bias_bus = drawing.box("Metal2", first, y + 13.8, replica_right, y + 14.2)
     iin_bus = drawing.box("Metal2", first, y + 22.75, replica_right, y + 23.15)
-    drain_bus = drawing.box("Metal3", first, y + 23.6, right - 0.81, y + 25.6)
+    drain_bus = drawing.box("Metal3", first, y + 23.6, dump_left - 0.67, y + 25.6)
+    vdump_bus = drawing.box("Metal3", dump_left + 0.33, y + 23.6, dump_right - 0.57, y + 25.6)
     replica_link = drawing.box("Metal4", first, y + 9.6, replica_right, y + 10.0)
-    cascode_link = drawing.box("Metal4", first, y + 10.8, columns[-2][1] + width["U"], y + 11.6)
-
-    # cascode gate: Metal1 bar over the gates of row B, a Metal2 bus on it, and a
-    # riser east of the array up to CV's top plate. Every unit is fed along the bus,
-    # because a bar fed at one end set tens of ohms in series with CV.
-    cascode_low, cascode_high = upper[1]["gate"][1], y + 22.35
-    riser = (right - 0.38, cascode_low, right + 4.72, y + 26.9)
-    drawing.box("Metal1", upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high)
-    stack(drawing, upper[1]["gate"][0], cascode_low, upper[-2]["gate"][2], cascode_high, "Metal1", "Metal2")
-    drawing.box("Metal2", upper[-2]["gate"][2], cascode_low, riser[2], cascode_high)
-    stack(drawing, *riser, "Metal2", "Metal5")
+    cascode_link = drawing.box("Metal4", first, y + 10.8, dump_right - 0.87, y + 11.6)
 
     middles = []
-    for (kind, left_edge), a, b in zip(columns, lower, upper):
+    for index, ((kind, left_edge), a) in enumerate(zip(columns, lower)):
         if kind == "D":
             continue
+        b = upper[index]
         middle = _middle(a["box"])
         middles.append(middle)
 
@@ -738,6 +746,16 @@ def draw_input(drawing, x, y):
         if kind == "B":
             via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
 
+    # dump group: sources down to the middle link, drains up to the vdump bus
+    for index in dump:
+        b = upper[index]
+        middle = _middle(b["box"])
+        stack(drawing, *b["source"], "Metal1", "Metal3")
+        drawing.box("Metal3", middle - 0.3, cascode_link[1], middle + 0.3, b["source"][3])
+        via(drawing, middle, (cascode_link[1] + cascode_link[3]) / 2, "Metal3", "Metal4")
+        drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, vdump_bus[3])
+        stack(drawing, *_widened(b["drain"], middle), "Metal2", "Metal3")
+
     # dummies at both ends, every terminal on the ring
     for index, side in ((0, ring_box[0]), (-1, ring_box[2])):
         for unit in (lower[index], upper[index]):
@@ -749,11 +767,55 @@ def draw_input(drawing, x, y):
             via(drawing, pad, (unit["drain"][1] + unit["drain"][3]) / 2, "Metal1", "Metal2", 1, 3)
 
     # gate: Metal3 islands between the columns, then full strips up to TopMetal2
-    edges = [left] + [m for middle in middles for m in (middle - 0.6, middle + 0.6)] + [right]
+    edges = [left] + [m for middle in middles for m in (middle - 0.6, middle + 0.6)] + [gate_right]
     for island_left, island_right in zip(edges[0::2], edges[1::2]):
         stack(drawing, island_left, gate_low, island_right, gate_high, "Metal2", "Metal4")
     stack(drawing, left, gate_low, right, gate_high, "Metal4", "Metal5")
     stack(drawing, left, strip_low, right, strip_high, "Metal5", "TopMetal1")
+
+    # ------------------------------------------------------------ cascode gates
+    # One Metal1 bar with a filled Metal2 bus over each run of units on one gate net
+    cascode_low, cascode_high = upper[1]["gate"][1], y + 22.35
+    nets = {"M": "main_g", "B": "vcas", "K": "vcas", "X": "dump_g"}
+    runs = []
+    for index, (kind, _) in enumerate(upper_columns[1:-1], start=1):
+        if runs and runs[-1][0] == nets[kind] and runs[-1][2] == index - 1:
+            runs[-1][2] = index
+        else:
+            runs.append([nets[kind], index, index])
+    for net, start, end in runs:
+        bar = (upper[start]["gate"][0], cascode_low, upper[end]["gate"][2], cascode_high)
+        drawing.box("Metal1", *bar)
+        stack(drawing, *bar, "Metal1", "Metal2")
+
+    def between(index):
+        return upper_columns[index][1] + width["M"] + gap / 2
+
+    # main_g: cuts up to Metal4 between the units of each run, a Metal4 line over the
+    # row, doubled on Metal5 east of the vcas cuts
+    for net, start, end in runs:
+        if net != "main_g":
+            continue
+        for index in range(start, end):
+            middle = between(index)
+            via(drawing, middle, cut_y, "Metal2", "Metal4", 4, 1)
+            drawing.box("Metal4", middle - 0.8, cut_y - 0.2, middle + 0.8, main_high)
+    east = ring_box[2] + 3.3
+    vcas_index = cascode.index("B")
+    main_line = drawing.box("Metal4", between(1) - 0.8, main_low, east, main_high)
+    main_west, main_east = between(vcas_index) + 1.5, dump_left - 1.0
+    drawing.box("Metal5", main_west, vcas_low, main_east, main_high)
+    stack(drawing, main_west, main_low, main_east, main_high, "Metal4", "Metal5")
+
+    # vcas: cuts up to Metal5 beside MC and between MC and K, then a Metal5 line west
+    replica_cut = upper_columns[vcas_index][1] + 0.38
+    via(drawing, replica_cut, cut_y, "Metal2", "Metal5", 1, 1)
+    via(drawing, between(vcas_index), cut_y, "Metal2", "Metal5", 4, 1)
+    vcas_west = x - 1.2
+    vcas_line = drawing.box("Metal5", vcas_west, vcas_low, between(vcas_index) + 0.86, vcas_high)
+
+    # dump_g: the run's Metal2 bus on east over the dummy and the ring
+    dump_line = drawing.box("Metal2", upper[dump[-1]]["gate"][2], cascode_low, east + 3.3, cascode_high)
 
     # gate-source trim capacitor beside the array, its top plate on the gate strip
     cap_x, cap_y = x - 13.5, y + 8.0
@@ -768,7 +830,7 @@ def draw_input(drawing, x, y):
     stack(drawing, left, plate_low, right, plate_high, "TopMetal1", "TopMetal2")
     replica_source = (replica_left - 0.3, return_low, replica_right + 0.3, return_high)
 
-    # exits: bias nets to the west under Cgs, the cascode gate to the east
+    # exits: bias nets to the west under Cgs, the cascode gates up the sides
     bias_exit = drawing.box("Metal2", x - 12.2, bias_bus[1], bias_bus[0], bias_bus[3])
     replica_exit = drawing.box("Metal4", x - 13.2, replica_link[1], replica_link[0], replica_link[3])
     iin_exit = drawing.box("Metal2", x - 14.2, iin_bus[1], iin_bus[0], iin_bus[3])
@@ -778,11 +840,15 @@ def draw_input(drawing, x, y):
         "source": ("TopMetal2", (left, plate_low, right, plate_high)),
         "replica_source": ("Metal2", replica_source),
         "drain": ("Metal3", drain_bus),
-        "vcas": ("Metal5", riser),
+        "vdump": ("Metal3", vdump_bus),
+        "vcas": ("Metal5", (vcas_west, vcas_line[1], vcas_west + 2.0, vcas_line[3])),
+        "main_g": ("Metal4", (east - 2.5, main_line[1], east, main_line[3])),
+        "dump_g": ("Metal2", (east + 1.3, dump_line[1], east + 3.3, dump_line[3])),
         "x": ("Metal4", replica_exit),
         "gb": ("Metal2", bias_exit),
         "iin": ("Metal2", iin_exit),
         "vss": ("Metal1", ring_box),
+        "dump_gate": ("Metal2", upper[dump[-1]]["gate"]),
     }
 
 
@@ -881,7 +947,226 @@ def draw_decap(drawing, x, y):
             "strips": ("TopMetal2", sorted(set(strips)))}
 
 
+# ---------------------------------------------------------------- gain step drivers
+# nmos (name, w, gate, drain) under pmos (name, w, gate, source, drain), one column each
+STEP_COLUMNS = [
+    (("MI1", 0.5, "en", "enb"),          ("MI2", 1, "en", "vdd", "enb")),
+    (("MA1", 0.5, "main_on", "main_b"),  ("MA2", 1, "main_on", "vdd", "main_b")),
+    (("MA3", 1, "main_b", "main_g"),     ("MA4", 1, "main_b", "rail", "main_g")),
+    (("MA5", 1, "enb", "main_g"),        None),
+    (("MB1", 0.5, "dump_on", "dump_b"),  ("MB2", 1, "dump_on", "vdd", "dump_b")),
+    (("MB3", 1, "dump_b", "dump_g"),     ("MB4", 1, "dump_b", "rail", "dump_g")),
+    (("MB5", 1, "enb", "dump_g"),        None),
+    (None,                               ("MR", 4, "enb", "vdd", "rail")),
+]
+STEP_TRACKS = ["main_on", "vdd", "rail", "en", "enb", "main_b", "main_g", "dump_b", "dump_g", "dump_on"]
+STEP_PITCH = 4.4
+
+
+def draw_step(drawing, x, y, ends):
+    # Every terminal rises on Metal2 to a Metal3 track over the pmos row. An nmos's
+    # risers lie east of its column and a pmos's west, so that no riser crosses
+    # another terminal's Metal2. A track runs on to the points that ends lists for it.
+    nmos_y, pmos_y = y + 2.0, y + 5.0
+    track = {net: y + 10.4 + index * 0.75 for index, net in enumerate(STEP_TRACKS)}
+    first = x + 4.4
+    last = first + (len(STEP_COLUMNS) - 1) * STEP_PITCH
+    spans = {net: [] for net in STEP_TRACKS}
+
+    def riser(net, rx, ry, top=None):
+        drawing.box("Metal2", rx - 0.1, ry, rx + 0.1, top or track[net])
+        via(drawing, rx, track[net], "Metal2", "Metal3")
+        spans[net].append(rx)
+
+    # ties
+    ground = tie(drawing, x - 1.5, nmos_y - 1.6, last - 2.2, nmos_y - 1.2)
+    well_tie(drawing, first - 2.6, pmos_y + 2.0, last - 3.2, pmos_y + 2.4)
+    via(drawing, first - 2.4, pmos_y + 2.2, "Metal1", "Metal2")
+    riser("vdd", first - 2.4, pmos_y + 2.2)
+    drawing.box("NWell", first - 3.0, pmos_y - 0.6, last + 1.4, pmos_y + 4.5)
+
+    dump_riser = None
+    for index, (lower, upper) in enumerate(STEP_COLUMNS):
+        column = first + index * STEP_PITCH
+        if lower:
+            _, w, gate_net, drain_net = lower
+            device = mos(drawing, "nmos", w, 0.13, 1, column, nmos_y)
+            source, gate, drain = device["source"], device["gate"], device["drain"]
+            edge = device["drains"][-1][2]
+            drawing.box("Metal1", source[0], ground[3] - 0.1, source[2], source[3])
+
+            # gate east on Metal1, drain east on Metal2
+            gy = (gate[1] + gate[3]) / 2
+            drawing.box("Metal1", gate[0], gate[1], edge + 1.35, gate[3])
+            via(drawing, edge + 1.2, gy, "Metal1", "Metal2")
+            riser(gate_net, edge + 1.2, gy)
+            dy = (drain[1] + drain[3]) / 2
+            drawing.box("Metal2", drain[0], dy - 0.15, edge + 0.7, dy + 0.15)
+            if drain_net == "dump_g" and lower[0] == "MB5":
+                dump_riser = edge + 0.6
+                riser(drain_net, edge + 0.6, dy - 0.15, y + 20.1)
+            else:
+                riser(drain_net, edge + 0.6, dy - 0.15)
+        if upper:
+            _, w, gate_net, source_net, drain_net = upper
+            device = mos(drawing, "pmos", w, 0.13, 1, column, pmos_y)
+            source, gate, drain = device["source"], device["gate"], device["drain"]
+            edge = device["sources"][0][0]
+
+            # drain west on Metal2, source and gate west on Metal1
+            dy = (drain[1] + drain[3]) / 2
+            drawing.box("Metal2", edge - 0.7, dy - 0.15, drain[2], dy + 0.15)
+            riser(drain_net, edge - 0.6, dy - 0.15)
+            sy = (source[1] + source[3]) / 2
+            drawing.box("Metal1", edge - 1.35, source[1], source[2], source[3])
+            via(drawing, edge - 1.2, sy, "Metal1", "Metal2")
+            riser(source_net, edge - 1.2, sy)
+            gy = (gate[1] + gate[3]) / 2
+            drawing.box("Metal1", edge - 1.95, gate[1], gate[2], gate[3])
+            via(drawing, edge - 1.8, gy, "Metal1", "Metal2")
+            riser(gate_net, edge - 1.8, gy)
+
+    # tracks, on to the points that the core's wiring lands on
+    ports = {}
+    for net in STEP_TRACKS:
+        points = spans[net] + ends.get(net, [])
+        ports[net] = ("Metal3", drawing.box("Metal3", min(points) - 0.2, track[net] - 0.2,
+                                              max(points) + 0.2, track[net] + 0.2))
+    ports["vss"] = ("Metal1", ground)
+    ports["dump_riser"] = ("Metal2", (dump_riser - 0.1, y + 19.5, dump_riser + 0.1, y + 20.1))
+    return ports
+
+
+# ---------------------------------------------------------------- gain step placement
+STEP_ORIGIN = (144.0, 1.0)      # driver cell, under the drain strip
+STEP_CAPS = {
+    # name: (side, x, y)
+    "XCA":  (33, 142.5, 38.8),     # main_g, beside the cascode row
+    "XCB":  (33, 142.5, 76.3),     # dump_g, above XCA
+    "XCV1": (58, 180.0, 43.0),     # vdump, east of the cascode gate caps
+    "XCV2": (58, 180.0, 104.5),
+    "XCR":  (37, 180.0, 167.5),    # driver rail
+}
+
+
+def draw_gain_step(drawing, rf, cv, cp):
+    caps = {name: capacitor(drawing, side, x, y) for name, (side, x, y) in STEP_CAPS.items()}
+    ca, cb, cv1, cv2, cr = (caps[name] for name in ("XCA", "XCB", "XCV1", "XCV2", "XCR"))
+    x0, y0 = STEP_ORIGIN
+    rail_x, main_on_x, dump_on_x = x0 + 40.0, x0 + 37.7, x0 + 43.0
+    step = draw_step(drawing, x0, y0, {
+        "en": [140.2, EDGE - 1.5], "vdd": [EDGE - 7.5], "rail": [rail_x],
+        "main_on": [main_on_x], "dump_on": [dump_on_x]})
+
+    def level(port):
+        box = step[port][1]
+        return (box[1] + box[3]) / 2
+
+    # ------------------------------------------------------------ vss
+    # Cascode gate caps through CV's plate to the west stack, vdump's and the rail's
+    # through Cp's plate to the east stack
+    drawing.box("Metal5", cv["bottom"][2] - 0.5, 45.0, ca["bottom"][0] + 0.5, 70.0)
+    drawing.box("Metal5", 167.0, ca["bottom"][3] - 0.5, ca["bottom"][2], cb["bottom"][1] + 0.5)
+    drawing.box("Metal5", EDGE - 12.8, cp["bottom"][3] - 0.5, EDGE - 10.7, cv1["bottom"][1] + 0.5)
+    drawing.box("Metal5", 230.0, cv1["bottom"][3] - 0.5, cv1["bottom"][2], cv2["bottom"][1] + 0.5)
+    drawing.box("Metal5", 200.0, cv2["bottom"][3] - 0.5, cr["bottom"][2], cr["bottom"][1] + 0.5)
+    ground = step["vss"][1]
+    drawing.box("Metal1", ground[0], ground[1], ground[0] + 1.4, 4.8)
+    stack(drawing, ground[0] + 0.05, 3.1, ground[0] + 1.35, 4.8, "Metal1", "Metal5")
+
+    # ------------------------------------------------------------ vdump
+    # Metal3 bus over MD up to a TopMetal1 strip that runs east to XCV1 and XRV,
+    # with the probe label of the stack measure
+    bus = rf["vdump"][1]
+    strip = (bus[0] + 0.7, bus[1], 204.3, bus[3] + 2.2)
+    stack(drawing, *bus, "Metal3", "Metal5")
+    stack(drawing, strip[0], bus[1], bus[2], bus[3], "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", *strip)
+    drawing.box("TopMetal1", 181.0, strip[1], 189.0, cv1["top"][1] + 0.5)
+    drawing.box("TopMetal1", 185.0, cv1["top"][3] - 0.5, 235.0, cv2["top"][1] + 0.5)
+    stack(drawing, 160.0, strip[1], 170.0, strip[3] - 0.4, "TopMetal1", "TopMetal2")
+    drawing.label("TopMetal2", "vdump", 165.0, (strip[1] + strip[3]) / 2)
+
+    # feed XRV, 58 ohm from vdd: vdump head down to the strip, vdd head up to the vdd strap
+    cell, trans = drawing.pcell("rppd", {"w": "12u", "l": "2.4u"}, 191.5, 36.0)
+    heads = drawing.shapes_of(cell, trans, "Metal1")
+    low, high = heads[0], heads[-1]
+    drawing.box("Metal1", low[0], 30.0, low[2], low[3])
+    stack(drawing, low[0] + 0.1, 30.0, low[2] - 0.1, strip[3] - 0.2, "Metal1", "TopMetal1")
+    drawing.box("Metal1", high[0], high[1], high[2], 40.9)
+    stack(drawing, high[0] + 0.1, 38.9, high[2] - 0.1, 40.9, "Metal1", "TopMetal2")
+
+    # ------------------------------------------------------------ main_g
+    # array line east, then a Metal4 and Metal5 block up to XCA's plate and down
+    # to the driver track
+    line = rf["main_g"][1]
+    drawing.box("Metal4", line[2] - 1.0, line[1], 145.0, 31.0)
+    drawing.box("Metal5", 140.0, line[1], 145.0, 31.0)
+    stack(drawing, 145.0, line[1], 158.0, 37.6, "Metal4", "Metal5")
+    stack(drawing, 145.0, 35.6, 158.0, 37.6, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", 145.0, 35.6, 158.0, ca["top"][1] + 0.5)
+    track = step["main_g"][1]
+    drop = (track[0] + track[2]) / 2
+    drawing.box("Metal4", drop - 0.3, level("main_g"), drop + 0.3, 31.0)
+    drawing.box("Metal4", 157.0, line[1], drop + 0.3, 31.0)
+    via(drawing, drop, level("main_g"), "Metal3", "Metal4")
+
+    # ------------------------------------------------------------ dump_g
+    # array bus east over the drivers to the trim switch, up to XCB's plate
+    gate = rf["dump_gate"][1]
+    riser = step["dump_riser"][1]
+    switch_x = 190.2
+    drawing.box("Metal2", gate[2], gate[1], switch_x + 0.2, gate[3])
+    drawing.box("Metal2", riser[0], riser[1], riser[2], gate[3])
+    stack(drawing, 162.0, gate[1], 165.0, gate[3], "Metal2", "Metal3")
+    stack(drawing, 162.0, gate[1], 165.0, 75.1, "Metal3", "Metal4")
+    stack(drawing, 146.0, 73.45, 165.0, 75.1, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", 146.0, 73.45, 165.0, cb["top"][1] + 0.5)
+
+    # ------------------------------------------------------------ low-gain trim
+    # Xctrim's plate on the drain strip, XMT under it with its own tie
+    trim = capacitor(drawing, 7.3, 193.0, 14.2)
+    drawing.box("TopMetal1", trim["top"][0], trim["top"][3] - 0.5, trim["top"][2], 22.6)
+    switch = mos(drawing, "nmos", 10, 0.13, 2, 194.5, 5.6)
+    tie(drawing, 193.5, 1.0, 197.0, 1.5)
+    drawing.box("Metal1", 193.5, 1.0, 197.0, switch["source"][3])
+    stack(drawing, 193.55, 3.1, 196.95, 4.7, "Metal1", "Metal5")
+    drain = _middle(switch["drain"])
+    via(drawing, drain, 8.1, "Metal2", "Metal5", 1, 3)
+    drawing.box("Metal5", drain - 0.35, 7.4, drain + 0.35, trim["bottom"][1] + 0.5)
+    gate_y = (switch["gate"][1] + switch["gate"][3]) / 2
+    drawing.box("Metal2", switch_x - 0.2, gate_y, switch_x + 0.2, gate[3])
+    via(drawing, switch_x, gate_y, "Metal1", "Metal2")
+    drawing.box("Metal1", switch_x - 0.15, switch["gate"][1], switch["gate"][2], switch["gate"][3])
+
+    # ------------------------------------------------------------ rail
+    # Metal4 up under vdump's caps to XCR, on Metal3 past the vdd line
+    via(drawing, rail_x, level("rail"), "Metal3", "Metal4")
+    drawing.box("Metal4", rail_x - 0.3, level("rail"), rail_x + 0.3, 74.5)
+    via(drawing, rail_x, 74.5, "Metal3", "Metal4")
+    drawing.box("Metal3", rail_x - 0.2, 74.5, rail_x + 0.2, 77.5)
+    via(drawing, rail_x, 77.5, "Metal3", "Metal4")
+    drawing.box("Metal4", rail_x - 0.3, 77.5, rail_x + 0.3, 165.3)
+    via(drawing, rail_x, 165.3, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", rail_x - 1.0, 165.3, rail_x + 1.0, cr["top"][1] + 0.5)
+
+    # ------------------------------------------------------------ vdd and en
+    via(drawing, EDGE - 7.5, level("vdd"), "Metal3", "Metal4")
+
+    # ------------------------------------------------------------ mode pins
+    drawing.box("Metal3", main_on_x - 0.2, 1.25, main_on_x + 0.2, level("main_on"))
+    stack(drawing, main_on_x - 1.25, 0.3, main_on_x + 1.25, 2.5, "Metal3", "TopMetal2")
+    pin(drawing, "main_on", main_on_x - 1.25, 0.0, main_on_x + 1.25, 2.5)
+    via(drawing, dump_on_x, level("dump_on"), "Metal3", "Metal4")
+    drawing.box("Metal4", dump_on_x - 0.2, 1.25, dump_on_x + 0.2, level("dump_on"))
+    stack(drawing, dump_on_x - 1.25, 0.3, dump_on_x + 1.25, 2.5, "Metal4", "TopMetal2")
+    pin(drawing, "dump_on", dump_on_x - 1.25, 0.0, dump_on_x + 1.25, 2.5)
+
+
 # ---------------------------------------------------------------- top
+EDGE = 239.0        # east edge, just past vdump's decoupling
+
+
 def draw_core(drawing):
     # input devices with Cgs
     rf = draw_input(drawing, 82.0, 6.0)
@@ -908,23 +1193,27 @@ def draw_core(drawing):
     # source pin over the source plate
     pin(drawing, "source", source_plate[0], 0.0, source_plate[2] + 1.3, source_plate[3])
 
-    # drain strip on TopMetal1 over the drain bus, on to Cs, Ctune and the pin
+    # drain strip on TopMetal1 over the drain bus, then south of vdump's strip and
+    # on under the step's caps to Cs, Ctune and the pin
     middle = (drain_bus[1] + drain_bus[3]) / 2
     stack(drawing, *drain_bus, "Metal3", "Metal5")
     stack(drawing, drain_bus[0], middle - 0.95, drain_bus[2], middle + 0.95, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", drain_bus[0], middle - 0.95, 163.0, middle + 0.95)
-    cs = capacitor(drawing, 19, 130.0, 12.0)
-    ctune = capacitor(drawing, 4, 153.5, 27.5)
-    stack(drawing, 157.0, 27.0, 163.0, 32.6, "TopMetal1", "TopMetal2")
-    pin(drawing, "drain", 157.0, 27.0, 163.0, 32.6)
+    drain_low, drain_high = 22.2, 24.1
+    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, drain_bus[2], middle + 0.95)
+    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, EDGE - 32.0, drain_high)
+    cs = capacitor(drawing, 19, EDGE - 33.0, 12.0)
+    drawing.box("TopMetal1", EDGE - 33.0, middle - 0.95, EDGE, middle + 0.95)
+    ctune = capacitor(drawing, 4, EDGE - 9.5, 27.5)
+    stack(drawing, EDGE - 6.0, 27.0, EDGE, 32.6, "TopMetal1", "TopMetal2")
+    pin(drawing, "drain", EDGE - 6.0, 27.0, EDGE, 32.6)
 
     # output match: Cs bottom plate and Cp top plate are rf_out
-    cp = capacitor(drawing, 8, 152.0, 3.0)
-    drawing.box("Metal5", 136.5, 6.5, 146.0, cs["bottom"][1] + 0.5)
-    stack(drawing, 136.5, 6.5, 146.0, 10.2, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", 136.5, 6.5, 163.0, 10.2)
-    stack(drawing, 146.0, 6.5, 163.0, 10.2, "TopMetal1", "TopMetal2")
-    pin(drawing, "rf_out", 146.0, 6.5, 163.0, 10.2)
+    cp = capacitor(drawing, 8, EDGE - 11.0, 3.0)
+    drawing.box("Metal5", EDGE - 26.5, 6.5, EDGE - 17.0, cs["bottom"][1] + 0.5)
+    stack(drawing, EDGE - 26.5, 6.5, EDGE - 17.0, 10.2, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", EDGE - 26.5, 6.5, EDGE, 10.2)
+    stack(drawing, EDGE - 17.0, 6.5, EDGE, 10.2, "TopMetal1", "TopMetal2")
+    pin(drawing, "rf_out", EDGE - 17.0, 6.5, EDGE, 10.2)
 
     # bias blocks, mirrored so that their ports face the input devices and the
     # isolation resistor
@@ -975,7 +1264,8 @@ def draw_core(drawing):
     riser = rf["vcas"][1]
     drawing.box("Metal5", riser[0], riser[3], riser[2], 34.9)
     stack(drawing, riser[0], 33.25, riser[2], 34.9, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", riser[0], 33.25, riser[2], cv["top"][1] + 1.0)
+    drawing.box("TopMetal1", riser[0], 33.25, cv["top"][0] + 2.0, 34.9)
+    drawing.box("TopMetal1", cv["top"][0], 33.25, cv["top"][0] + 2.0, cv["top"][1] + 1.0)
 
     # vss: three branches that meet only at the pin. The guard ring, Cp and the pin
     # take the east stack. The replica's sources, both bias blocks, CV and CF take the
@@ -989,7 +1279,8 @@ def draw_core(drawing):
     stack(drawing, cv["bottom"][0], 71.7, vss_ref[2], 72.3, "Metal4", "Metal5")
     via(drawing, (vss_ref[0] + vss_ref[2]) / 2, 72.0, "Metal3", "Metal4")
     drawing.box("Metal3", vss_ref[0], 71.7, vss_ref[2], vss_ref[1] + 0.1)
-    drawing.box("Metal1", ring_box[2] - 0.8, 0.3, 134.3, ring_box[1] + 0.8)
+    # The west stack reaches CV up the east side of the ring, clear of the cascode row.
+    drawing.box("Metal1", 129.0, 0.3, 134.3, ring_box[1] + 0.8)
     stack(drawing, 129.0, 0.3, 134.3, 6.3, "Metal1", "TopMetal2")
     drawing.box("Metal5", 134.3, 3.0, cp["bottom"][0] + 0.6, 5.0)
     replica_source = rf["replica_source"][1]
@@ -997,7 +1288,9 @@ def draw_core(drawing):
     for metal in METALS[1:5]:
         drawing.box(metal, 122.3, replica_source[1], 122.8, replica_source[3])
     stack(drawing, 122.7, 0.3, 127.2, 6.3, "Metal2", "TopMetal2")
-    drawing.box("Metal5", 123.0, 0.3, 126.0, cv["bottom"][1] + 1.0)
+    drawing.box("Metal5", 122.7, 0.3, 127.2, 7.4)
+    drawing.box("Metal5", 122.7, 6.6, 139.4, 7.4)
+    drawing.box("Metal5", 137.4, 6.6, 139.4, cv["bottom"][1] + 1.0)
     pin(drawing, "vss", 122.5, 0.0, 134.5, 6.5)
 
     # vdd: both bias blocks, Ctune and the pin beside the drain pin
@@ -1005,26 +1298,27 @@ def draw_core(drawing):
     supply = reference["supply"][1]
     drawing.box("Metal3", vdd_port[0], vdd_port[3] - 0.1, vdd_port[2], 76.3)
     via(drawing, (vdd_port[0] + vdd_port[2]) / 2, 76.0, "Metal3", "Metal4")
-    drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, 155.8, 76.3)
+    drawing.box("Metal4", vdd_port[0] - 0.1, 75.7, EDGE - 7.2, 76.3)
     stack(drawing, vdd_ref[0], 75.7, vdd_ref[2], supply[1] - 0.2, "Metal3", "Metal4")
     drawing.box("Metal4", vdd_ref[0], 75.7, vdd_ref[2], supply[3])
     stack(drawing, *supply, "Metal3", "Metal4")
-    drawing.box("Metal4", 155.2, ctune["bottom"][3] - 0.5, 155.8, 76.3)
-    via(drawing, 155.5, ctune["bottom"][3] - 0.3, "Metal4", "Metal5")
-    drawing.box("Metal4", 155.2, 37.7, 157.0, 38.3)
-    stack(drawing, 156.7, 34.8, 163.0, 41.0, "Metal4", "TopMetal2")
-    pin(drawing, "vdd", 156.7, 34.8, 163.0, 41.0)
+    drawing.box("Metal4", EDGE - 7.8, 11.95, EDGE - 7.2, 76.3)
+    stack(drawing, EDGE - 7.8, ctune["bottom"][1], EDGE - 7.2, ctune["bottom"][3], "Metal4", "Metal5")
+    drawing.box("Metal4", EDGE - 7.8, 37.7, EDGE - 6.0, 38.3)
+    stack(drawing, EDGE - 6.3, 34.8, EDGE, 41.0, "Metal4", "TopMetal2")
+    pin(drawing, "vdd", EDGE - 6.3, 34.8, EDGE, 41.0)
 
-    # en: both bias blocks and the pin
+    # en: both bias blocks, then down the east side of CV to the step's track and the pin
     en_port, en_ref = gate_bias["en"][1], reference["en"][1]
     drawing.box("Metal3", en_port[0], en_port[3] - 0.1, en_port[2], 74.3)
     via(drawing, (en_port[0] + en_port[2]) / 2, 74.0, "Metal3", "Metal4")
-    drawing.box("Metal4", en_port[0] - 0.1, 73.7, 150.3, 74.3)
+    drawing.box("Metal4", en_port[0] - 0.1, 73.7, 140.4, 74.3)
     via(drawing, (en_ref[0] + en_ref[2]) / 2, 74.0, "Metal3", "Metal4")
     drawing.box("Metal3", en_ref[0], 73.7, en_ref[2], en_ref[1] + 0.1)
-    via(drawing, 150.0, 74.0, "Metal4", "TopMetal2")
-    drawing.box("TopMetal2", 149.0, 73.0, 163.0, 75.0)
-    pin(drawing, "en", 159.5, 72.5, 163.0, 75.5)
+    via(drawing, 140.2, 74.0, "Metal3", "Metal4")
+    drawing.box("Metal3", 140.0, 13.45, 140.4, 74.2)
+    stack(drawing, EDGE - 3.5, 12.5, EDGE, 15.5, "Metal3", "TopMetal2")
+    pin(drawing, "en", EDGE - 3.5, 12.5, EDGE, 15.5)
 
     # supply decoupling above the core, on straps of its own to the vss and vdd pins
     decap = draw_decap(drawing, DECAP_ORIGIN[0], DECAP_ORIGIN[1])
@@ -1035,7 +1329,9 @@ def draw_core(drawing):
     drawing.box("TopMetal2", 124.5, 6.5, 133.0, rail[3])
     strip = decap["strips"][1][-1]
     drawing.box("TopMetal2", strip[0], 35.5, 146.0, DECAP_ORIGIN[1] + 5.5)
-    drawing.box("TopMetal2", strip[0], 35.5, 163.0, 41.0)
+    drawing.box("TopMetal2", strip[0], 35.5, EDGE, 41.0)
+
+    draw_gain_step(drawing, rf, cv, cp)
 
 
 BLOCKS = {
