@@ -739,12 +739,13 @@ def draw_input(drawing, x, y):
         link = replica_link if kind == "B" else cascode_link
         via(drawing, middle, (link[1] + link[3]) / 2, "Metal3", "Metal4")
 
-        # drains of row B
+        # drains of row B, on the unit's own middle so they keep clear of the gate cuts
         top = drain_bus[3] if kind == "U" else iin_bus[3]
-        drawing.box("Metal3", middle - 0.3, b["drain"][1], middle + 0.3, top)
-        stack(drawing, *_widened(b["drain"], middle), "Metal2", "Metal3")
+        upper_middle = _middle(b["box"])
+        drawing.box("Metal3", upper_middle - 0.3, b["drain"][1], upper_middle + 0.3, top)
+        stack(drawing, *_widened(b["drain"], upper_middle), "Metal2", "Metal3")
         if kind == "B":
-            via(drawing, middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
+            via(drawing, upper_middle, (iin_bus[1] + iin_bus[3]) / 2, "Metal2", "Metal3")
 
     # dump group: sources down to the middle link, drains up to the vdump bus
     for index in dump:
