@@ -52,8 +52,8 @@ STATIC = re.compile(r"(?m)^static_(high|low)_current_ma = (\S+)$")
 
 # ---------------------------------------------------------------- measurement
 
-def envelope(time, signal, frequency=TONE_HZ, samples=SAMPLES_PER_PERIOD):
-    """Peak amplitude of the tone in each whole period of the record, at the period's centre."""
+def _periods(time, signal, frequency, samples):
+    """The record resampled on an even grid, one row per whole period, and the periods' centres."""
     time = np.asarray(time, dtype=float).real
     signal = np.asarray(signal, dtype=float).real
     if time.shape != signal.shape or time.size < 4:
@@ -69,9 +69,20 @@ def envelope(time, signal, frequency=TONE_HZ, samples=SAMPLES_PER_PERIOD):
     grid = time[0] + np.arange(periods * samples) / (samples * frequency)
     grid[-1] = min(grid[-1], time[-1])
     values = CubicSpline(time, signal)(grid).reshape(periods, samples)
-    amplitude = 2 * np.abs(np.fft.rfft(values, axis=1)[:, 1]) / samples
     centres = time[0] + (np.arange(periods) + 0.5) / frequency
-    return centres, amplitude
+    return centres, values
+
+
+def envelope(time, signal, frequency=TONE_HZ, samples=SAMPLES_PER_PERIOD):
+    """Peak amplitude of the tone in each whole period of the record, at the period's centre."""
+    centres, values = _periods(time, signal, frequency, samples)
+    return centres, 2 * np.abs(np.fft.rfft(values, axis=1)[:, 1]) / samples
+
+
+def period_mean(time, signal, frequency=TONE_HZ, samples=SAMPLES_PER_PERIOD):
+    """Mean of the signal over each whole period of the record, at the period's centre."""
+    centres, values = _periods(time, signal, frequency, samples)
+    return centres, values.mean(axis=1)
 
 
 def settle_time(centres, amplitude, start, stop, frequency=TONE_HZ, periods=SETTLED_PERIODS, band_db=BAND_DB):
@@ -165,16 +176,20 @@ def step_figures(step_path, high_path, low_path, vcas, vdd, frequency=TONE_HZ, p
     end = float(time[-1])
     reference = window_mean(time, cascode, rise - span, rise)
     after = time >= rise
+    mean_centres, cascode_mean = period_mean(time, cascode, frequency)
     low_gain = settled_gain(time, source, output, fall, frequency, periods)
     high_gain = settled_gain(time, source, output, end, frequency, periods)
     low_current = window_mean(time, supply_ma, fall - span, fall)
     high_current = window_mean(time, supply_ma, end - span, end)
     static_high, static_low = spot_s21(high_path, frequency), spot_s21(low_path, frequency)
 
+    # The shift is vcas's mean over each tone period against the reference, so
+    # it leaves out the tone's own ripple that the excursion holds.
     return {
         "settle_low_ns": settle_time(centres, amplitude, rise, fall, frequency, periods) * 1e9,
         "settle_high_ns": settle_time(centres, amplitude, fall, end + 0.5 / frequency, frequency, periods) * 1e9,
         "vcas_excursion_mv": float(np.max(np.abs(cascode[after] - reference))) * 1e3,
+        "vcas_shift_mv": float(np.max(np.abs(cascode_mean[mean_centres >= rise] - reference))) * 1e3,
         "vcas_v": reference,
         "initial_gain_db": settled_gain(time, source, output, rise, frequency, periods),
         "low_gain_db": low_gain,

@@ -46,6 +46,15 @@ def test_envelope_of_steady_tone_with_harmonics():
     assert np.allclose(amplitude, 0.3, rtol=1e-4)
 
 
+def test_period_mean_leaves_out_the_tone():
+    time = uneven_time(20e-9)
+    signal = 1.2 + 0.002 * np.cos(2 * np.pi * TONE_HZ * time + 0.4) + 1e-3 * (time > 10e-9)
+
+    centres, mean = step.period_mean(time, signal)
+    assert np.allclose(mean[centres < 9.5e-9], 1.2, atol=2e-6)
+    assert np.allclose(mean[centres > 10.5e-9], 1.201, atol=2e-6)
+
+
 @pytest.mark.parametrize("time, signal, message", [
     (np.array([0.0, 1e-12, 1e-12, 3e-12, 4e-12]), np.zeros(5), "strictly rising"),
     (np.linspace(0, 1e-9, 50), np.full(50, np.nan), "NaN"),
@@ -126,6 +135,8 @@ def test_figures_of_synthetic_step(simulate):
     assert figures["settle_low_ns"] == pytest.approx(expected_settle(50, 10, True), abs=0.5)
     assert figures["settle_high_ns"] == pytest.approx(expected_settle(30, 20, False), abs=0.5)
     assert figures["vcas_excursion_mv"] == pytest.approx(12, abs=0.1)
+    # the bump's peak falls on a period boundary, 366 periods in
+    assert figures["vcas_shift_mv"] == pytest.approx(12 * (1 - 0.5 / (TONE_HZ * 1e-9)), abs=0.1)
     assert figures["low_gain_error_db"] == pytest.approx(-0.3, abs=0.01)
     assert figures["high_gain_error_db"] == pytest.approx(0.2, abs=0.01)
     assert figures["low_current_ma"] == pytest.approx(3.9, abs=0.005)
