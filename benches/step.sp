@@ -37,7 +37,7 @@ R2 p2 0 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10p 1.1u 0 10p
+tran 20p 1.1u 0 20p
 write step.raw v(s1) v(p2) i(vdd) v(request) v(main_on) v(dump_on) v(low_gain) VCAS_PROBE
 .endc
 .end
