@@ -560,3 +560,124 @@ test or run that now covers it. The figures are in the design notes named.
      - tests/test_datasheet.py and tests/test_corners.py with a command
        bench's folder; doc/corners.rst, doc/crossings.rst, doc/iip3.rst,
        doc/integration.rst and doc/datasheet.rst regenerated on the final core
+
+8 Review of the gain step
+=========================
+
+The plan of the gain step, the repairs after commit e0bbc46 and the gain
+step's work order were read against the landed circuit and its runs, by
+reading and hand calculation, with the startup bench rerun at 16 and 64 seeds.
+Rows 42 to 53 answer findings 29 to 35 and 37 to 41 of the design review, in
+that order. Finding 36, on the datasheet generator, is answered with the
+datasheet of both modes. The figures are in the design notes named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - With the dump group's drains on vdd, five sixths of M1's signal
+       current in low gain crosses the 1 nH bond wire that also feeds the
+       load coil, and the coil passes that voltage to the drain, so the step
+       falls to about 11 dB.
+     - high
+     - MD's drains go to vdump, a node of its own with 10 pF of cap_cmim
+       beside MD and a feed of its own from vdd (design note 37).
+     - rows package_step and package_s22_low, both modes under the bond
+       wire, at every corner
+   * - 43
+     - At -10 dBm M1 runs class AB in both modes, so steering the cascode
+       current does not relieve it, and the low-gain compression may be set
+       by M1 alone.
+     - high
+     - The low-gain gain was swept against input level from -30 to -4 dBm at
+       tt and ss_cold before the sizes settled. M1's deviation stays inside
+       1 dB, so no input-side relief was added (design note 39).
+     - row compression_low at every corner; the model's low-gain bounds come
+       with the model in both modes
+   * - 44
+     - Drivers fed from vcas would pull it down by about 0.3 V at each change,
+       taking M1, M2K and the replica out of saturation.
+     - medium
+     - Each driver's high rail is fed from vdd through an en-gated pmos with
+       2 pF of its own. vcas feeds no driver (design note 37).
+     - row step_vcas (vcas's greatest excursion, at most 30 mV) at every
+       corner
+   * - 45
+     - Port rows of the model as a difference in dB are ill-conditioned near
+       a good match.
+     - medium
+     - The model's S11 and S22 are compared as a vector difference over the
+       band (design note 32).
+     - rows model_s11 and model_s22 (at most 0.1) at every corner
+   * - 46
+     - The dwell was said to stop chatter, and a reversal inside the dwell
+       takes up to fourteen cycles, most of a 0.5 us settle budget.
+     - medium
+     - No hysteresis is claimed. A request after the dwell has 0.5 us in each
+       direction, and the reversal inside the dwell is given 1 us on the
+       logic's bench around the model (design note 37).
+     - rows step_settle_low and step_settle_high at every corner; the
+       reversal row comes with the logic's bench
+   * - 47
+     - The core current's sigma over mean is near 3.4 % over 64 seeds, so a
+       16-seed estimate can trip the 4 % row without any change in the
+       design.
+     - medium
+     - The sigma was split by device group on the extraction with 64 seeds
+       and the dominant group resized (design note 41).
+     - row core_current_spread; the 64-seed run of design note 41
+   * - 48
+     - S21 at ss_hot is 0.98 dB over 12 dB on the extraction, the gain peaks
+       near 2.37 GHz, and the step's devices add capacitance at M1's drain.
+     - medium
+     - The drain tank and output match were retuned on the extraction and
+       the gain centred on the band (design note 40). High gain is held
+       within 0.4 dB of S21 and 0.1 dB of NF of commit e0bbc46 at each
+       corner (design note 43).
+     - rows s21_held and nf_held at each corner
+   * - 49
+     - One inverting driver would put the amplifier in low gain after reset
+       and turn make-before-break into break-before-make.
+     - medium
+     - Both drivers are non-inverting, so main_g follows main_on and dump_g
+       follows dump_on (design note 37).
+     - rows step_gain_low and step_gain_high (each mode's settled gain in
+       the step bench against its static S21) at every corner
+   * - 50
+     - vdump's feed was sized on the quiescent dump current, but at -10 dBm
+       M1's average current reaches about 5.4 mA at ss_hot, and a 150 ohm
+       feed would take MD into triode.
+     - medium
+     - A feed of about 58 ohm at typical and 10 pF on vdump, sized on the
+       -10 dBm average current at ss_hot (design note 37).
+     - row compression_low at every corner
+   * - 51
+     - An AC analysis linearises where the logic is in reset, so the step
+       bench's own AC run gives high gain only, and the supply row and the
+       windows after each request were misplaced.
+     - medium
+     - The step bench is a command bench that runs static AC decks of both
+       modes beside the transient, with a 0.5 us window after each request
+       and the supply row on it (design note 42).
+     - rows step_gain_low, step_gain_high and step_current at every corner
+   * - 52
+     - The step bench's cost was underestimated, so CI would pass 20
+       minutes.
+     - medium
+     - Two changes in about 1.1 us at the longest time step at which halving
+       it moves each settled gain by under 0.1 dB, the four corners side by
+       side (design note 42).
+     - .ci/run's time on a clean clone, given with each issue's close
+   * - 53
+     - An input shunt cuts about 2.6 dB at S11 of -8 dB on the landed match,
+       not 4 dB.
+     - medium
+     - No shunt was needed, because M1's deviation at -10 dBm stays inside
+       1 dB at tt and ss_cold (design note 39).
+     - rows compression_low and s11_low at every corner
