@@ -206,12 +206,30 @@ def parse_summary(text, label):
 
 
 def summaries(stdout, bench):
-    found = {}
+    """{(corner, mismatch): text} of the bench's own lines, and {(corner, at): text} of its lines at an 'at'."""
+    found, stated = {}, {}
     for line in stdout.splitlines():
-        match = re.fullmatch(rf"{re.escape(bench)} (\S+?)( mismatch)?: (.*)", line.strip())
-        if match:
-            found[(match[1], bool(match[2]))] = match[3]
-    return found
+        match = re.fullmatch(rf"{re.escape(bench)} (\S+?)((?: \w+=\S+?)*)( mismatch)?: (.*)", line.strip())
+        if not match:
+            continue
+        if match[2]:
+            if match[3]:
+                raise MeasurementError(f"{bench}: mismatch figures at an 'at' cannot be tabulated yet: {line.strip()}")
+            stated[(match[1], match[2].strip())] = match[4]
+        else:
+            found[(match[1], bool(match[3]))] = match[4]
+    return found, stated
+
+
+def at_folder(corner, at):
+    """Run folder of a run at an 'at', such as tt_gain_low_1 for 'gain_low=1'."""
+    return "_".join([corner] + [part.replace("=", "_") for part in at.split()])
+
+
+def at_text(row):
+    """The 'at' of a row as signoff sim prints it, such as 'gain_low=1 pin=-10'."""
+    return " ".join(f"{key}={value:g}" if isinstance(value, (int, float)) else f"{key}={value}"
+                    for key, value in row.get("at", {}).items())
 
 
 def verdicts(stdout):
@@ -283,7 +301,7 @@ def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
         raise MeasurementError(f"{label}: signoff sim ended with exit code {returncode}")
     check_extracted(label, stdout, config.layouts)
 
-    printed = summaries(stdout, bench)
+    printed, stated_runs = summaries(stdout, bench)
     if (corner, False) not in printed:
         raise MeasurementError(f"{label}: signoff sim printed no figures")
     has_post = "post" in config.benches[bench]
@@ -323,7 +341,17 @@ def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
     binding = [row for row in expected if not row.get("stretch")]
     if returncode and not any(run.verdicts[row["name"]][0] == "missed" for row in binding):
         raise MeasurementError(f"{label}: signoff sim failed, and no row was missed")
-    return run
+
+    wanted = {at_text(row) for row in expected if row.get("at")}
+    if wanted - {at for (_, at) in stated_runs}:
+        raise MeasurementError(f"{label}: signoff sim printed no figures at {', '.join(sorted(wanted))}")
+    runs = [run]
+    for (_, at), text in stated_runs.items():
+        figures = read_folder(folder / at_folder(corner, at), has_post)
+        _compare(f"{label} {at}", *parse_summary(text, f"{label} {at}"), figures,
+                 lambda name: f"{figures[name]:.5g}")
+        runs.append(Run(f"{bench} {at}", corner, 0, figures))
+    return runs
 
 
 def simulate(config, bench, corner, samples, cores, root=ROOT):
@@ -576,8 +604,8 @@ def make_corners(arguments):
     config = read_config(arguments.config)
     require_layout(config)
     plan = mismatch_plan(config)
-    runs = [simulate(config, bench, corner["name"], plan.get((bench, corner["name"]), 0), arguments.cores)
-            for bench in config.benches for corner in config.corners]
+    runs = [run for bench in config.benches for corner in config.corners
+            for run in simulate(config, bench, corner["name"], plan.get((bench, corner["name"]), 0), arguments.cores)]
     planned = listing(f"{bench} at {corner} ({count} samples)" for (bench, corner), count in plan.items())
     samples_text = (f"The mismatch runs are {planned}, each with fixed seeds. "
                     f"Their spread is tabulated for {listing(spread_figures(config))}.")
@@ -645,7 +673,7 @@ def verdict_table(config, runs, crossings):
             elif row_bench(row) not in config.benches:
                 cells.append("no bench")
             else:
-                figure = f"{row_bench(row)}.{row_quantity(row)}"
+                figure = " ".join(filter(None, [row_bench(row), at_text(row)])) + f".{row_quantity(row)}"
                 if (corner, row["name"]) not in found or (corner, figure) not in values:
                     raise MeasurementError(f"row {row['name']} has no verdict or no {figure} at {corner}")
                 status, _ = found[(corner, row["name"])]
@@ -667,8 +695,8 @@ def make_crossings(arguments):
     require_layout(config)
     if not config.own_corners:
         raise MeasurementError(f"{arguments.config} adds no [[corner]] of its own")
-    runs = [simulate(config, bench, corner["name"], 0, arguments.cores)
-            for bench in config.benches for corner in config.own_corners]
+    runs = [run for bench in config.benches for corner in config.own_corners
+            for run in simulate(config, bench, corner["name"], 0, arguments.cores)]
     lines, figures, rows = crossings_page(config, runs, origin, arguments.page)
     print("\n".join(figures + [""] + rows))
     write(arguments.page, lines)

@@ -27,7 +27,7 @@ def spec(tmp_path):
 
 
 def read(config, spec, stdout=STDOUT, returncode=0, samples=2):
-    return corners.read_run(config, "sparams", "tt", samples, stdout, returncode, spec)
+    return corners.read_run(config, "sparams", "tt", samples, stdout, returncode, spec)[0]
 
 
 # ---------------------------------------------------------------- log lines
@@ -59,6 +59,52 @@ def test_case_run_is_read(config, spec):
     assert [one["s21_db"] for one in run.sample_figures] == [15.0341, 15.8858]
     assert run.verdicts["s21"][0] == "met"
     assert set(run.verdicts) == {"s21", "s21_mismatch", "k"}
+
+
+# ---------------------------------------------------------------- runs at an 'at'
+
+LOW_LINE = "sparams tt gain_low=1: supply_current_ma=3.5, s21_db=-0.7, k_min=76\n"
+LOW_ROW = {"name": "k_low", "figure": "sparams.k_min", "min": 1, "at": {"gain_low": 1}}
+
+
+def with_low_row(config):
+    return corners.Config(config.path, config.name, config.benches, [*config.rows, LOW_ROW],
+                          config.corners, config.own_corners)
+
+
+def low_case(spec):
+    folder = spec / "sparams" / "tt_gain_low_1"
+    folder.mkdir()
+    (folder / "run.log").write_text("supply_current_ma = 3.5\n")
+    (folder / "post.log").write_text("s21_db = -0.7\nk_min = 76\n")
+    return STDOUT.replace("row k,", "row k_low, met on the schematic: 76 (at least 1) at tt gain_low=1\nrow k,") + LOW_LINE
+
+
+def test_run_at_an_at_is_read_beside_the_bench(config, spec):
+    high, low = corners.read_run(with_low_row(config), "sparams", "tt", 2, low_case(spec), 0, spec)
+    assert low.bench == "sparams gain_low=1"
+    assert low.figures == {"supply_current_ma": 3.5, "s21_db": -0.7, "k_min": 76}
+    assert high.verdicts["k_low"][0] == "met"
+    assert high.figures["s21_db"] == 15.2927
+
+
+def test_run_at_an_at_without_its_folder_fails(config, spec):
+    stdout = low_case(spec)
+    shutil.rmtree(spec / "sparams" / "tt_gain_low_1")
+    with pytest.raises(MeasurementError, match="tt_gain_low_1 missing"):
+        corners.read_run(with_low_row(config), "sparams", "tt", 2, stdout, 0, spec)
+
+
+def test_row_at_an_at_without_its_figures_fails(config, spec):
+    stdout = low_case(spec).replace(LOW_LINE, "")
+    with pytest.raises(MeasurementError, match="no figures at gain_low=1"):
+        corners.read_run(with_low_row(config), "sparams", "tt", 2, stdout, 0, spec)
+
+
+def test_at_text_and_folder():
+    row = {"at": {"gain_low": 1, "pin": -10}}
+    assert corners.at_text(row) == "gain_low=1 pin=-10"
+    assert corners.at_folder("ss_hot", corners.at_text(row)) == "ss_hot_gain_low_1_pin_-10"
 
 
 def test_missing_run_folder_fails(config, spec):
