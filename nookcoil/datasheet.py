@@ -1109,6 +1109,13 @@ class Datasheet:
     def own_rows(self):
         return [(row, run) for row, run in self.lna_rows if row["name"] not in self.locked]
 
+    def low_gain_rows(self):
+        """Own rows of the gain step: the step itself and every row run in low gain."""
+        def chosen(row):
+            return row.get("at", {}).get("gain_low") or (corners.row_bench(row) == "sparams"
+                                                         and row["name"].startswith("step"))
+        return [(row, run) for row, run in self.own_rows() if chosen(row)]
+
     def electrical(self):
         lines = self.section("Electrical characteristics")
         definitions, values = self.rows_tables(self.locked_rows())
@@ -1512,10 +1519,10 @@ class Datasheet:
     # ------------------------------------------------------------ README
 
     def results(self):
-        """The README's table of the locked rows, in Markdown."""
+        """The README's table of the locked rows, then the gain step's own rows, in Markdown."""
         header = ["Row", "Limit", *self.corner_names, "Netlist"]
         body = []
-        for row, run in self.locked_rows():
+        for row, run in [*self.locked_rows(), *self.low_gain_rows()]:
             cells = self.row_cells(row, run)[0::2]
             body.append([escaped_markdown(row.get("about") or row["name"]), corners.limit_text(row), *cells,
                          self.source(row, run)])
@@ -1524,8 +1531,9 @@ class Datasheet:
         run = self.lna
         sources = f"commit {run.commit}" if run.commit else "a tree that matches no commit of the last 200"
         text = (f"The figures come from `signoff run {CONFIGS[LNA]}` (SIGNOFF {run.verdict}, {sources}, finished "
-                f"{run.finished}), and a row of {CORE_LOCKED} alone from `signoff run {CONFIGS[CORE]}`. A "
-                "mismatch row gives its worst sample.")
+                f"{run.finished}), and a row of {CORE_LOCKED} alone from `signoff run {CONFIGS[CORE]}`. The "
+                "locked rows come first, then the project's own rows of the step and of low gain. A mismatch "
+                "row gives its worst sample.")
         return [*corners.paragraph(text), *lines]
 
     def readme(self, text):
