@@ -4,8 +4,9 @@
 .subckt lna_load drain dump_g vdd vss
 
 * tank capacitor
-* tops up M2's drain capacitance and the match's share so the 6 nH load coil resonates at 2.44 GHz
-Xctune drain vdd cap_cmim w=4u l=4u
+* tops up M2's drain capacitance and the match's share so the 6 nH load coil resonates at 2.44 GHz.
+* The drawn drain's wiring adds about 60 fF, so only 6 fF is left here.
+Xctune drain vdd cap_cmim w=2u l=2u
 
 * low-gain trim
 * With main_g at vss the seven M2M units' gate-drain overlap depletes, and the drain

@@ -4,7 +4,8 @@
 .subckt lna_match drain rf_out vss
 
 * series and shunt capacitors
-* present about 220 ohm at the drain, short of the tank's own loss, to cap the drain swing
-Xcs drain rf_out cap_cmim w=19u l=19u
+* present about 220 ohm at the drain, short of the tank's own loss, to cap the drain swing.
+* 18 um rather than 19 um takes some 30 fF off the drain for its drawn wiring.
+Xcs drain rf_out cap_cmim w=18u l=18u
 Xcp rf_out vss cap_cmim w=8u l=8u
 .ends lna_match

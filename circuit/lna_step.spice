@@ -24,14 +24,15 @@ XMA1 main_b main_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA2 main_b main_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1 um devices against 1.6 pF give edges of a few ns, slow enough that the
-* change does not ring the drain tank
+* 1 um devices against XCA's 3 pF keep the edges slow, so that the change
+* does not ring the drain tank
 XMA3 main_g main_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA4 main_g main_b rail vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1.6 pF, 41 ohm at 2.44 GHz, holds the on cascode gate at AC ground
-XCA main_g vss cap_cmim w=33u l=33u
+* 3 pF, 21 ohm at 2.44 GHz, holds the on cascode gate at AC ground. At 33 um the
+* gate was still short of one, worth about 0.17 dB of S21.
+XCA main_g vss cap_cmim w=45u l=45u
 * holds main_g at vss while en is low, whatever main_on does
 XMA5 main_g enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -696,15 +696,15 @@ def draw_input(drawing, x, y):
     return_low, return_high = y - 5.7, y - 4.3       # replica source return, Metal2 to Metal5
     pad_low                 = y + 2.4                # source pads under row A
     cut_y                   = y + 22.02              # cascode gate cuts, Metal2 upwards
-    vcas_low, vcas_high     = y + 21.7, y + 22.6     # vcas line west, Metal5
-    main_low, main_high     = y + 22.85, y + 23.35   # main_g line, Metal4
+    vcas_low, vcas_high     = y + 21.0, y + 21.9     # vcas line west, Metal5
+    main_low, main_high     = y + 21.0, y + 21.5     # main_g line, Metal4, under the cuts
     gate_right              = upper_columns[dump[0] - 1][1] + width["M"] + 0.5
 
     gate_bus = drawing.box("Metal2", left, gate_low, right, gate_high)
     bias_bus = drawing.box("Metal2", first, y + 13.8, replica_right, y + 14.2)
     iin_bus = drawing.box("Metal2", first, y + 22.75, replica_right, y + 23.15)
     drain_bus = drawing.box("Metal3", first, y + 23.6, dump_left - 0.67, y + 25.6)
-    vdump_bus = drawing.box("Metal3", dump_left + 0.33, y + 23.6, dump_right - 0.57, y + 25.6)
+    vdump_bus = drawing.box("Metal3", dump_left + 0.33, y + 25.9, dump_right - 0.57, y + 28.95)
     replica_link = drawing.box("Metal4", first, y + 9.6, replica_right, y + 10.0)
     cascode_link = drawing.box("Metal4", first, y + 10.8, dump_right - 0.87, y + 11.6)
 
@@ -800,12 +800,12 @@ def draw_input(drawing, x, y):
         for index in range(start, end):
             middle = between(index)
             via(drawing, middle, cut_y, "Metal2", "Metal4", 4, 1)
-            drawing.box("Metal4", middle - 0.8, cut_y - 0.2, middle + 0.8, main_high)
+            drawing.box("Metal4", middle - 0.8, main_low, middle + 0.8, cut_y + 0.2)
     east = ring_box[2] + 3.3
     vcas_index = cascode.index("B")
     main_line = drawing.box("Metal4", between(1) - 0.8, main_low, east, main_high)
     main_west, main_east = between(vcas_index) + 1.5, dump_left - 1.0
-    drawing.box("Metal5", main_west, vcas_low, main_east, main_high)
+    drawing.box("Metal5", main_west, main_low, main_east, main_low + 1.35)
     stack(drawing, main_west, main_low, main_east, main_high, "Metal4", "Metal5")
 
     # vcas: cuts up to Metal5 beside MC and between MC and K, then a Metal5 line west
@@ -1042,11 +1042,11 @@ def draw_step(drawing, x, y, ends):
 STEP_ORIGIN = (144.0, 1.0)      # driver cell, under the drain strip
 STEP_CAPS = {
     # name: (side, x, y)
-    "XCA":  (33, 142.5, 38.8),     # main_g, beside the cascode row
-    "XCB":  (33, 142.5, 76.3),     # dump_g, above XCA
-    "XCV1": (58, 180.0, 43.0),     # vdump, east of the cascode gate caps
-    "XCV2": (58, 180.0, 104.5),
-    "XCR":  (37, 180.0, 167.5),    # driver rail
+    "XCA":  (45, 140.0, 39.2),     # main_g, beside the cascode row
+    "XCB":  (33, 154.3, 88.3),     # dump_g, above XCA and clear of the decoupling
+    "XCV1": (58, 189.5, 43.0),     # vdump, east of the cascode gate caps
+    "XCV2": (58, 189.5, 104.5),
+    "XCR":  (37, 189.5, 167.5),    # driver rail
 }
 
 
@@ -1054,7 +1054,7 @@ def draw_gain_step(drawing, rf, cv, cp):
     caps = {name: capacitor(drawing, side, x, y) for name, (side, x, y) in STEP_CAPS.items()}
     ca, cb, cv1, cv2, cr = (caps[name] for name in ("XCA", "XCB", "XCV1", "XCV2", "XCR"))
     x0, y0 = STEP_ORIGIN
-    rail_x, main_on_x, dump_on_x = x0 + 40.0, x0 + 37.7, x0 + 43.0
+    rail_x, main_on_x, dump_on_x = x0 + 47.0, x0 + 37.7, x0 + 43.0
     step = draw_step(drawing, x0, y0, {
         "en": [140.2, EDGE - 1.5], "vdd": [EDGE - 7.5], "rail": [rail_x],
         "main_on": [main_on_x], "dump_on": [dump_on_x]})
@@ -1069,33 +1069,37 @@ def draw_gain_step(drawing, rf, cv, cp):
     drawing.box("Metal5", cv["bottom"][2] - 0.5, 45.0, ca["bottom"][0] + 0.5, 70.0)
     drawing.box("Metal5", 167.0, ca["bottom"][3] - 0.5, ca["bottom"][2], cb["bottom"][1] + 0.5)
     drawing.box("Metal5", EDGE - 12.8, cp["bottom"][3] - 0.5, EDGE - 10.7, cv1["bottom"][1] + 0.5)
-    drawing.box("Metal5", 230.0, cv1["bottom"][3] - 0.5, cv1["bottom"][2], cv2["bottom"][1] + 0.5)
-    drawing.box("Metal5", 200.0, cv2["bottom"][3] - 0.5, cr["bottom"][2], cr["bottom"][1] + 0.5)
+    drawing.box("Metal5", 239.5, cv1["bottom"][3] - 0.5, cv1["bottom"][2], cv2["bottom"][1] + 0.5)
+    drawing.box("Metal5", 209.5, cv2["bottom"][3] - 0.5, cr["bottom"][2], cr["bottom"][1] + 0.5)
     ground = step["vss"][1]
     drawing.box("Metal1", ground[0], ground[1], ground[0] + 1.4, 4.8)
     stack(drawing, ground[0] + 0.05, 3.1, ground[0] + 1.35, 4.8, "Metal1", "Metal5")
 
     # ------------------------------------------------------------ vdump
-    # Metal3 bus over MD up to a TopMetal1 strip that runs east to XCV1 and XRV,
-    # with the probe label of the stack measure
+    # Metal3 bus over MD north of the drain strip, up to a TopMetal1 strip that runs
+    # east to XCV1, widened where nothing else is near. The probe label of the stack
+    # measure sits on the join of XCV1 and XCV2.
     bus = rf["vdump"][1]
-    strip = (bus[0] + 0.7, bus[1], 204.3, bus[3] + 2.2)
+    strip = (bus[0] + 0.7, 33.25, 198.5, bus[3])
     stack(drawing, *bus, "Metal3", "Metal5")
-    stack(drawing, strip[0], bus[1], bus[2], bus[3], "Metal5", "TopMetal1")
+    stack(drawing, strip[0], strip[1], bus[2], strip[3], "Metal5", "TopMetal1")
     drawing.box("TopMetal1", *strip)
-    drawing.box("TopMetal1", 181.0, strip[1], 189.0, cv1["top"][1] + 0.5)
-    drawing.box("TopMetal1", 185.0, cv1["top"][3] - 0.5, 235.0, cv2["top"][1] + 0.5)
-    stack(drawing, 160.0, strip[1], 170.0, strip[3] - 0.4, "TopMetal1", "TopMetal2")
-    drawing.label("TopMetal2", "vdump", 165.0, (strip[1] + strip[3]) / 2)
+    drawing.box("TopMetal1", 159.7, strip[1], 198.5, 37.4)
+    drawing.box("TopMetal1", 190.5, strip[1], 198.5, cv1["top"][1] + 0.5)
+    join = drawing.box("TopMetal1", 194.5, cv1["top"][3] - 0.5, 244.5, cv2["top"][1] + 0.5)
+    stack(drawing, 204.5, join[1] + 0.3, 214.5, join[3] - 0.3, "TopMetal1", "TopMetal2")
+    drawing.label("TopMetal2", "vdump", 209.5, (join[1] + join[3]) / 2)
 
-    # feed XRV, 58 ohm from vdd: vdump head down to the strip, vdd head up to the vdd strap
-    cell, trans = drawing.pcell("rppd", {"w": "12u", "l": "2.4u"}, 191.5, 36.0)
+    # feed XRV, 58 ohm from vdd: vdd head down to a stack under the vdd strap, vdump
+    # head up to XCV1's plate
+    cell, trans = drawing.pcell("rppd", {"w": "12u", "l": "2.4u"}, 201.0, 36.0)
     heads = drawing.shapes_of(cell, trans, "Metal1")
     low, high = heads[0], heads[-1]
-    drawing.box("Metal1", low[0], 30.0, low[2], low[3])
-    stack(drawing, low[0] + 0.1, 30.0, low[2] - 0.1, strip[3] - 0.2, "Metal1", "TopMetal1")
-    drawing.box("Metal1", high[0], high[1], high[2], 40.9)
-    stack(drawing, high[0] + 0.1, 38.9, high[2] - 0.1, 40.9, "Metal1", "TopMetal2")
+    drawing.box("Metal1", low[0], 33.6, low[2], low[3])
+    stack(drawing, low[0] + 0.1, 33.6, low[2] - 0.1, 35.8, "Metal1", "TopMetal2")
+    drawing.box("Metal1", high[0], high[1], high[2], 40.5)
+    stack(drawing, high[0] + 0.1, 38.5, high[2] - 0.1, 40.5, "Metal1", "TopMetal1")
+    drawing.box("TopMetal1", high[0] + 0.1, 38.5, high[2] - 0.1, cv1["top"][1] + 0.5)
 
     # ------------------------------------------------------------ main_g
     # array line east, then a Metal4 and Metal5 block up to XCA's plate and down
@@ -1103,9 +1107,9 @@ def draw_gain_step(drawing, rf, cv, cp):
     line = rf["main_g"][1]
     drawing.box("Metal4", line[2] - 1.0, line[1], 145.0, 31.0)
     drawing.box("Metal5", 140.0, line[1], 145.0, 31.0)
-    stack(drawing, 145.0, line[1], 158.0, 37.6, "Metal4", "Metal5")
-    stack(drawing, 145.0, 35.6, 158.0, 37.6, "Metal5", "TopMetal1")
-    drawing.box("TopMetal1", 145.0, 35.6, 158.0, ca["top"][1] + 0.5)
+    stack(drawing, 145.0, line[1], 158.0, 37.9, "Metal4", "Metal5")
+    stack(drawing, 145.0, 36.6, 158.0, 37.9, "Metal5", "TopMetal1")
+    drawing.box("TopMetal1", 145.0, 36.6, 158.0, ca["top"][1] + 0.5)
     track = step["main_g"][1]
     drop = (track[0] + track[2]) / 2
     drawing.box("Metal4", drop - 0.3, level("main_g"), drop + 0.3, 31.0)
@@ -1113,7 +1117,8 @@ def draw_gain_step(drawing, rf, cv, cp):
     via(drawing, drop, level("main_g"), "Metal3", "Metal4")
 
     # ------------------------------------------------------------ dump_g
-    # array bus east over the drivers to the trim switch, up to XCB's plate
+    # array bus east over the drivers to the trim switch, then a riser under XCA to
+    # XCB's plate, on Metal3 alone where it crosses the vdd line
     gate = rf["dump_gate"][1]
     riser = step["dump_riser"][1]
     switch_x = 190.2
@@ -1121,13 +1126,15 @@ def draw_gain_step(drawing, rf, cv, cp):
     drawing.box("Metal2", riser[0], riser[1], riser[2], gate[3])
     stack(drawing, 162.0, gate[1], 165.0, gate[3], "Metal2", "Metal3")
     stack(drawing, 162.0, gate[1], 165.0, 75.1, "Metal3", "Metal4")
-    stack(drawing, 146.0, 73.45, 165.0, 75.1, "Metal4", "TopMetal1")
-    drawing.box("TopMetal1", 146.0, 73.45, 165.0, cb["top"][1] + 0.5)
+    drawing.box("Metal3", 162.0, 75.1, 165.0, 77.0)
+    stack(drawing, 162.0, 77.0, 165.0, 87.0, "Metal3", "Metal4")
+    stack(drawing, 162.0, 85.5, 165.0, 87.0, "Metal4", "TopMetal1")
+    drawing.box("TopMetal1", 162.0, 85.5, 165.0, cb["top"][1] + 0.5)
 
     # ------------------------------------------------------------ low-gain trim
     # Xctrim's plate on the drain strip, XMT under it with its own tie
     trim = capacitor(drawing, 7.3, 193.0, 14.2)
-    drawing.box("TopMetal1", trim["top"][0], trim["top"][3] - 0.5, trim["top"][2], 22.6)
+    drawing.box("TopMetal1", trim["top"][0], trim["top"][3] - 0.5, trim["top"][2], 29.0)
     switch = mos(drawing, "nmos", 10, 0.13, 2, 194.5, 5.6)
     tie(drawing, 193.5, 1.0, 197.0, 1.5)
     drawing.box("Metal1", 193.5, 1.0, 197.0, switch["source"][3])
@@ -1165,7 +1172,7 @@ def draw_gain_step(drawing, rf, cv, cp):
 
 
 # ---------------------------------------------------------------- top
-EDGE = 239.0        # east edge, just past vdump's decoupling
+EDGE = 248.5        # east edge, just past vdump's decoupling
 
 
 def draw_core(drawing):
@@ -1194,17 +1201,15 @@ def draw_core(drawing):
     # source pin over the source plate
     pin(drawing, "source", source_plate[0], 0.0, source_plate[2] + 1.3, source_plate[3])
 
-    # drain strip on TopMetal1 over the drain bus, then south of vdump's strip and
-    # on under the step's caps to Cs, Ctune and the pin
+    # drain strip on TopMetal1 over the drain bus, on over the dump group to Cs,
+    # Ctune and the pin. East of the bus it steps south, away from vdump's strip.
     middle = (drain_bus[1] + drain_bus[3]) / 2
+    run_low, run_high = drain_bus[1] - 1.4, drain_bus[1] + 0.5
     stack(drawing, *drain_bus, "Metal3", "Metal5")
     stack(drawing, drain_bus[0], middle - 0.95, drain_bus[2], middle + 0.95, "Metal5", "TopMetal1")
-    drain_low, drain_high = 22.2, 24.1
-    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, drain_bus[2], middle + 0.95)
-    drawing.box("TopMetal1", drain_bus[2] - 2.0, drain_low, EDGE - 32.0, drain_high)
-    cs = capacitor(drawing, 19, EDGE - 33.0, 12.0)
-    drawing.box("TopMetal1", EDGE - 33.0, middle - 0.95, EDGE, middle + 0.95)
-    ctune = capacitor(drawing, 4, EDGE - 9.5, 27.5)
+    drawing.box("TopMetal1", drain_bus[2] - 2.0, run_low, EDGE, run_high)
+    cs = capacitor(drawing, 18, EDGE - 33.0, 13.0)
+    ctune = capacitor(drawing, 2, EDGE - 9.5, (run_low + run_high) / 2 - 1.0)
     stack(drawing, EDGE - 6.0, 27.0, EDGE, 32.6, "TopMetal1", "TopMetal2")
     pin(drawing, "drain", EDGE - 6.0, 27.0, EDGE, 32.6)
 
@@ -1220,7 +1225,7 @@ def draw_core(drawing):
     # isolation resistor
     gate_bias = place_block(drawing, draw_gate_bias, "gate_bias", 72.0, 52.0, mirror=True)
     reference = place_block(drawing, draw_reference, "bias_ref", 52.0, 81.0, mirror=True)
-    cv = capacitor(drawing, 41, 98.0, 36.0)
+    cv = capacitor(drawing, 41, 98.0, 37.0)
     cf = capacitor(drawing, 45, 3.0, 60.0)
 
     def centre(port):
