@@ -1250,8 +1250,9 @@ voltage at that current.
 The two gate drivers of lna_step are non-inverting, so main_g follows main_on
 and dump_g follows dump_on. Each is an inverter on vdd followed by an inverter
 on a rail of its own, fed from vdd through an en-gated pmos and held by 2 pF.
-Each output carries 1.6 pF of cap_cmim, 41 ohm at 2.44 GHz, so that an on
-cascode gate is an AC ground. The drivers never draw on vcas, whose 2.5 pF also
+main_g carries 3.0 pF of cap_cmim (22 ohm at 2.44 GHz) and dump_g 1.6 pF
+(41 ohm), so that an on cascode gate is an AC ground. Note 40 gives why
+main_g's grew. The drivers never draw on vcas, whose 2.5 pF also
 holds the replica cascode. With en low, main_g and dump_g are pulled to vss as
 vcas is, and the row off_current holds the supply current with en low under
 1 uA with both modes requested.
@@ -1332,3 +1333,103 @@ at rf_in would cut only about 2.6 dB while S11 stays under -8 dB at ss_cold,
 and it would have added a switch's capacitance and noise to the high-gain
 input. The row compression_low holds the -10 dBm figure at every corner on the
 extracted core.
+
+40 The drawn gain step and the drain retune
+===========================================
+
+The core draws the gain step. M2K, the seven M2M units and
+the five MD units are units of M1's form in the cascode row, with a dummy at
+each end. The drivers of main_g and dump_g lie in a cell under the drain strip,
+with XCA and XCB north of it, beside CV. vdump's caps XCV1 and XCV2 and its feed
+XRV sit east of them, and main_on and dump_on are pins on the south edge. The
+drawing is DRC clean and matches its schematic in LVS, and every row of the
+rules bench holds. The drain's stack reads 0.495 ohm and vdump's 0.338 ohm,
+both against 1 ohm.
+
+On the extracted core of commit 1a44cc8 the drain carried 70.3 fF of wiring,
+mostly to M2's source node (22.9 fF), to vss (16.9 fF) and to main_g
+(14.4 fF). S21 then peaked at 2.35 GHz, and high-gain S21 at 2.44 GHz and tt
+read 13.935 dB against its held row of 13.987 dB (``signoff sim
+signoff/lna.toml sparams --corner tt --samples 0 -j 2`` in a copy of that
+commit). Three devices were changed, and the cheap parts of the wiring were
+moved.
+
+- Cs went from 19 um to 18 um and Ctune from 4 um to 2 um, which takes about
+  52 fF off the drain and recentres the tank.
+- XCA went from 33 um to 45 um (1.6 to 3.0 pF). The cascode gate of M2M was
+  short of an AC ground. Set back to 33 um in the extracted netlist, XCA gives
+  0.27 dB less S21 at tt and 0.24 dB less at ss_hot.
+- The main_g and vcas lines of the cascode row were moved under the gate cuts,
+  vdump's bus was placed north of the drain strip, and the drain strip steps
+  south of the drain bus east of it. With the new devices drawn, these moves
+  took the extracted drain from 73.1 fF to 67.0 fF, main_g's share from 12.3 to
+  10.2 fF and vdump's from 7.9 to 4.7 fF.
+
+The wiring to M2's source node stays, because it lies in the Metal1 fingers of
+the cascode units. Taking the drain's capacitance to vss, main_g or vdump out
+of the extracted netlist moves the S21 peak by up to 16 MHz but its height by
+under 0.03 dB, so the cuts serve the centring only. Most of the share to vss
+comes from the edges of the TopMetal1 strip over the substrate.
+
+XCA at 45 um no longer fits between CV and vdump's caps. XCB moved above XCA,
+clear of the supply decoupling, and XCV1, XCV2, XCR, XRV and the east edge moved
+9.5 um east. The table below gives the core's bounding box before and after,
+from the drawn group of ``signoff run signoff/lna_core.toml --only drawn``
+(figure lna_core.area_um2). For commit 1a44cc8 it is the bounding box of the
+GDS that make gds writes there.
+
+==========  ==============  ========================
+Commit      Size (um)       Area (um2)
+==========  ==============  ========================
+1a44cc8     239.0 x 238.5   57,002
+31b5ce2     248.5 x 238.5   59,267 (4.0 % more)
+==========  ==============  ========================
+
+The sparams and noise benches were run on the extracted core at commit 31b5ce2
+with ``signoff sim signoff/lna.toml sparams --corner C --samples 0 -j 2`` and
+the same for noise, one corner at a time. Each sparams run gives both modes.
+The peak frequency is read from a parabola through the three highest points of
+the 200-point-per-decade sweep. The table below gives high gain against its
+held rows.
+
+=======  =========  ==========  ==========  ========  ========  ========  ==========
+Corner   S21 (dB)   S21 held    S21 peak    S11 max   S22 max   NF max    NF held
+                    (dB, min)   (GHz)       (dB)      (dB)      (dB)      (dB, max)
+=======  =========  ==========  ==========  ========  ========  ========  ==========
+tt       14.25      13.987      2.424       -19.0     -14.3     1.911     1.993
+ss_hot   12.88      12.576      2.380       -19.7     -13.8     2.487     2.561
+ss_cold  13.76      13.385      2.393       -13.6     -22.1     1.473     1.541
+ff_cold  15.70      15.538      2.480       -15.2     -11.3     1.327     1.417
+=======  =========  ==========  ==========  ========  ========  ========  ==========
+
+S21 varies by at most 0.15 dB over 2.40 to 2.48 GHz at any corner. Rollett K
+is at least 3.1 and delta at most 0.994 over 0.1 to 10 GHz in high gain. The
+table below gives low gain from the same runs.
+
+=======  =========  ========  ========  ==========  ========  ========
+Corner   S21 (dB)   S11 max   S22 max   Step (dB)   K, least  NF max
+                    (dB)      (dB)                            (dB)
+=======  =========  ========  ========  ==========  ========  ========
+tt       -0.62      -16.5     -16.2     14.87       86.7      6.16
+ss_hot   -2.26      -19.7     -12.1     15.14       120       7.57
+ss_cold  -1.47      -14.8     -13.7     15.23       77.7      5.78
+ff_cold  0.95       -14.0     -12.1     14.75       60.3      4.67
+=======  =========  ========  ========  ==========  ========  ========
+
+The startup bench at tt (``signoff sim signoff/lna.toml startup --corner tt
+--samples 0 -j 2``, commit 31b5ce2) reads a core current of 3.196 mA, as before
+the retune. The step bench at tt, run on the drawing just before commit 31b5ce2
+(which differs from it only in the landing of Xctrim's plate, 0.1 fF on the
+drain), met its rows with settle times of 156 ns to low gain and 154 ns back,
+and 2.8 mV on vcas. The four patches in tests/faults/ still apply to the new
+drawing. In copies of the project, no_source_via fails LVS, thin_gate_stack
+reads 15.2 ohm on the gate's stack, half_m1 gives 11.17 dB of S21 at tt and
+no_startup reads 100 % on the startup row at ss_cold. The model bench was not
+run on half_m1. The spec group of the drawn core (``signoff run
+signoff/lna_core.toml --only spec -j 2``, commit 9d32918, which holds the
+drawing of 31b5ce2) passed all 26 of its items, without mismatch samples.
+
+Cs was left at 18 um. On the extracted netlist of the same drawing, 18.5 um
+would raise the margin at ff_cold from 0.16 to 0.28 dB but move the tt peak to
+2.40 GHz and the ss_hot peak to 2.36 GHz, under the band. XCA at 58 um would add
+0.14 dB at tt for about 1,300 um2 more of MIM. Neither was drawn.
