@@ -8,6 +8,7 @@
 .include lna_match.spice
 .include lna_decap.spice
 .include lna_step.spice
+.include lna_relief.spice
 
 .subckt lna_core rf_in lg_in gate source drain rf_out en main_on dump_on vdd vss
 
@@ -23,6 +24,7 @@ Xmatch drain rf_out vss lna_match
 
 * gain step
 Xstep main_on dump_on en vdd vss main_g dump_g vdump lna_step
+Xrelief rf_in dump_g vss lna_relief
 
 * bias
 Xref  iref en vdd vss bias_ref

@@ -27,8 +27,8 @@ and oxide capacitance over substrate resistance), placed outside the drawn core.
                               mid           dump_g
                                |
  rf_in --- Cin --- coil_gate --- gate --- M1
-                                  |        |
-                      R_iso (rppd)|      source
+   |                              |        |
+ lna_relief           R_iso (rppd)|      source
  bias_ref -----> bias_gate -------+        |
  (start-up, en)     |                coil_source
                     +----> vcas            |
@@ -48,6 +48,7 @@ below lists the blocks and their ports.
 |---|---|---|
 | lna_input | gate source drain main_g dump_g vcas vdump vss | input device M1 in eight units, cascode in eight units (M2K on vcas, seven M2M on main_g), dump group MD of five units to vdump, gate-source cap_cmim |
 | lna_step | main_on dump_on en vdd vss main_g dump_g vdump | two non-inverting cascode-gate drivers on an en-gated rail of their own, each with its cap_cmim, and vdump's rppd feed and 10 pF decoupling |
+| lna_relief | rf_in dump_g vss | rppd shunt from rf_in to vss through an nmos on dump_g, on in low gain only |
 | bias_ref | iout en vdd vss | beta-multiplier reference with rppd, start-up, enable gating |
 | bias_gate | iin gate vcas en vdd vss | 1:8 replica of M1, one unit drawn as M1's, under a replica of M2, RC filter, rppd isolation resistor, cascode gate and its cap_cmim, enable pull-downs |
 | lna_load | drain dump_g vdd vss | tank capacitor of the tuned load and its low-gain trim |
