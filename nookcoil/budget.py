@@ -29,6 +29,7 @@ GROUPS = {
     "m1":           "input device M1",
     "m2":           "cascode M2",
     "iso_resistor": "isolation resistor",
+    "input_shunt":  "low-gain input shunt and switches",
     "wiring":       "wire and via resistance (extraction with resistance only)",
     "other":        "other (bias, DC block, tank and match)",
 }

@@ -334,6 +334,17 @@ class Wiring:
         return device.model is None and re.fullmatch(r"rw\d+", name) is not None
 
 
+@dataclass(frozen=True)
+class AnyOf:
+    """Devices that any one of the rules holds. The group may stay empty, for a
+    part that a design or an old netlist may lack."""
+    rules: tuple
+    optional = True
+
+    def matches(self, device):
+        return any(rule.matches(device) for rule in self.rules)
+
+
 # The core is extracted flat and renumbered, so its devices are found by the
 # schematic names of their nets. The coils stay outside it and keep their paths.
 DEFAULT_GROUPS = {
@@ -343,6 +354,7 @@ DEFAULT_GROUPS = {
     "m1":           Transistor("nmos", gate="gate", channel="source"),
     "m2":           Transistor("nmos", gate=("vcas", "main_g", "dump_g"), channel=("drain", "vdump")),
     "iso_resistor": Resistor("rppd", nets=("filt", "gate")),
+    "input_shunt":  AnyOf((Resistor("rppd", nets=("rf_in",)), Transistor("nmos", gate="dump_g", channel="vss"))),
     "wiring":       Wiring(),
 }
 

@@ -99,7 +99,8 @@ MEMBERS = {
     "budget_flat": {"m1": "xlna.xcore.m7", "m2": "xlna.xcore.m4", "iso_resistor": "xlna.xcore.r3"},
 }
 COILS = {"gate_coil": "xlna.xlg", "source_coil": "xlna.xls", "load_coil": "xlna.xld"}
-BENCH_GROUPS = ["gate_coil", "source_coil", "load_coil", "m1", "m2", "iso_resistor", "wiring", "other"]
+BENCH_GROUPS = ["gate_coil", "source_coil", "load_coil", "m1", "m2", "iso_resistor", "input_shunt", "wiring",
+                "other"]
 
 
 def read_budget(folder):
@@ -133,8 +134,9 @@ def test_flat_core_gives_the_hierarchical_budget(simulate):
 
     assert list(flat) == list(hierarchical)
     assert flat == pytest.approx(hierarchical, rel=1e-9)
-    # neither deck has wire resistors, so wiring alone stays at zero
+    # neither deck has wire resistors or the input shunt, so those two stay at zero
     assert hierarchical.pop("nf_share_wiring") == 0
+    assert hierarchical.pop("nf_share_input_shunt") == 0
     assert min(hierarchical.values()) > 0
 
 
@@ -166,15 +168,27 @@ def test_wiring_takes_only_wire_resistors():
     assert not noise.Wiring().matches(plate)
 
 
+def test_input_shunt_takes_the_shunt_and_its_switches():
+    shunt = noise.DEFAULT_GROUPS["input_shunt"]
+    resistor = noise.Device("xlna.xcore.xr12", ("rf_in", "a_3_5#", "vss"), "res_rppd")
+    switch = noise.Device("xlna.xcore.xm40", ("a_3_5#", "dump_g", "vss", "vss"), "sg13_lv_nmos")
+    dump = noise.Device("xlna.xcore.xm41", ("vdump", "dump_g", "mid", "vss"), "sg13_lv_nmos")
+    isolation = noise.Device("xlna.xcore.xr13", ("filt", "gate", "vss"), "res_rppd")
+
+    assert shunt.matches(resistor) and shunt.matches(switch)
+    assert not shunt.matches(dump) and not shunt.matches(isolation)
+
+
 def test_net_groups_match_path_groups(simulate):
     run, devices = read_budget(simulate("budget_hier"))
-    # the deck has no wire resistors, so the path groups leave wiring out
+    # the deck has no wire resistors and no input shunt, so the path groups leave both out
     by_path = {group: (MEMBERS["budget_hier"][group],) if group in MEMBERS["budget_hier"] else spec
-               for group, spec in noise.DEFAULT_GROUPS.items() if group != "wiring"}
+               for group, spec in noise.DEFAULT_GROUPS.items() if group not in ("wiring", "input_shunt")}
 
     shares = noise.budget(run, devices=devices)
     assert list(shares) == BENCH_GROUPS
     assert shares.pop("wiring") == 0
+    assert shares.pop("input_shunt") == 0
     assert shares == pytest.approx(noise.budget(run, groups=by_path), rel=1e-12)
     assert sum(shares.values()) == pytest.approx(noise.value_at(run.frequency, run.factor(), 2.44e9) - 1,
                                                  rel=1e-12)
