@@ -1332,7 +1332,8 @@ low-gain compression row and no input-side relief was added. A switched shunt
 at rf_in would cut only about 2.6 dB while S11 stays under -8 dB at ss_cold,
 and it would have added a switch's capacitance and noise to the high-gain
 input. The row compression_low holds the -10 dBm figure at every corner on the
-extracted core.
+extracted core. There the deviation at ss_cold reached 1.11 dB, and design note
+41 adds the shunt after all.
 
 40 The drawn gain step and the drain retune
 ===========================================

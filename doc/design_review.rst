@@ -596,8 +596,10 @@ datasheet of both modes. The figures are in the design notes named.
        by M1 alone.
      - high
      - The low-gain gain was swept against input level from -30 to -4 dBm at
-       tt and ss_cold before the sizes settled. M1's deviation stays inside
-       1 dB, so no input-side relief was added (design note 39).
+       tt and ss_cold (design note 39). On the extracted core M1's expansion
+       reached 1.1 dB at ss_cold, so a switched shunt at rf_in now takes about
+       1.9 dB off the input level in low gain (design note 41 and the
+       attempts record of compression_low).
      - row compression_low at every corner; the model's low-gain bounds come
        with the model in both modes
    * - 44
@@ -630,8 +632,8 @@ datasheet of both modes. The figures are in the design notes named.
        design.
      - medium
      - The sigma was split by device group on the extraction with 64 seeds
-       and the dominant group resized (design note 41).
-     - row core_current_spread; the 64-seed run of design note 41
+       and the dominant group resized (design note 42).
+     - row core_current_spread; the 64-seed run of design note 42
    * - 48
      - S21 at ss_hot is 0.98 dB over 12 dB on the extraction, the gain peaks
        near 2.37 GHz, and the step's devices add capacitance at M1's drain.
@@ -639,7 +641,7 @@ datasheet of both modes. The figures are in the design notes named.
      - The drain tank and output match were retuned on the extraction and
        the gain centred on the band (design note 40). High gain is held
        within 0.4 dB of S21 and 0.1 dB of NF of commit e0bbc46 at each
-       corner (design note 43).
+       corner (design note 44).
      - rows s21_held and nf_held at each corner
    * - 49
      - One inverting driver would put the amplifier in low gain after reset
@@ -664,7 +666,7 @@ datasheet of both modes. The figures are in the design notes named.
      - medium
      - The step bench is a command bench that runs static AC decks of both
        modes beside the transient, with a 0.5 us window after each request
-       and the supply row on it (design note 42).
+       and the supply row on it (design note 43).
      - rows step_gain_low, step_gain_high and step_current at every corner
    * - 52
      - The step bench's cost was underestimated, so CI would pass 20
@@ -672,12 +674,12 @@ datasheet of both modes. The figures are in the design notes named.
      - medium
      - Two changes in about 1.1 us at the longest time step at which halving
        it moves each settled gain by under 0.1 dB, the four corners side by
-       side (design note 42).
+       side (design note 43).
      - .ci/run's time on a clean clone, given with each issue's close
    * - 53
      - An input shunt cuts about 2.6 dB at S11 of -8 dB on the landed match,
        not 4 dB.
      - medium
-     - No shunt was needed, because M1's deviation at -10 dBm stays inside
-       1 dB at tt and ss_cold (design note 39).
+     - The shunt was sized for about 1.9 dB, with low-gain S11 near -9.5 dB
+       at ss_cold and ff_cold and the step under 18 dB (design note 41).
      - rows compression_low and s11_low at every corner
