@@ -346,7 +346,8 @@ class AnyOf:
 
 
 # The core is extracted flat and renumbered, so its devices are found by the
-# schematic names of their nets. The coils stay outside it and keep their paths.
+# schematic names of their nets. Ports take the bench's names (rf_in is p1), so
+# the shunt is found by its inner node. The coils stay outside it and keep their paths.
 DEFAULT_GROUPS = {
     "gate_coil":    ("xlna.xlg",),
     "source_coil":  ("xlna.xls",),
@@ -354,7 +355,7 @@ DEFAULT_GROUPS = {
     "m1":           Transistor("nmos", gate="gate", channel="source"),
     "m2":           Transistor("nmos", gate=("vcas", "main_g", "dump_g"), channel=("drain", "vdump")),
     "iso_resistor": Resistor("rppd", nets=("filt", "gate")),
-    "input_shunt":  AnyOf((Resistor("rppd", nets=("rf_in",)), Transistor("nmos", gate="dump_g", channel="vss"))),
+    "input_shunt":  AnyOf((Resistor("rppd", nets=("shunt",)), Transistor("nmos", gate="dump_g", channel="shunt"))),
     "wiring":       Wiring(),
 }
 

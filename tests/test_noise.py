@@ -170,13 +170,15 @@ def test_wiring_takes_only_wire_resistors():
 
 def test_input_shunt_takes_the_shunt_and_its_switches():
     shunt = noise.DEFAULT_GROUPS["input_shunt"]
-    resistor = noise.Device("xlna.xcore.xr12", ("rf_in", "a_3_5#", "vss"), "res_rppd")
-    switch = noise.Device("xlna.xcore.xm40", ("a_3_5#", "dump_g", "vss", "vss"), "sg13_lv_nmos")
-    dump = noise.Device("xlna.xcore.xm41", ("vdump", "dump_g", "mid", "vss"), "sg13_lv_nmos")
-    isolation = noise.Device("xlna.xcore.xr13", ("filt", "gate", "vss"), "res_rppd")
+    resistor = noise.Device("xlna.xcore.x37", ("xlna.xcore.xrelief_shunt", "p1", "0"), "res_rppd")
+    switch = noise.Device("xlna.xcore.x30", ("0", "xlna.xcore.dump_g", "xlna.xcore.xrelief_shunt", "0"),
+                          "sg13_lv_nmos")
+    trim = noise.Device("xlna.xcore.x41", ("xlna.xcore.xload_trim", "xlna.xcore.dump_g", "0", "0"),
+                        "sg13_lv_nmos")
+    isolation = noise.Device("xlna.xcore.x19", ("xlna.xcore.xbias_filt", "xlna.xcore.gate", "0"), "res_rppd")
 
     assert shunt.matches(resistor) and shunt.matches(switch)
-    assert not shunt.matches(dump) and not shunt.matches(isolation)
+    assert not shunt.matches(trim) and not shunt.matches(isolation)
 
 
 def test_net_groups_match_path_groups(simulate):
