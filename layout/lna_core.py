@@ -154,6 +154,7 @@ def stack(drawing, x1, y1, x2, y2, bottom, top):
             for j in range(rows):
                 cx, cy = left + i * (size + xspace), low_y + j * (size + yspace)
                 drawing.box(cut, cx, cy, cx + size, cy + size)
+    return (x1, y1, x2, y2)
 
 
 def contacts(drawing, x1, y1, x2, y2):
@@ -1127,7 +1128,7 @@ def draw_gain_step(drawing, rf, cv, cp):
     stack(drawing, 162.0, gate[1], 165.0, gate[3], "Metal2", "Metal3")
     stack(drawing, 162.0, gate[1], 165.0, 75.1, "Metal3", "Metal4")
     drawing.box("Metal3", 162.0, 75.1, 165.0, 77.0)
-    stack(drawing, 162.0, 77.0, 165.0, 87.0, "Metal3", "Metal4")
+    dump_riser = stack(drawing, 162.0, 77.0, 165.0, 87.0, "Metal3", "Metal4")
     stack(drawing, 162.0, 85.5, 165.0, 87.0, "Metal4", "TopMetal1")
     drawing.box("TopMetal1", 162.0, 85.5, 165.0, cb["top"][1] + 0.5)
 
@@ -1169,6 +1170,74 @@ def draw_gain_step(drawing, rf, cv, cp):
     drawing.box("Metal4", dump_on_x - 0.2, 1.25, dump_on_x + 0.2, level("dump_on"))
     stack(drawing, dump_on_x - 1.25, 0.3, dump_on_x + 1.25, 2.5, "Metal4", "TopMetal2")
     pin(drawing, "dump_on", dump_on_x - 1.25, 0.0, dump_on_x + 1.25, 2.5)
+    return {"dump_g": ("Metal3", dump_riser)}
+
+
+# ---------------------------------------------------------------- low-gain input shunt
+RELIEF_RESISTOR = (5.5, 51.0)       # XRS, between Cin and CF
+RELIEF_SWITCH   = (9.33, 54.5)      # XMS, over the middle of XRS's upper head
+RELIEF_STRAP    = (18.0, 30.0)      # vss stack, then TopMetal2 north over CF
+RELIEF_RUN      = (94.0, 106.0)     # TopMetal2 east over bias_ref to the pin's strap
+DUMP_RUN        = 79.4              # dump_g line between CV and bias_ref
+
+
+def draw_relief(drawing, cin, dump_riser, pin_strap):
+    # XRS carries RF current, so its path has no single cuts. The return runs on
+    # TopMetal2 round the north of CF and bias_ref to the vss pin's strap, because
+    # the pins of lg_in, gate and source fill the south edge.
+    x0, y0 = RELIEF_RESISTOR
+    cell, trans = drawing.pcell("rppd", {"w": "10u", "l": "1.5u"}, x0, y0)
+    low, high = [drawing.shapes_of(cell, trans, "Metal1")[index] for index in (0, -1)]
+
+    # rf_in: Cin's plate north to a landing under the lower head
+    plate = cin["top"]
+    landing = (1.0, y0 - 4.6, x0 + 11.0, y0 - 0.6)
+    drawing.box("TopMetal1", landing[0], plate[3] - 1.0, landing[2], landing[3])
+    stack(drawing, *landing, "Metal1", "TopMetal1")
+    drawing.box("Metal1", low[0], landing[1], low[2], low[3])
+
+    # XMS: the gate is contacted at the west end of a poly bar under the fingers, so
+    # the drains cross the bar on Metal1 down to the upper head and the sources rise
+    xm, ym = RELIEF_SWITCH
+    cell, trans = drawing.pcell("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, xm, ym)
+    strips = sorted(b for b in drawing.shapes_of(cell, trans, "Metal1") if b[3] - b[1] > 0.3)
+    polys = drawing.shapes_of(cell, trans, "GatPoly")
+    top = ym + 5.0
+    gate_x, gate_y = xm - 0.45, ym - 0.29
+    drawing.box("GatPoly", gate_x - 0.23, ym - 0.48, max(p[2] for p in polys) + 0.1, ym - 0.10)
+    drawing.box("Cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+
+    # shunt: drains onto a Metal1 plate over the upper head
+    drawing.box("Metal1", high[0], high[1], high[2], ym - 0.7)
+    for drain in strips[1::2]:
+        drawing.box("Metal1", drain[0], ym - 0.7, drain[2], ym)
+
+    # vss: sources up to a plate over the substrate tie, east to the stack
+    strap_west, strap_east = RELIEF_STRAP
+    run_low, run_high = RELIEF_RUN
+    for source in strips[0::2]:
+        drawing.box("Metal1", source[0], top, source[2], top + 0.25)
+    drawing.box("Metal1", xm - 0.3, top + 0.25, strap_east, top + 2.5)
+    tie(drawing, xm, top + 0.9, strap_east - 0.5, top + 1.7)
+    stack_x, stack_y = strap_west + 3.0, landing[1] + 0.2
+    for metal in ("Metal2", "Metal3"):
+        drawing.box(metal, xm + 0.3, top + 0.25, strap_east, top + 2.5)
+    stack(drawing, xm + 0.3, top + 0.25, stack_x - 0.4, top + 2.5, "Metal1", "Metal3")
+    stack(drawing, stack_x, stack_y, strap_east, top + 2.5, "Metal1", "Metal3")
+    stack(drawing, stack_x, stack_y, strap_east, 58.3, "Metal3", "TopMetal2")
+    drawing.box("TopMetal2", strap_west, stack_y, strap_east, run_high)
+    drawing.box("TopMetal2", strap_west, run_low, pin_strap[0] + 1.0, run_high)
+
+    # dump_g: north past XMS and the plate, east under CF's plate, then on between
+    # CV and bias_ref to the riser under XCA
+    turn_y, turn_x = top + 3.2, 44.0
+    via(drawing, gate_x, gate_y, "Metal1", "Metal2")
+    drawing.box("Metal2", gate_x - 0.2, gate_y, gate_x + 0.2, turn_y + 0.2)
+    drawing.box("Metal2", gate_x - 0.2, turn_y - 0.2, turn_x + 0.2, turn_y + 0.2)
+    drawing.box("Metal2", turn_x - 0.2, turn_y - 0.2, turn_x + 0.2, DUMP_RUN + 0.2)
+    riser_x = (dump_riser[0] + dump_riser[2]) / 2
+    drawing.box("Metal2", turn_x - 0.2, DUMP_RUN - 0.2, riser_x + 0.2, DUMP_RUN + 0.2)
+    via(drawing, riser_x, DUMP_RUN, "Metal2", "Metal3")
 
 
 # ---------------------------------------------------------------- top
@@ -1332,12 +1401,13 @@ def draw_core(drawing):
     for metal in METALS[:4]:
         drawing.box(metal, 124.5, rail[1] - 1.0, 133.0, rail[3])
     stack(drawing, 124.5, rail[1] - 1.0, 133.0, rail[3], "Metal4", "TopMetal2")
-    drawing.box("TopMetal2", 124.5, 6.5, 133.0, rail[3])
+    pin_strap = drawing.box("TopMetal2", 124.5, 6.5, 133.0, rail[3])
     strip = decap["strips"][1][-1]
     drawing.box("TopMetal2", strip[0], 35.5, 146.0, DECAP_ORIGIN[1] + 5.5)
     drawing.box("TopMetal2", strip[0], 35.5, EDGE, 41.0)
 
-    draw_gain_step(drawing, rf, cv, cp)
+    step = draw_gain_step(drawing, rf, cv, cp)
+    draw_relief(drawing, cin, step["dump_g"][1], pin_strap)
 
 
 BLOCKS = {
