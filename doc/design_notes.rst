@@ -1434,3 +1434,47 @@ Cs was left at 18 um. On the extracted netlist of the same drawing, 18.5 um
 would raise the margin at ff_cold from 0.16 to 0.28 dB but move the tt peak to
 2.40 GHz and the ss_hot peak to 2.36 GHz, under the band. XCA at 58 um would add
 0.14 dB at tt for about 1,300 um2 more of MIM. Neither was drawn.
+
+41 Low-gain input shunt
+=======================
+
+On the extracted core, after the retune of note 40, M1's expansion in low gain
+at -10 dBm reached 1.11 dB at ss_cold against the 1 dB of the row
+compression_low. The figures and the sweep that located it are in the attempts
+record of compression_low. Near -10 dBm the deviation falls by about 0.13 dB
+for each dB taken off the input level, so about 1.9 dB of relief was sized.
+
+lna_relief is an rppd of 10 um by 1.5 um in series with a 20 um nmos from rf_in
+to vss, with the nmos gate on dump_g. It conducts in low gain only, and with en
+low dump_g is at vss, so the shunt is off. It is drawn between Cin and CF, with
+filled stacks on rf_in and vss and a TopMetal2 return to the vss pin's strap.
+dump_g reaches it on a 0.4 um Metal2 line from the riser under XCA. The core's
+outline did not change. A scratch extraction with resistance gave about 0.8 ohm
+from rf_in to XRS and 1.5 ohm from XMS to the vss pin, most of it in the
+contacts of the rppd's heads and XMS's fingers, against the shunt's 46 ohm.
+
+The table below gives the drawn shunt on the extracted core at commit 6c08def
+(``signoff sim signoff/lna.toml sparams --corner C --samples 0 -j 2`` and the
+tone bench with ``--at gain_low=1 --at pin=-10``). The figures of every row at
+the four corners are in note 44.
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          ss_cold     ff_cold
+=======================================  ==========  ==========  ==========
+high-gain S21 (dB)                       14.249      13.77       15.69
+low-gain S11, greatest in band (dB)      not run     -9.44       -9.65
+step (dB)                                not run     17.12       17.28
+low-gain deviation at -10 dBm (dB)       not run     +0.835      not run
+=======================================  ==========  ==========  ==========
+
+The shunt costs high gain almost nothing. With the switch off, high-gain NF at
+tt reads 1.9175 dB against 1.911 dB without the shunt, and the shunt's own
+share of F - 1 is 0.0002 (``signoff sim signoff/lna.toml noise --corner tt
+--samples 0 -j 2`` at commit 4cab7f0). In low gain its rppd adds noise at the
+input, and low-gain NF at tt rose from 6.16 to 8.64 dB in the same run. The
+noise budget gives the shunt and its switch a group of their own.
+
+The rules bench measures the vss stack over every cut under the vss pin's
+TopMetal2 as one parallel array. The shunt's own stack there took the figure
+from 0.113 to 0.049 ohm although the guard ring's path did not change, so that
+row now reads low for the shunt's share.
