@@ -1478,3 +1478,202 @@ The rules bench measures the vss stack over every cut under the vss pin's
 TopMetal2 as one parallel array. The shunt's own stack there took the figure
 from 0.113 to 0.049 ohm although the guard ring's path did not change, so that
 row now reads low for the shunt's share.
+
+43 The step bench and its time step
+===================================
+
+The step bench (bench step of signoff/lna.toml, ``python3 -m nookcoil.step``)
+runs the gain step with its control logic acting. The extracted core and the
+coil models are simulated at transistor level, and gain_ctrl's RTL runs in
+Icarus through d_cosim. main_on and dump_on reach the core through the kit's
+sg13g2_buf_1 on the amplifier's own supply. A 32 MHz clock runs throughout,
+reset is released at 50 ns, low gain is requested at 100 ns and high gain at
+600 ns, and the run stops at 1.1 us. A -22 dBm tone at 2.44 GHz drives rf_in
+through 50 ohm. An AC analysis would linearise at the operating point, where
+the logic is still in reset, so two static AC decks give S21 of each mode at
+2.44 GHz with main_on and dump_on driven through 1 kohm.
+
+The output tone's envelope is the amplitude of the fundamental over each whole
+tone period. A settle time runs from the request's crossing of half the supply
+until the envelope stays within 1 dB of its mean over the last 100 periods
+before the next request, or before the end of the run. A window whose last
+period is still outside that band gives no figure, and the bench fails.
+Settled gains and supply currents are taken over the same 100 periods. vcas's
+excursion is its greatest distance after the first request from its mean over
+the 100 periods before it. The bench also prints vcas's shift, the same
+distance with vcas first averaged over each tone period, which leaves out the
+tone's own ripple. The shift gates nothing.
+
+Results
+-------
+
+The table below gives the figures of ``signoff sim signoff/lna.toml step reset
+--samples 0 -j 2`` at commit 33ea8f2, on the extracted core with a 20 ps time
+step, before the input shunt of note 41 was added. The reset bench of the same run printed ``unknown_outputs = 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Row
+   * - Settle time to low gain (ns)
+     - 154.8
+     - 156.5
+     - 156.0
+     - 154.4
+     - at most 500
+   * - Settle time to high gain (ns)
+     - 154.4
+     - 156.0
+     - 155.2
+     - 154.0
+     - at most 500
+   * - vcas excursion (mV)
+     - 2.67
+     - 1.92
+     - 2.14
+     - 3.81
+     - at most 30
+   * - vcas shift (mV)
+     - 0.32
+     - 0.24
+     - 0.23
+     - 0.39
+     - printed
+   * - Settled low gain (dB)
+     - -0.690
+     - -2.471
+     - -1.756
+     - 1.111
+     - printed
+   * - Static low-gain S21 (dB)
+     - -0.692
+     - -2.406
+     - -1.779
+     - 1.079
+     - printed
+   * - Settled high gain (dB)
+     - 13.873
+     - 12.440
+     - 13.277
+     - 15.407
+     - printed
+   * - Static high-gain S21 (dB)
+     - 13.938
+     - 12.537
+     - 13.312
+     - 15.511
+     - printed
+   * - Low gain less its static S21 (dB)
+     - +0.002
+     - -0.065
+     - +0.023
+     - +0.032
+     - within 1
+   * - High gain less its static S21 (dB)
+     - -0.065
+     - -0.097
+     - -0.034
+     - -0.104
+     - within 1
+   * - Supply current, high gain (mA)
+     - 3.903
+     - 3.922
+     - 2.393
+     - 3.712
+     - printed
+   * - Supply current, low gain against high gain (%)
+     - -0.07
+     - -0.74
+     - +0.45
+     - +0.76
+     - within 5
+
+Both settle times are the logic's latency. At tt dump_on rose 90.7 ns after
+the request for low gain, which is the synchroniser and the output register,
+and main_on fell two clock cycles later. The envelope was inside the band
+1.6 ns after main_on fell. Toward high gain main_on rose first, and the band
+was reached 1.2 ns after dump_on fell. While both groups conduct, the gain
+stands 4.8 dB under high gain and 9.8 dB over low gain, so neither direction
+settles before the second edge.
+
+The excursion of vcas is the tone's ripple on it. At tt vcas moves 5.1 mV peak
+to peak in either high-gain window and 1.6 mV in low gain, while its period
+mean moves by 0.32 mV over the whole sequence.
+
+The operating point is solved before the logic has acted, with both selects
+low, and main_on rises only at 3.3 ns. The core's current then drifts for more
+than 100 ns, so the high gain read before the first request (13.98 dB at tt)
+is 0.11 dB above the settled high gain at the end of the run. No row reads
+that figure.
+
+Time step
+---------
+
+The solver's own error control sets most of the transient's steps, so the
+step of the tran line is a ceiling. For the study the header and extracted
+netlist of the tt run of ``signoff sim signoff/lna.toml step --corner tt
+--samples 0 -j 1`` were given to ``python3 -m nookcoil.step --step 20e-12``,
+``--step 10e-12`` and ``--step 5e-12`` at commit 6193cfa, with signoff's
+environment for a command bench set by hand. The CPU time is user plus system
+time of the whole command, which includes Icarus and the AC decks (under
+3 s). The three runs shared the machine with other simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 13 13 12 12 12
+
+   * - Step (ps)
+     - Low gain (dB)
+     - High gain (dB)
+     - Settle low (ns)
+     - Settle high (ns)
+     - vcas (mV)
+     - Points
+     - CPU (s)
+   * - 20
+     - -0.6904
+     - 13.8726
+     - 154.8
+     - 154.4
+     - 2.666
+     - 179511
+     - 1041
+   * - 10
+     - -0.6904
+     - 13.8721
+     - 154.8
+     - 154.4
+     - 2.666
+     - 178971
+     - 1159
+   * - 5
+     - -0.6632
+     - 13.8944
+     - 154.8
+     - 154.4
+     - 2.677
+     - 231112
+     - 1118
+
+Halving the step from 20 ps moved the settled gains by under 0.001 dB, and
+halving it from 10 ps moved them by 0.027 dB (low gain) and 0.022 dB (high
+gain). The settle times did not move, because they follow the clock. The
+bench therefore runs at 20 ps, the longest step tried. At 20 ps the longest
+step taken was 12.8 ps and the mean 6.1 ps, so 20 ps and 10 ps give nearly the
+same run, while at 5 ps 80 % of the steps sit at the ceiling. The 10 ps deck
+took 890 s of CPU inside the first signoff run, extraction included, and
+1159 s when run again, so the CPU times of the table differ by less than the
+machine's own spread. The study was run at tt alone.
+
+The signoff run of the four corners above took 20.5 min of wall time at tt,
+17.8 min at ss_hot, 15.6 min at ss_cold and 15.6 min at ff_cold, two runs
+at a time. ``signoff run`` gives every run of a command bench one core and by
+default uses every core of the machine, so in CI (``make test``) the four
+corners of the step bench run side by side on an 8-core machine. A 2-core
+machine runs them two at a time.
