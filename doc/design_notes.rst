@@ -1509,7 +1509,8 @@ Results
 
 The table below gives the figures of ``signoff sim signoff/lna.toml step reset
 --samples 0 -j 2`` at commit 33ea8f2, on the extracted core with a 20 ps time
-step, before the input shunt of note 41 was added. The reset bench of the same run printed ``unknown_outputs = 0``.
+step, before the input shunt of note 41 was added. The reset bench of the same
+run printed ``unknown_outputs = 0``.
 
 .. list-table::
    :header-rows: 1
