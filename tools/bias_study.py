@@ -1,16 +1,18 @@
 # ----------------------------------------------------------------------------
-# bias_study.py  design runs of the gate bias on the schematic
+# bias_study.py  design runs of the gate bias outside signoff
 # ----------------------------------------------------------------------------
-"""Design runs of the gate bias, outside signoff and on the schematic only.
+"""Design runs of the gate bias, outside signoff.
 
 mismatch: the core with mismatch switched on in one device group at a time.
 Every other device gets mm_ok=0, so the spread of each run set belongs to the
-group alone.
+group alone. With --netlist the core is the extracted lna_core of a signoff run
+(spec/BENCH/CORNER/cells.spice of its folder), whose fingers are grouped by the
+nets they connect.
 
 loop-gain: the return ratio of the replica loop of bias_gate, broken at the
 gates of the M_B units by a series source in a private copy of the blocks.
 
-Usage: python3 tools/bias_study.py mismatch [--samples 16] [--corner tt] [GROUP ...]
+Usage: python3 tools/bias_study.py mismatch [--samples 16] [--corner tt] [--netlist PATH] [GROUP ...]
        python3 tools/bias_study.py loop-gain [--corner tt ...]
 """
 
@@ -28,8 +30,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
-BLOCKS = ["lna_input", "bias_ref", "bias_gate", "lna_load", "lna_match",
-          "coil_stack", "coil_gate", "coil_source", "coil_load", "lna_core", "lna"]
+COILS = ["coil_stack", "coil_gate", "coil_source", "coil_load"]
 
 # corner: process, res and cap library, vdd, temp
 CORNERS = {
@@ -39,19 +40,39 @@ CORNERS = {
     "ff_cold": ("ff", "bcs", "bcs", 1.32, -40),
 }
 
-# groups of (subcircuit, instance name prefix), lower case; xm1 takes the units xm1a to xm1h
+# schematic groups of (subcircuit, instance name prefix), lower case
+# xm1 takes the units xm1a to xm1h, xm2 the cascodes xm2k and xm2ma to xm2mg
 GROUPS = {
     "m1":        [("lna_input", "xm1")],
-    "m2":        [("lna_input", "xm2")],
+    "m2":        [("lna_input", "xm2"), ("lna_input", "xmd")],
     "mb":        [("bias_gate", "xmb")],
     "mc":        [("bias_gate", "xmc")],
-    "ms_mt":     [("bias_gate", "xms"), ("bias_gate", "xmt")],
+    "ms":        [("bias_gate", "xms")],
+    "mt":        [("bias_gate", "xmt")],
     "mk":        [("bias_gate", "xmk")],
     "mirror":    [("bias_ref", "xmp1"), ("bias_ref", "xmp2"), ("bias_ref", "xmp3")],
     "pair":      [("bias_ref", "xmn1"), ("bias_ref", "xmn2"), ("bias_ref", "xr1")],
-    "m1_mb":     [("lna_input", "xm1"), ("bias_gate", "xmb")],
 }
+
+# extracted groups of (model, gate net, drain or source net), first match wins
+# A resistor's gate is "-", and "*" matches any net.
+EXTRACTED = [
+    ("m1",     "sg13_lv_nmos", "gate",       "*"),
+    ("m2",     "sg13_lv_nmos", "*",          "xinput_mid"),
+    ("mt",     "sg13_lv_nmos", "xbias_gb",   "xbias_gb"),
+    ("mb",     "sg13_lv_nmos", "xbias_gb",   "xbias_x"),
+    ("mc",     "sg13_lv_nmos", "vcas",       "xbias_x"),
+    ("ms",     "sg13_lv_pmos", "xbias_x",    "*"),
+    ("mk",     "sg13_lv_pmos", "xbias_filt", "*"),
+    ("mirror", "sg13_lv_pmos", "xref_vp",    "*"),
+    ("pair",   "sg13_lv_nmos", "xref_vn",    "xref_vn"),
+    ("pair",   "sg13_lv_nmos", "xref_vn",    "xref_ns"),
+    ("pair",   "rppd",         "-",          "xref_ns"),
+]
+
+COMBINED = {"m1_mb": ["m1", "mb"], "ms_mt": ["ms", "mt"], "reference": ["mirror", "pair"]}
 ALL = "all"
+REST = "rest"
 
 DEVICE = re.compile(r"^(x\w+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b", re.I)
 
@@ -67,9 +88,11 @@ MISMATCH_DECK = """* core current under mismatch, seed {seed}
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Ven en_drive 0 pwl(0 0 100n {vdd})
 Ren en_drive en 1k
+Rmain vdd main_on 1k
+Rdump vdd dump_on 1k
 Rin rf_in 0 50
 Rout rf_out 0 50
-Xcore rf_in lg_in gate source drain rf_out en vdd 0 lna_core
+{core}
 Xlg gate lg_in 0 coil_gate
 Xls source sense 0 coil_source
 Vsense sense 0 0
@@ -101,9 +124,11 @@ LOOP_DECK = """* return ratio of the replica loop
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
+Rmain vdd main_on 1k
+Rdump vdd dump_on 1k
 Rin rf_in 0 50
 Rout rf_out 0 50
-Xcore rf_in lg_in gate source drain rf_out en vdd 0 lna_core
+{core}
 Xlg gate lg_in 0 coil_gate
 Xls source 0 0 coil_source
 Xld drain vdd 0 coil_load
@@ -124,13 +149,32 @@ wrdata loop.txt ratio
 STEPS = [("2n", "10n"), ("1n", "3n")]
 
 
-def blocks(edit, added=None):
+def block_names(top):
+    """The blocks that circuit/TOP.spice includes, deepest first, and TOP itself."""
+    names = []
+    for line in (CIRCUIT / f"{top}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            names += [name for name in block_names(Path(words[1]).stem) if name not in names]
+    return names + [top]
+
+
+def core_instance(text):
+    """The Xcore line for the lna_core of text, its ports tied by name to the deck's nets."""
+    ports = re.search(r"^\.subckt\s+lna_core\s+(.*)$", text, re.M | re.I)
+    if not ports:
+        raise RuntimeError("no .subckt lna_core in the cells")
+    nets = ["0" if port.lower() == "vss" else port for port in ports[1].split()]
+    return "Xcore " + " ".join(nets) + " lna_core"
+
+
+def blocks(edit, added=None, names=None):
     """The blocks as one text, each device line passed through edit(subckt, name, line).
 
     added maps a subcircuit to a line placed at its top.
     """
     lines = []
-    for block in BLOCKS:
+    for block in names or block_names("lna"):
         subckt = None
         for line in (CIRCUIT / f"{block}.spice").read_text().splitlines():
             if line.lower().startswith(".include"):
@@ -145,14 +189,70 @@ def blocks(edit, added=None):
     return "\n".join(lines) + "\n"
 
 
+def schematic_group(subckt, name):
+    for group, members in GROUPS.items():
+        if any(subckt == block and name.startswith(prefix) for block, prefix in members):
+            return group
+    return REST
+
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+
+
+def extracted_group(line):
+    words = [word.lower() for word in line.split()]
+    model = next(word for word in words if word in MODELS)
+    nets = words[1:words.index(model)]
+    if model == "cap_cmim":
+        return REST
+    if model == "rppd":
+        gate, channel = "-", nets[:2]
+    else:
+        gate, channel = nets[1], [nets[0], nets[2]]
+    for group, rule_model, rule_gate, rule_channel in EXTRACTED:
+        if (model == rule_model and rule_gate in ("*", gate)
+                and (rule_channel == "*" or rule_channel in channel)):
+            return group
+    return REST
+
+
+def members(group):
+    return set(COMBINED.get(group, [group]))
+
+
 def mismatch_only(enabled):
-    """An edit that gives mm_ok=0 to every device outside the enabled group."""
+    """A schematic edit that gives mm_ok=0 to every device outside the enabled group."""
     def edit(subckt, name, line):
-        if enabled == ALL or any(subckt == block and name.startswith(prefix)
-                                 for block, prefix in enabled):
+        if enabled == ALL or schematic_group(subckt, name) in members(enabled):
             return line
         return line + " mm_ok=0"
     return edit
+
+
+def extracted_core(netlist):
+    """The lines of the lna_core subcircuit in netlist, from .subckt to .ends."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+lna_core\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not found:
+        raise RuntimeError(f"{netlist} holds no lna_core subcircuit")
+    return found[0].splitlines()
+
+
+def extracted_cells(netlist, enabled):
+    """The extracted lna_core with mm_ok=0 outside the enabled group, and the coils."""
+    lines = []
+    found = set()
+    for line in extracted_core(netlist):
+        if DEVICE.match(line):
+            group = extracted_group(line)
+            found.add(group)
+            if enabled != ALL and group not in members(enabled):
+                line += " mm_ok=0"
+        lines.append(line)
+    missing = {rule[0] for rule in EXTRACTED} - found
+    if missing:
+        raise RuntimeError(f"{netlist} has no device of {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n" + blocks(lambda subckt, name, line: line, names=COILS)
 
 
 def loop_break(subckt, name, line):
@@ -192,20 +292,30 @@ def corner_values(corner):
 def mismatch_run(folder, seed, corner):
     for step, max_step in STEPS:
         done = ngspice(folder, f"seed{seed}.sp", MISMATCH_DECK.format(
-            seed=seed, step=step, max_step=max_step, **corner_values(corner)))
+            seed=seed, step=step, max_step=max_step, core=core_instance(cells(folder)),
+            **corner_values(corner)))
         values = dict(re.findall(r"^(core_a|bias_a)\s*=\s*(\S+)", done.stdout, re.M))
         if done.returncode == 0 and len(values) == 2 and "aborted" not in done.stdout:
             return float(values["core_a"]) * 1e3, float(values["bias_a"]) * 1e3
     raise RuntimeError(f"seed {seed} failed in {folder}:\n{done.stdout[-1500:]}{done.stderr[-500:]}")
 
 
+def cells(folder):
+    return (folder / "cells.spice").read_text()
+
+
 def mismatch(arguments):
-    unknown = set(arguments.groups) - {ALL, *GROUPS}
+    known = [ALL, *GROUPS, REST, *COMBINED]
+    unknown = set(arguments.groups) - set(known)
     if unknown:
         raise SystemExit(f"unknown groups: {', '.join(sorted(unknown))}")
     print(f"{'group':10} {'core mean':>10} {'sigma':>8} {'sigma %':>8} {'bias sigma %':>13}")
-    for group in arguments.groups or [ALL, *GROUPS]:
-        folder = run_folder(f"mm_{group}_", blocks(mismatch_only(ALL if group == ALL else GROUPS[group])))
+    for group in arguments.groups or known:
+        if arguments.netlist:
+            text = extracted_cells(arguments.netlist, group)
+        else:
+            text = blocks(mismatch_only(group))
+        folder = run_folder(f"mm_{group}_", text)
         with ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(lambda seed: mismatch_run(folder, seed, arguments.corner),
                                     range(1, arguments.samples + 1)))
@@ -243,7 +353,8 @@ def loop_gain(arguments):
     print(f"{'corner':8} {'T at 10 kHz':>12} {'unity (MHz)':>12} {'margin (deg)':>13}")
     for corner in arguments.corners:
         folder = run_folder(f"loop_{corner}_", blocks(loop_break, {"bias_gate": LOOP_SOURCE}))
-        done = ngspice(folder, "loop.sp", LOOP_DECK.format(**corner_values(corner)))
+        done = ngspice(folder, "loop.sp", LOOP_DECK.format(core=core_instance(cells(folder)),
+                                                           **corner_values(corner)))
         if done.returncode != 0 or not (folder / "loop.txt").is_file():
             raise RuntimeError(f"loop run failed in {folder}:\n{done.stdout[-1500:]}")
         table = np.loadtxt(folder / "loop.txt")
@@ -258,8 +369,10 @@ def main():
     command = commands.add_parser("mismatch", help="core current spread by device group")
     command.add_argument("--samples", type=int, default=16)
     command.add_argument("--corner", default="tt", choices=CORNERS)
-    command.add_argument("--jobs", type=int, default=4)
-    command.add_argument("groups", nargs="*", help=f"{ALL} or one of {', '.join(GROUPS)}")
+    command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--netlist", help="extracted lna_core, in place of the schematic core")
+    command.add_argument("groups", nargs="*",
+                         help=f"{ALL}, {REST} or one of {', '.join([*GROUPS, *COMBINED])}")
     command.set_defaults(action=mismatch)
 
     command = commands.add_parser("loop-gain", help="return ratio of the replica loop")
