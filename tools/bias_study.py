@@ -13,7 +13,7 @@ loop-gain: the return ratio of the replica loop of bias_gate, broken at the
 gates of the M_B units by a series source in a private copy of the blocks.
 
 Usage: python3 tools/bias_study.py mismatch [--samples 16] [--corner tt] [--netlist PATH] [GROUP ...]
-       python3 tools/bias_study.py loop-gain [--corner tt ...]
+       python3 tools/bias_study.py loop-gain [--corners tt ...]
 """
 
 import argparse
@@ -89,7 +89,7 @@ Vdd vdd 0 pwl(0 0 100n {vdd})
 Ven en_drive 0 pwl(0 0 100n {vdd})
 Ren en_drive en 1k
 Rmain vdd main_on 1k
-Rdump vdd dump_on 1k
+Rdump dump_on 0 1k
 Rin rf_in 0 50
 Rout rf_out 0 50
 {core}
@@ -125,7 +125,7 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Rmain vdd main_on 1k
-Rdump vdd dump_on 1k
+Rdump dump_on 0 1k
 Rin rf_in 0 50
 Rout rf_out 0 50
 {core}
