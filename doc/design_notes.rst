@@ -1678,3 +1678,112 @@ at a time. ``signoff run`` gives every run of a command bench one core and by
 default uses every core of the machine, so in CI (``make test``) the four
 corners of the step bench run side by side on an 8-core machine. A 2-core
 machine runs them two at a time.
+
+42 Core current spread on the extracted core
+============================================
+
+Over 64 mismatch samples at tt the extracted core draws 2.996 to 3.459 mA, a
+sigma over mean of 3.29 %, with the bias current at 0.531 mA (``signoff sim
+signoff/lna.toml startup --corner tt --samples 64 -j 2``, commit 2005d0a, whose
+circuits and layout are those of main at 00ea6c4). The bias current itself
+spreads by 1.36 %. Over the row's 16 samples the same bench gives 3.069 to
+3.459 mA and core_current_spread of 3.57 % against its limit of 4 %
+(``--samples 16 -j 1``, same commit).
+
+The spread was split by device group with ``python3 tools/bias_study.py
+mismatch --samples 64 --jobs 1 --netlist
+build/bias64/spec/startup/tt/cells.spice`` (commit 68cbecf), which runs the
+extracted lna_core of that signoff run with the kit's mismatch switched on in
+one group at a time. The extracted fingers are grouped by the nets they
+connect, and the bench holds high gain with dump_on low, as the startup bench
+does. The table below gives the core current's sigma over its mean for each
+group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Group
+     - Core (%)
+     - Bias (%)
+   * - every device
+     - 3.29
+     - 1.36
+   * - M1 and M_B together
+     - 2.40
+     - 0.04
+   * - M_B alone
+     - 2.37
+     - 0.04
+   * - M1 alone
+     - 0.81
+     - 0.00
+   * - reference, mirror and pair together
+     - 1.52
+     - 1.57
+   * - reference pair MN1, MN2 and R1
+     - 1.19
+     - 1.22
+   * - reference mirror MP1 to MP3
+     - 0.84
+     - 0.86
+   * - level shifter MS and diode MT together
+     - 0.63
+     - 0.13
+   * - diode MT alone
+     - 0.78
+     - 0.15
+   * - cascode replica MC
+     - 0.18
+     - 0.05
+   * - level shifter MS alone
+     - 0.04
+     - 0.03
+   * - cascodes M2K, M2M and MD
+     - 0.04
+     - 0.00
+   * - kicker MK
+     - 0.00
+     - 0.00
+   * - every other device
+     - 0.00
+     - 0.00
+
+Each group's figure carries a sampling error of about 9 % of itself at 64
+samples, and because every run uses the same seeds, chance correlations
+between groups let the whole exceed the root sum of the parts (3.01 %).
+
+The replica M_B dominates. The extraction keeps each 6 um by 0.13 um finger as
+an instance, and the kit gives each one a threshold error of 4.4 mV (3.9 mV um
+over the root of its area), so the four fingers of M_B average to 2.2 mV. At
+M_B's gm/Id of 11.1 that alone moves the core current by 2.4 %, as measured.
+Because M_B must run at M1's current density, its area is set by its current,
+and at the present 0.41 mA M1 and M_B together read 2.40 % with every other
+device ideal. No change confined to bias_ref or bias_gate can therefore bring
+the 64-sample figure under 2.5 %, and none was made. M_B and MC are drawn in
+the input array.
+
+A 1:4 replica was tried on a copy of the extracted netlist in which the fingers
+of M_B and MC, the diode MT and the 35 fingers of MP3 were each doubled, which
+stands for a second replica unit in each row of the array fed by twice the
+current. With the same command and seeds at commit 68cbecf it gave a core
+current of 3.147 mA and a bias current of 0.946 mA at nominal, and a spread of
+2.93 % with every device, 1.76 % for M_B and 2.10 % for M1 and M_B together. A
+larger replica alone thus still misses 2.5 %, and the reference (1.52 %) and
+the diode MT would have to fall to about half as well.
+
+MT can be made to matter less, but both ways tried cost elsewhere. On the
+schematic of commit 68cbecf with MT changed in a scratch copy (``python3
+tools/bias_study.py loop-gain`` and a transient at each corner), a 2 um by 2 um
+MT keeps its share at tt but, lacking the short device's threshold behaviour,
+doubles it at ss_cold and leaves the replica loop 36 degrees of phase margin at
+ff_cold. A 0.5 um MT cuts its share to about 1/80 and keeps the margin above
+100 degrees at every corner, but raises the core current at tt from 3.20 to
+3.35 mA unless MP3 is trimmed.
+
+The target of a sigma over mean under 2.5 % over 64 samples at tt is not met.
+It stays in signoff/pending with its best figure, and the attempts are in the
+attempts record of the core current's spread. The row core_current_spread
+itself (16 samples, at most 4 %) is met. The loop-gain figures of note 10 were
+rerun on the schematic at commit 68cbecf and now read a return ratio of 13.2,
+a unity gain of 1267 MHz and 74.0 degrees of phase margin at tt.
