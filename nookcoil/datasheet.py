@@ -52,6 +52,8 @@ NOT_RUN = "not run"
 MODEL_BENCHES = ("model", "model_tone")
 COIL_BENCHES = ("coils",)
 RULE_BENCHES = ("rules",)
+LOGIC_BENCHES = ("logic", "reset", "flow")
+GAIN_STEP_ROWS = ("step", "step_mismatch", "package_step")
 HISTORY_DEPTH = 200
 AREA_TOLERANCE_UM2 = 1.0
 COMPRESSION_DB = 1.0
@@ -66,6 +68,8 @@ AMPLIFIER_PINS = {
     "rf_in":  ("input",  "RF input from the antenna side, 50 ohm, AC coupled on chip"),
     "rf_out": ("output", "RF output into the mixer's 50 ohm input"),
     "en":     ("input",  "enable, CMOS level, high at vdd"),
+    "main_on": ("input", "high-gain cascode select from gain_ctrl, CMOS level"),
+    "dump_on": ("input", "low-gain dump select from gain_ctrl, CMOS level"),
     "vdd":    ("supply", "supply, 1.08 to 1.32 V, and return of the load coil"),
     "vss":    ("ground", "ground, substrate and return of the source coil"),
 }
@@ -79,6 +83,8 @@ CORE_PINS = {
     "vdd":    "load coil, supply end, and supply",
     "rf_out": "output, 50 ohm",
     "en":     "enable, CMOS level",
+    "main_on": "high-gain cascode select, CMOS level",
+    "dump_on": "low-gain dump select, CMOS level",
 }
 
 BLOCK_DIAGRAM = r"""
@@ -133,10 +139,13 @@ SOURCE_WORDS = {
     "layout": "the project's own measure of the drawn GDS",
     "schematic": "SPICE netlists alone, with no layout",
     "model": "the Verilog-A model of the amplifier",
+    "RTL": "the logic's SystemVerilog in Icarus, or its routed netlist",
 }
 
-WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
-WHERE_STATISTIC = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
+# A row run at an 'at' names it after the corner (tt gain_low=1); every value of
+# the row shares it, so it is read past.
+WHERE = re.compile(r"^(\w+)(?: \w+=\S+)*(?: sample (\d+))?$")
+WHERE_STATISTIC = re.compile(r"^(\w+)(?: \w+=\S+)*, (\S+) of (\d+) samples$")
 
 
 # ---------------------------------------------------------------- values
@@ -909,6 +918,8 @@ class Datasheet:
             return "schematic"
         if bench in RULE_BENCHES:
             return "layout"
+        if bench in LOGIC_BENCHES:
+            return "RTL"
         if run is self.core:
             return "extracted layout"
         return run.core
@@ -1112,8 +1123,8 @@ class Datasheet:
     def low_gain_rows(self):
         """Own rows of the gain step: the step itself and every row run in low gain."""
         def chosen(row):
-            return row.get("at", {}).get("gain_low") or (corners.row_bench(row) == "sparams"
-                                                         and row["name"].startswith("step"))
+            return (row.get("at", {}).get("gain_low") or corners.row_bench(row) == "step"
+                    or row["name"] in GAIN_STEP_ROWS)
         return [(row, run) for row, run in self.own_rows() if chosen(row)]
 
     def electrical(self):

@@ -83,30 +83,52 @@ everything else: the project's own rows, margins, mismatch, start-up, the noise
 budget, linearity, integration conditions, the model and the layout.
 
 <!-- results table, written by make datasheet from the runs it names -->
-The figures come from `signoff run signoff/lna.toml` (SIGNOFF PASS, commit 08f40ba,
-finished 2026-12-24 18:32 UTC), and a row of signoff/lna_core.limits.toml alone from
-`signoff run signoff/lna_core.toml`. A mismatch row gives its worst sample.
+The figures come from `signoff run signoff/lna.toml` (SIGNOFF OPEN, commit a738d4c,
+finished 2026-12-25 03:36 UTC), and a row of signoff/lna_core.limits.toml alone from
+`signoff run signoff/lna_core.toml`. The locked rows come first, then the project's own
+rows of the step and of low gain. A mismatch row gives its worst sample.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 dB | 14.39 | 12.98 | 13.78 | 15.94 | extracted |
-| S21 at 2.44 GHz, typical corner | at least 12 dB | 14.39 |  |  |  | extracted |
-| S21 at 2.44 GHz over mismatch | at least 12 dB | 14.14 |  |  |  | extracted |
-| S11 over 2.40 to 2.48 GHz | at most -8 dB | -18.09 | -18.92 | -12.96 | -14.7 | extracted |
-| Rollett K, least over 0.1 to 10 GHz | at least 1 | 3.599 | 4.77 | 3.786 | 2.687 | extracted |
+| S21 at 2.44 GHz | at least 12 dB | 14.25 | 12.88 | 13.76 | 15.69 | extracted |
+| S21 at 2.44 GHz, typical corner | at least 12 dB | 14.25 |  |  |  | extracted |
+| S21 at 2.44 GHz over mismatch | at least 12 dB | 14.07 |  |  |  | extracted |
+| S11 over 2.40 to 2.48 GHz | at most -8 dB | -19.43 | -20.71 | -13.97 | -14.95 | extracted |
+| Rollett K, least over 0.1 to 10 GHz | at least 1 | 4.096 | 5.399 | 4.453 | 3.108 | extracted |
 | \|delta\|, greatest over 0.1 to 10 GHz | 0 to 1 | 0.9938 | 0.994 | 0.9941 | 0.9935 | extracted |
-| NF over 2.40 to 2.48 GHz, from .noise | 0 to 4 dB | 1.893 | 2.461 | 1.441 | 1.317 | extracted |
-| NF over 2.40 to 2.48 GHz over mismatch | 0 to 4 dB | 1.919 |  |  |  | extracted |
-| NF over 2.40 to 2.48 GHz at typical (stretch) | 0 to 3 dB | 1.893 |  |  |  | extracted |
-| gain at a -22 dBm tone at 2.44 GHz less small-signal S21 | -1 to 1 dB | -0.04141 | -0.05485 | 0.01009 | -0.06866 | extracted |
-| bias current 2 us after a 100 ns supply ramp, against its final value | at most 2 % | 2.053e-07 | 2.54e-08 | 5.569e-08 | 3.636e-08 | extracted |
+| NF over 2.40 to 2.48 GHz, from .noise | 0 to 4 dB | 1.917 | 2.494 | 1.477 | 1.334 | extracted |
+| NF over 2.40 to 2.48 GHz over mismatch | 0 to 4 dB | 1.936 |  |  |  | extracted |
+| NF over 2.40 to 2.48 GHz at typical (stretch) | 0 to 3 dB | 1.917 |  |  |  | extracted |
+| gain at a -22 dBm tone at 2.44 GHz less small-signal S21 | -1 to 1 dB | -0.05081 | -0.06051 | 0.01241 | -0.08515 | extracted |
+| bias current 2 us after a 100 ns supply ramp, against its final value | at most 2 % | 3.924e-06 | 4.974e-06 | 5.33e-08 | 1.738e-07 | extracted |
 | power at typical, 1.2 V and 27 C | at most 9 mW | 4.472 |  |  |  | extracted |
 | gate coil Q at 2.44 GHz from y11, far port grounded | 0 to 10 | 9.765 |  |  |  | schematic |
 | source coil Q at 2.44 GHz from y11, far port grounded | 0 to 10 | 9.752 |  |  |  | schematic |
 | load coil Q at 2.44 GHz from y11, far port grounded | 0 to 4 | 3.869 |  |  |  | schematic |
-| model S21 less transistor S21 at 2.44 GHz | -1 to 1 dB | -0.03686 | -0.01325 | -0.172 | -0.07855 | model |
-| IIP3 of the model (stretch) | at least -10 dBm | 2.635 | 1.893 | 1.335 | -0.75 | model |
-| S21 at 2.44 GHz of the extracted core between its coils | at least 12 dB | 14.39 | 12.98 | 13.78 | 15.94 | extracted layout |
+| model S21 less transistor S21 at 2.44 GHz | -1 to 1 dB | -0.03962 | -0.02483 | -0.1934 | -0.0706 | model |
+| IIP3 of the model (stretch) | at least -10 dBm | 1.236 | 0.988 | 0.2354 | -1.845 | model |
+| failed checks of the gain-step logic's self-checking bench around the model | at most 0 | not measured |  |  |  | RTL |
+| outputs of the gain-step logic that are X or Z during and after reset, in Icarus | at most 0 | 0 |  |  |  | RTL |
+| violations of the gain-step logic after routing in the kit's OpenROAD flow | at most 0 | not measured |  |  |  | RTL |
+| worst setup slack of the routed logic at the slow and fast corners, 5 % derate | at least 0 ns | not measured |  |  |  | RTL |
+| worst hold slack of the routed logic at the slow and fast corners, 5 % derate | at least 0 ns | not measured |  |  |  | RTL |
+| S21 at 2.44 GHz of the extracted core between its coils | at least 12 dB | 14.25 | 12.88 | 13.76 | 15.69 | extracted layout |
+| high-gain S21 less low-gain S21 at 2.44 GHz, both modes in one run | 12 to 18 dB | 17.16 | 17.1 | 17.12 | 17.28 | extracted |
+| high-gain S21 less low-gain S21 at 2.44 GHz, 16 mismatch samples | 12 to 18 dB | 17.28 |  |  |  | extracted |
+| low-gain S11 over 2.40 to 2.48 GHz | at most -8 dB | -10.61 | -11.8 | -9.439 | -9.648 | extracted |
+| low-gain S22 over 2.40 to 2.48 GHz | at most -8 dB | -16.23 | -12.06 | -13.7 | -12.15 | extracted |
+| low-gain Rollett K, least over 0.1 to 10 GHz | at least 1 | 162.7 | 209 | 133.4 | 119.3 | extracted |
+| low-gain \|delta\|, greatest over 0.1 to 10 GHz | 0 to 1 | 0.2254 | 0.2974 | 0.2668 | 0.2069 | extracted |
+| low-gain gain at a -10 dBm tone at 2.44 GHz less low-gain S21 | -1 to 1 dB | 0.2728 | -0.03348 | 0.8348 | 0.3503 | extracted |
+| low-gain NF over 2.40 to 2.48 GHz, printed with no upper bound | at least 0 dB | 8.636 | 9.752 | 7.767 | 7.248 | extracted |
+| high-gain S21 less low-gain S21 at 2.44 GHz, vdd through a 1 nH, 0.5 ohm bond wire | 12 to 18 dB | 17.3 | 17.2 | 17.18 | 17.48 | extracted |
+| low-gain S22 over 2.40 to 2.48 GHz, vdd through a 1 nH, 0.5 ohm bond wire | at most -8 dB | -13.21 | -12.25 | -17.47 | -9.712 | extracted |
+| from the request for low gain until the -22 dBm tone at the output stays within 1 dB of its settled level | at most 500 ns | 156 | 158.5 | 157.3 | 154.8 | extracted |
+| from the request for high gain until the -22 dBm tone at the output stays within 1 dB of its settled level | at most 500 ns | 156.9 | 158.9 | 158.1 | 156 | extracted |
+| greatest excursion of vcas from its value before the first request, over both steps | at most 30 mV | 2.841 | 2.075 | 2.319 | 4.01 | extracted |
+| settled low gain in the step sequence less the static S21 of low gain at 2.44 GHz | -1 to 1 dB | -0.007365 | -0.06763 | -0.01714 | 0.03237 | extracted |
+| settled high gain after the return less the static S21 of high gain at 2.44 GHz | -1 to 1 dB | -0.06443 | -0.08175 | -0.01587 | -0.09402 | extracted |
+| supply current in low gain against high gain in the step sequence | -5 to 5 % | -2.669 | -2.516 | -3.761 | -3.039 | extracted |
 <!-- end of the results table -->
 
 ## 3 Set-up
