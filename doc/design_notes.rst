@@ -1787,3 +1787,54 @@ attempts record of the core current's spread. The row core_current_spread
 itself (16 samples, at most 4 %) is met. The loop-gain figures of note 10 were
 rerun on the schematic at commit 68cbecf and now read a return ratio of 13.2,
 a unity gain of 1267 MHz and 74.0 degrees of phase margin at tt.
+
+44 Both modes at the four corners
+=================================
+
+The tables below come from ``signoff run signoff/lna.toml`` at commit a738d4c
+(SIGNOFF OPEN, with only the four logic rows open), on the extracted core with
+the coil models. Each sparams and noise run holds both modes, high gain with
+main_on high and low gain with the deck parameter gain_low=1. The first table
+gives the S-parameters, the step and NF. S11, S22 and NF are the greatest over
+2.40 to 2.48 GHz, and K and delta the least and greatest over 0.1 to 10 GHz.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        ss_hot    ss_cold   ff_cold
+=====================================  ========  ========  ========  ========
+high-gain S21 (dB)                     14.249    12.881    13.765    15.693
+high-gain S11 (dB)                     -19.43    -20.71    -13.97    -14.95
+high-gain S22 (dB)                     -14.30    -13.78    -21.98    -11.35
+high-gain K, least                     4.10      5.40      4.45      3.11
+high-gain NF (dB)                      1.917     2.494     1.477     1.334
+low-gain S21 (dB)                      -2.909    -4.219    -3.355    -1.585
+low-gain S11 (dB)                      -10.61    -11.80    -9.44     -9.65
+low-gain S22 (dB)                      -16.23    -12.06    -13.70    -12.16
+low-gain K, least                      163       209       133       119
+low-gain delta, greatest               0.225     0.297     0.267     0.207
+low-gain NF (dB)                       8.64      9.75      7.77      7.25
+step (dB)                              17.16     17.10     17.12     17.28
+low-gain deviation at -10 dBm (dB)     +0.273    -0.033    +0.835    +0.350
+=====================================  ========  ========  ========  ========
+
+High-gain delta is 0.994 at every corner. With the bond wire on vdd the step
+reads 17.18 to 17.48 dB and low-gain S22 at most -9.71 dB (ff_cold), and over
+16 mismatch samples at tt the step stays under 17.28 dB. The step bench's
+figures of the same run are in the datasheet's table of own rows, and its
+settle times are 155 to 159 ns in each direction at every corner.
+
+High gain is held against commit e0bbc46, whose figures are the held rows'
+bounds less 0.4 dB of S21 and plus 0.1 dB of NF. The table below gives the
+change at each corner.
+
+=======  ====================  ===================
+Corner   S21 change (dB)       NF change (dB)
+=======  ====================  ===================
+tt       -0.138                +0.024
+ss_hot   -0.095                +0.033
+ss_cold  -0.020                +0.036
+ff_cold  -0.245                +0.017
+=======  ====================  ===================
+
+The S21 peak moved from 2.34 GHz at tt before the retune of note 40 to
+2.42 GHz, and sits at 2.38 GHz at ss_hot and 2.48 GHz at ff_cold. S21 varies
+by at most 0.15 dB over the band at any corner.
