@@ -1818,7 +1818,7 @@ low-gain deviation at -10 dBm (dB)     +0.273    -0.033    +0.835    +0.350
 
 High-gain delta is 0.994 at every corner. With the bond wire on vdd the step
 reads 17.18 to 17.48 dB and low-gain S22 at most -9.71 dB (ff_cold), and over
-16 mismatch samples at tt the step stays under 17.28 dB. The step bench's
+16 mismatch samples at tt the step reaches at most 17.28 dB. The step bench's
 figures of the same run are in the datasheet's table of own rows, and its
 settle times are 155 to 159 ns in each direction at every corner.
 
@@ -1835,6 +1835,6 @@ ss_cold  -0.020                +0.036
 ff_cold  -0.245                +0.017
 =======  ====================  ===================
 
-The S21 peak moved from 2.34 GHz at tt before the retune of note 40 to
-2.42 GHz, and sits at 2.38 GHz at ss_hot and 2.48 GHz at ff_cold. S21 varies
-by at most 0.15 dB over the band at any corner.
+In the runs of note 40 the S21 peak moved from 2.35 GHz at tt before the
+retune to 2.42 GHz, and sits at 2.38 GHz at ss_hot and 2.48 GHz at ff_cold, and
+S21 varies by at most 0.15 dB over the band at any corner.
