@@ -30,11 +30,14 @@ typ: venv gds
 	  build/signoff/lna.sim.noise/spec/noise/tt
 
 # ---------------------------------------------------------------- corners
+# RUNS signoff sim runs side by side, each in a run folder of its own
+RUNS ?= 4
+
 corners: venv gds
-	$(PYTHON) -m nookcoil.corners corners
+	$(PYTHON) -m nookcoil.corners corners --runs $(RUNS)
 
 crossings: venv gds
-	$(PYTHON) -m nookcoil.corners crossings
+	$(PYTHON) -m nookcoil.corners crossings --runs $(RUNS)
 
 # ---------------------------------------------------------------- model
 model: venv gds

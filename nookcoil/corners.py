@@ -10,6 +10,7 @@ import statistics
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -355,18 +356,25 @@ def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
 
 
 def simulate(config, bench, corner, samples, cores, root=ROOT):
+    """One bench at one corner, in a run folder of its own so that runs may go side by side."""
+    out = root / "build" / "records" / config.name / f"{bench}.{corner}"
     command = ["signoff", "sim", config.path, bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(cores)]
-    print(" ".join(command), flush=True)
+               "-j", str(cores), "--out", str(out)]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasurementError("signoff is not on PATH") from None
-    print(done.stdout, end="", flush=True)
+    print(" ".join(command) + "\n" + done.stdout, end="", flush=True)
     if done.stderr.strip():
         print(done.stderr, end="", file=sys.stderr, flush=True)
-    spec_folder = root / "build" / "signoff" / f"{config.name}.sim.{bench}" / "spec"
-    return read_run(config, bench, corner, samples, done.stdout, done.returncode, spec_folder)
+    return read_run(config, bench, corner, samples, done.stdout, done.returncode, out / "spec")
+
+
+def simulate_all(config, plan, runs, cores):
+    """Every (bench, corner, samples) of the plan, runs at a time, in the plan's order."""
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        done = list(pool.map(lambda job: simulate(config, *job, cores), plan))
+    return [run for found in done for run in found]
 
 
 # ---------------------------------------------------------------- plans
@@ -521,8 +529,8 @@ def corners_page(config, runs, origin, samples_text, page=CORNERS_PAGE):
     lines = header(page, "figures by corner", "corners", "corners", origin, config)
     lines += paragraph("The amplifier is simulated on transistors at the corners of the specification. "
                        f"Each bench of {config.path} is run on its own at each corner with ``signoff sim "
-                       f"{config.path} BENCH --corner CORNER --samples N``, and every figure is read from the "
-                       "run folders under build/signoff.")
+                       f"{config.path} BENCH --corner CORNER --samples N --out build/records/{config.name}/"
+                       "BENCH.CORNER``, several side by side, and every figure is read from those run folders.")
     lines += section(1, "Corners")
     lines += ["The corners are set by the locked limits of the specification.", ""]
     lines += corner_table(config, config.corners) + [""]
@@ -604,8 +612,9 @@ def make_corners(arguments):
     config = read_config(arguments.config)
     require_layout(config)
     plan = mismatch_plan(config)
-    runs = [run for bench in config.benches for corner in config.corners
-            for run in simulate(config, bench, corner["name"], plan.get((bench, corner["name"]), 0), arguments.cores)]
+    jobs = [(bench, corner["name"], plan.get((bench, corner["name"]), 0))
+            for bench in config.benches for corner in config.corners]
+    runs = simulate_all(config, jobs, arguments.runs, arguments.cores)
     planned = listing(f"{bench} at {corner} ({count} samples)" for (bench, corner), count in plan.items())
     samples_text = (f"The mismatch runs are {planned}, each with fixed seeds. "
                     f"Their spread is tabulated for {listing(spread_figures(config))}.")
@@ -633,7 +642,7 @@ def crossings_page(config, runs, origin, page=CROSSINGS_PAGE):
                        f"{listing(_includes(config))} and adds only the crossing corners, so it shares every "
                        "bench and row. It is kept out of signoff/, so CI does not run it. Each bench is run "
                        f"once at each crossing with ``signoff sim {config.path} BENCH --corner CORNER "
-                       "--samples 0``.")
+                       f"--samples 0 --out build/records/{config.name}/BENCH.CORNER``, several side by side.")
     lines += section(1, "Crossings")
     lines += ["The table below gives the crossing corners.", ""]
     lines += corner_table(config, config.own_corners) + [""]
@@ -695,8 +704,8 @@ def make_crossings(arguments):
     require_layout(config)
     if not config.own_corners:
         raise MeasurementError(f"{arguments.config} adds no [[corner]] of its own")
-    runs = [run for bench in config.benches for corner in config.own_corners
-            for run in simulate(config, bench, corner["name"], 0, arguments.cores)]
+    jobs = [(bench, corner["name"], 0) for bench in config.benches for corner in config.own_corners]
+    runs = simulate_all(config, jobs, arguments.runs, arguments.cores)
     lines, figures, rows = crossings_page(config, runs, origin, arguments.page)
     print("\n".join(figures + [""] + rows))
     write(arguments.page, lines)
@@ -726,6 +735,7 @@ def parser():
 
     for command in commands.choices.values():
         command.add_argument("--cores", type=int, default=CORES, help="cores for each signoff sim")
+        command.add_argument("--runs", type=int, default=1, help="signoff sim runs side by side")
     return top
 
 

@@ -176,7 +176,7 @@ doc/ and stay outside CI.
 | layout | gds, then signoff run on lna_core.toml and lna.toml | build/signoff |
 | plot | doc/plot_layout.py on the GDS | doc/layout.png |
 | model | signoff sim of the model and model_tone benches at the four corners | build/signoff |
-| corners | every bench of lna.toml at the four corners on the extracted core, with the 16-seed mismatch runs | doc/corners.rst |
+| corners | every bench of lna.toml at the four corners on the extracted core, with the 16-seed mismatch runs, RUNS (4) runs side by side | doc/corners.rst |
 | crossings | every bench of crossings/lna_crossings.toml once at each crossing corner on the extracted core | doc/crossings.rst |
 | iip3 | model_tone and the model's long two-tone, then the tone, sweep and twotone benches at the four corners | doc/iip3.rst, doc/linearity.csv |
 | budget | the noise bench at the four corners | doc/budget.rst, doc/budget.csv |
