@@ -683,3 +683,47 @@ datasheet of both modes. The figures are in the design notes named.
      - The shunt was sized for about 1.9 dB, with low-gain S11 near -9.5 dB
        at ss_cold and ff_cold and the step under 18 dB (design note 41).
      - rows compression_low and s11_low at every corner
+
+9 Found while building the gain step
+====================================
+
+The table gives what the runs of the gain step turned up beyond the review.
+Rows marked open are not repaired yet and stand in the closing note of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - On the extracted core M1's expansion at -10 dBm in low gain reached
+       1.11 dB at ss_cold, where the schematic had given 0.93 dB.
+     - high
+     - The switched input shunt lna_relief (design note 41).
+     - row compression_low at every corner; the attempts record of
+       compression_low
+   * - 55
+     - The rules bench counts every cut under the vss pin's TopMetal2 as one
+       parallel array, so the shunt's own stack took the vss figure from
+       0.113 to 0.049 ohm while the guard ring's path did not change.
+     - low
+     - Open. The row stays met on the figure before the shunt (design note
+       41).
+     - row stack_vss of lna_core.toml, reading low
+   * - 56
+     - The startup bench's off current under mismatch reads down to -1.56 uA
+       at single points, against 0.022 uA without mismatch, so a negative
+       reading could pass the 1 uA row if it became a mismatch row.
+     - low
+     - Open. off_current is judged without mismatch only.
+     - row off_current at every corner
+   * - 57
+     - The 64-sample spread of the core current stays at 3.29 %, over the
+       2.5 % target, because the replica M_B's area is set by its current.
+     - medium
+     - Open after three attempts (design note 42 and its attempts record).
+     - signoff/pending; row core_current_spread (16 samples, at most 4 %)
