@@ -715,12 +715,15 @@ Rows marked open are not repaired yet and stand in the closing note of the work.
        41).
      - row stack_vss of lna_core.toml, reading low
    * - 56
-     - The startup bench's off current under mismatch reads down to -1.56 uA
-       at single points, against 0.022 uA without mismatch, so a negative
-       reading could pass the 1 uA row if it became a mismatch row.
+     - The startup bench's off current is read at a single point of a
+       transient. Under mismatch it reads down to -1.56 uA at tt, and in the
+       signoff run of commit a738d4c it reads -0.86 uA at ss_cold without
+       mismatch, so a current still flowing back into vdd can pass the 1 uA
+       row.
      - low
-     - Open. off_current is judged without mismatch only.
-     - row off_current at every corner
+     - Open. The reading should be an average over a settled window, with a
+       bound below as well as above.
+     - row off_current at every corner, reading low
    * - 57
      - The 64-sample spread of the core current stays at 3.29 %, over the
        2.5 % target, because the replica M_B's area is set by its current.
