@@ -343,9 +343,9 @@ def read_run(config, bench, corner, samples, stdout, returncode, spec_folder):
     if returncode and not any(run.verdicts[row["name"]][0] == "missed" for row in binding):
         raise MeasurementError(f"{label}: signoff sim failed, and no row was missed")
 
-    wanted = {at_text(row) for row in expected if row.get("at")}
-    if wanted - {at for (_, at) in stated_runs}:
-        raise MeasurementError(f"{label}: signoff sim printed no figures at {', '.join(sorted(wanted))}")
+    lacking = {at_text(row) for row in expected if row.get("at")} - {at for (_, at) in stated_runs}
+    if lacking:
+        raise MeasurementError(f"{label}: signoff sim printed no figures at {', '.join(sorted(lacking))}")
     runs = [run]
     for (_, at), text in stated_runs.items():
         figures = read_folder(folder / at_folder(corner, at), has_post)
