@@ -730,3 +730,9 @@ Rows marked open are not repaired yet and stand in the closing note of the work.
      - medium
      - Open after three attempts (design note 42 and its attempts record).
      - signoff/pending; row core_current_spread (16 samples, at most 4 %)
+   * - 58
+     - In high gain at -10 dBm the off switch MT sees 1.96 V drain-source at
+       ff_cold, over 1.5 V. The linearity record predates the gain step.
+     - medium
+     - Open, datasheet sections 3 and 8 warn.
+     - no bench reads device voltages

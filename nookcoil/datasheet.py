@@ -37,6 +37,7 @@ README = "README.md"
 BUDGET = budget.DATA
 IIP3 = "doc/iip3.rst"
 LINEARITY = "doc/linearity.csv"
+GAIN_STEP_BLOCK = "circuit/lna_step.spice"
 INTEGRATION = integration.DATA
 RESULTS_BEGIN = "<!-- results table, written by make datasheet from the runs it names -->"
 RESULTS_END = "<!-- end of the results table -->"
@@ -602,6 +603,11 @@ def record_origin(text, path):
     return match[1], match[2]
 
 
+def predates_gain_step(commit, root=ROOT):
+    """True where the commit's tree lacks the gain step's block, so its records are of the older amplifier."""
+    return not _git(["ls-tree", "--name-only", commit, "--", GAIN_STEP_BLOCK], root).strip()
+
+
 def check_record_table(header, rows, path, column=None, corner_names=RECORD_CORNERS):
     """A record's table must give every corner, and a figure in the named column on every line."""
     lowered = [cell.lower() for cell in header]
@@ -904,6 +910,13 @@ class Datasheet:
         heading = f"{self.numbers[0]}.{self.numbers[1]} {title}"
         return [heading, "-" * len(heading), ""]
 
+    def before_gain_step(self, commit):
+        """Warning for a record older than the gain step, whose figures are not the built amplifier's."""
+        if not predates_gain_step(commit, self.root):
+            return ""
+        return (" This record was made on the amplifier before the gain step was added, and its figures are not "
+                "those of the amplifier as built; the transistors' IIP3 is lower today.")
+
     def output(self, path, data):
         self.outputs[path] = data
         return Path(path).name
@@ -1107,6 +1120,9 @@ class Datasheet:
         lines += intro("en is driven through 1 kohm in every testbench. The table below gives the corners of "
                        "the specification, at which every figure is given.")
         lines += corners.corner_table(self.config, self.config.corners) + [""]
+        lines += intro("The datasheet gives no maximum input level. At a -10 dBm input in high gain, the off trim "
+                       "switch MT of lna_load exceeds the kit's 1.5 V drain-source maximum for lv MOS, so a strong "
+                       "signal must be met in low gain.")
         return lines
 
     def locked_rows(self):
@@ -1319,17 +1335,19 @@ class Datasheet:
                     reached = number(point) if point is not None else f"above {number(levels[-1])}"
                 rows.append([corner, f"{number(levels[0])} to {number(levels[-1])}",
                              number(float(sweep.gains[0])) if sweep.gains.size else "failed", reached, source])
+            commit, _ = record_origin(note, LINEARITY)
             lines += intro(f"The linearity record in {LINEARITY} ({note}) holds the gain against the available "
-                           "input power. The table below gives the input 1 dB compression point, where the gain "
-                           "first lies 1 dB under its value at the lowest level, interpolated between levels. "
-                           "It is not read at a corner where a level failed.")
+                           f"input power.{self.before_gain_step(commit)} The table below gives the input 1 dB "
+                           "compression point, where the gain first lies 1 dB under its value at the lowest level, "
+                           "interpolated between levels. It is not read at a corner where a level failed.")
             lines += table(["Corner", "Levels (dBm)", "Gain at the lowest level (dB)", "Input P1dB (dBm)",
                             "Source"], rows)
             shown = {corner: sweeps[corner] for corner in GAIN_CURVE_CORNERS}
             name = self.output(PICTURES["gain"], plot_gain(shown))
             lines += intro(f"The figure below gives the gain against the input level at "
                            f"{corners.listing(GAIN_CURVE_CORNERS)} from the same record, with a circle at the "
-                           "input P1dB.")
+                           "input P1dB. At the strong levels of the high-gain curve MT is stressed beyond the "
+                           f"kit's maximum (section {self.places['Operating conditions']}).")
             lines += [f".. image:: {name}", ""]
 
         lines += self.subsection("IIP3")
@@ -1340,9 +1358,10 @@ class Datasheet:
         else:
             header, rows = found
             check_record_table(header, rows, IIP3, "model")
+            commit, _ = record_origin((self.root / IIP3).read_text(), IIP3)
             lines += intro(f"The table below repeats the IIP3 table of the two-tone record in {IIP3}, where its "
-                           "runs and the source of each figure are given. The model's IIP3 stands beside the "
-                           "transistors' at each corner.")
+                           f"runs and the source of each figure are given.{self.before_gain_step(commit)} "
+                           "The model's IIP3 stands beside the transistors' at each corner.")
             lines += table(header, rows)
 
         lines += self.subsection("Second harmonic")

@@ -345,6 +345,24 @@ def test_run_of_no_commit(history):
     assert datasheet.run_commit({"deck.sp": digest("third\n")}, folder) == (None, ["deck.sp"])
 
 
+def test_record_older_than_the_gain_step_is_told_apart(history):
+    folder, first, _ = history
+    block = folder / datasheet.GAIN_STEP_BLOCK
+    block.parent.mkdir()
+    block.write_text("* gain step\n")
+    git(folder, "add", datasheet.GAIN_STEP_BLOCK)
+    git(folder, "commit", "-q", "-m", "gain step")
+    third = git(folder, "rev-parse", "--short", "HEAD")
+    assert datasheet.predates_gain_step(first, folder)
+    assert not datasheet.predates_gain_step(third, folder)
+
+
+def test_record_of_an_unknown_commit_fails(history):
+    folder, _, _ = history
+    with pytest.raises(MeasurementError, match="ls-tree"):
+        datasheet.predates_gain_step("0000000", folder)
+
+
 def write_report(folder, **fields):
     folder.mkdir(parents=True, exist_ok=True)
     report = {"name": "lna", "verdict": "OPEN", "not_run": [], "figures": {}, "inputs": {}}
